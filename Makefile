@@ -1,0 +1,25 @@
+CONFIG := signoff/comring.toml
+
+.PHONY: all loop check test tables design clean
+
+all: loop
+
+include measure/measure.mk
+
+loop: measure
+	signoff sim $(CONFIG) loop --corner tt
+
+test: test-measure
+
+check: test measure
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
+
+tables:
+	sh tables/generate.sh
+
+design:
+	for deck in benches/design/*.spice; do sh benches/run_design.sh $$deck tt || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+comring open loop frequency
+.include fixture.spice
+
+* vctrl held by the bench, the loop open
+vforce vforce 0 {vforce}
+rforce vforce vctrl 1
+.ic v(vddr)={vforce}
+.options method=trap
+.save v(ph0) v(vddr)
+.tran 5p {tstop}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata open.txt v(ph0) v(vddr)
+.endc
+.end

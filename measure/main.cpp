@@ -1,0 +1,267 @@
+#include "waveform.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace comring;
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  comring_measure lock FILE --ref COL --div COL --ring COL --vddr COL --supply COL --vdd V --n N\n"
+    "                  [--fref HZ] [--cycles C] [--kv HZ_PER_V]\n"
+    "  comring_measure frequency FILE --node COL --threshold V [--skip SECONDS]\n"
+    "  comring_measure trajectory FILE --ref COL --div COL --vdd V [--fref HZ]\n"
+    "  comring_measure average FILE --node COL [--skip SECONDS]\n"
+    "  comring_measure first-edge FILE --node COL --threshold V\n";
+
+struct UsageError : MeasureError {
+    using MeasureError::MeasureError;
+};
+
+// an empty fallback leaves the option unset
+class Options {
+public:
+    Options(int count, char** arguments, const std::set<std::string>& required,
+            const std::map<std::string, std::string>& optional)
+    {
+        for (int i = 0; i < count; i += 2) {
+            std::string key = arguments[i];
+            if (key.rfind("--", 0) != 0 || i + 1 >= count)
+                throw UsageError("expected --option value, got '" + key + "'");
+            key = key.substr(2);
+            if (!required.count(key) && !optional.count(key))
+                throw UsageError("unknown option --" + key);
+            if (!values.emplace(key, arguments[i + 1]).second)
+                throw UsageError("option --" + key + " given twice");
+        }
+        for (const auto& key : required)
+            if (!values.count(key))
+                throw UsageError("missing option --" + key);
+        for (const auto& [key, fallback] : optional)
+            if (!fallback.empty())
+                values.emplace(key, fallback);
+    }
+
+    bool has(const std::string& key) const { return values.count(key) > 0; }
+
+    std::string text(const std::string& key) const { return values.at(key); }
+
+    double number(const std::string& key) const
+    {
+        const std::string& word = values.at(key);
+        errno = 0;
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            throw UsageError("--" + key + " needs a number, got '" + word + "'");
+        return value;
+    }
+
+    double positive(const std::string& key) const
+    {
+        double value = number(key);
+        if (!(value > 0))
+            throw UsageError("--" + key + " must be positive");
+        return value;
+    }
+
+    long whole(const std::string& key) const
+    {
+        double value = number(key);
+        if (value < 1 || value > 1e6 || value != std::floor(value))
+            throw UsageError("--" + key + " needs a whole number from 1 to 1e6");
+        return static_cast<long>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values;
+};
+
+struct Figure {
+    std::string name;
+    double value;
+};
+
+void print(const std::vector<Figure>& figures)
+{
+    for (const auto& figure : figures)
+        std::printf("%s = %.6g\n", figure.name.c_str(), figure.value);
+}
+
+std::vector<double> edges_between(const std::vector<double>& edges, std::size_t first, std::size_t last)
+{
+    return std::vector<double>(edges.begin() + first, edges.begin() + last);
+}
+
+int lock(const std::string& path, const Options& options)
+{
+    double vdd = options.positive("vdd");
+    long ratio = options.whole("n");
+    double reference_frequency = options.positive("fref");
+    long cycles = options.whole("cycles");
+    double gain = options.has("kv") ? options.positive("kv") : 0;
+
+    Waveforms waveforms = read_wrdata(path);
+    const auto& time = waveforms.time();
+    const auto& reference = waveforms.column(options.text("ref"));
+    const auto& divider = waveforms.column(options.text("div"));
+    const auto& ring = waveforms.column(options.text("ring"));
+    const auto& regulated = waveforms.column(options.text("vddr"));
+    const auto& supply = waveforms.column(options.text("supply"));
+
+    // reference edges
+    double threshold = vdd / 2;
+    auto reference_edges = rising_crossings(time, reference, threshold);
+    std::size_t needed = 2 * cycles + 1;
+    if (reference_edges.size() < needed)
+        throw MeasureError(std::to_string(reference_edges.size()) + " reference edges, " + std::to_string(needed) +
+                           " needed for the settling and final windows of " + std::to_string(cycles) + " cycles");
+    std::size_t last = reference_edges.size() - 1;
+    Window window{reference_edges[last - cycles], reference_edges[last]};
+
+    // phase error in the final and the preceding window
+    auto divider_edges = rising_crossings(time, divider, threshold);
+    double limit = 0.5 / reference_frequency;
+    auto errors = phase_errors(edges_between(reference_edges, last - cycles, last), divider_edges, limit);
+    auto settling = phase_errors(edges_between(reference_edges, last - 2 * cycles, last - cycles), divider_edges, limit);
+
+    // ring cycles against N
+    long ring_count = static_cast<long>(count_edges(rising_crossings(time, ring, threshold), window));
+    long count_error = std::labs(ring_count - cycles * ratio);
+
+    // ngspice gives a source's current as flowing into its positive terminal. A supply that delivers power therefore
+    // reads negative, and the sign is flipped here.
+    double power = -vdd * average(time, supply, window);
+
+    // control ripple at fref
+    double ripple = std::abs(fourier_coefficient(time, regulated, reference_frequency, window));
+
+    std::vector<Figure> figures = {
+        {"lock_error_ps", largest_magnitude(errors) * 1e12},
+        {"lock_error_mean_ps", mean(errors) * 1e12},
+        {"settled_error_ps", largest_magnitude(settling) * 1e12},
+        {"count_error", static_cast<double>(count_error)},
+        {"power_mw", power * 1e3},
+        {"ripple_mv", ripple * 1e3},
+    };
+    if (options.has("kv")) {
+        if (!(ripple > 0))
+            throw MeasureError("no ripple at fref, so the spur is undefined");
+        figures.push_back({"spur_dbc", 20 * std::log10(gain * ripple / (2 * reference_frequency))});
+    }
+    print(figures);
+    return 0;
+}
+
+int frequency(const std::string& path, const Options& options)
+{
+    double threshold = options.number("threshold");
+    double skip = options.number("skip");
+
+    Waveforms waveforms = read_wrdata(path);
+    auto edges = rising_crossings(waveforms.time(), waveforms.column(options.text("node")), threshold);
+    std::vector<double> kept;
+    for (double edge : edges)
+        if (edge >= skip)
+            kept.push_back(edge);
+    if (kept.size() < 3)
+        throw MeasureError(std::to_string(kept.size()) + " rising crossings after the skip, at least 3 needed");
+
+    print({{"frequency_hz", (kept.size() - 1) / (kept.back() - kept.front())}});
+    return 0;
+}
+
+int average_value(const std::string& path, const Options& options)
+{
+    double skip = options.number("skip");
+
+    Waveforms waveforms = read_wrdata(path);
+    const auto& time = waveforms.time();
+    if (!(skip >= time.front() && skip < time.back()))
+        throw MeasureError("the skip lies outside the record");
+
+    print({{"average", average(time, waveforms.column(options.text("node")), Window{skip, time.back()})}});
+    return 0;
+}
+
+int first_edge(const std::string& path, const Options& options)
+{
+    Waveforms waveforms = read_wrdata(path);
+    auto edges = rising_crossings(waveforms.time(), waveforms.column(options.text("node")), options.number("threshold"));
+    if (edges.empty())
+        throw MeasureError("no rising crossing of " + options.text("node"));
+
+    print({{"first_edge_s", edges.front()}});
+    return 0;
+}
+
+int trajectory(const std::string& path, const Options& options)
+{
+    double vdd = options.positive("vdd");
+    double reference_frequency = options.positive("fref");
+
+    Waveforms waveforms = read_wrdata(path);
+    const auto& time = waveforms.time();
+    auto reference_edges = rising_crossings(time, waveforms.column(options.text("ref")), vdd / 2);
+    auto divider_edges = rising_crossings(time, waveforms.column(options.text("div")), vdd / 2);
+    if (divider_edges.empty())
+        throw MeasureError("the divider has no rising edges");
+
+    // an unpaired edge near either end of the record is skipped, because its partner can lie outside the record
+    double limit = 0.5 / reference_frequency;
+    Window inner{time.front() + limit, time.back() - limit};
+    std::vector<std::pair<double, double>> points;
+    for (double edge : reference_edges) {
+        double error = nearest_edge(divider_edges, edge) - edge;
+        if (std::abs(error) > limit && !inner.contains(edge))
+            continue;
+        points.emplace_back(edge, phase_errors({edge}, divider_edges, limit).front());
+    }
+    if (points.empty())
+        throw MeasureError("no reference edge pairs with a divider edge");
+
+    for (const auto& [edge, error] : points)
+        std::printf("edge %.9e %.3f\n", edge, error * 1e12);
+    return 0;
+}
+
+}
+
+int main(int count, char** arguments)
+{
+    try {
+        if (count < 3)
+            throw UsageError("a command and a file are needed");
+        std::string command = arguments[1];
+        std::string path = arguments[2];
+        int rest = count - 3;
+        char** options = arguments + 3;
+
+        if (command == "lock")
+            return lock(path, Options(rest, options, {"ref", "div", "ring", "vddr", "supply", "vdd", "n"},
+                                      {{"fref", "100e6"}, {"cycles", "32"}, {"kv", ""}}));
+        if (command == "frequency")
+            return frequency(path, Options(rest, options, {"node", "threshold"}, {{"skip", "0"}}));
+        if (command == "trajectory")
+            return trajectory(path, Options(rest, options, {"ref", "div", "vdd"}, {{"fref", "100e6"}}));
+        if (command == "average")
+            return average_value(path, Options(rest, options, {"node"}, {{"skip", "0"}}));
+        if (command == "first-edge")
+            return first_edge(path, Options(rest, options, {"node", "threshold"}, {}));
+        throw UsageError("unknown command '" + command + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "comring_measure: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "comring_measure: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,5 +1,5 @@
 #!/bin/sh
-# transistor loop at one corner: band search, lock point, then the closed loop from a phase error
+# transistor loop at one corner: lock point from the open loop, then the closed loop from a phase error
 set -eu
 
 root=$(pwd)
@@ -11,7 +11,7 @@ n=8
 target=800e6
 lead=1e-9
 tsync=5e-9
-tstop=1.5e-6
+tstop=1.0e-6
 started=$(date +%s)
 
 [ -x "$measure" ] || { echo "comring_measure is not built; run make first" >&2; exit 1; }
@@ -20,7 +20,9 @@ calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 # run folder
 cp "$SIGNOFF_HEADER" "$dir/header.spice"
 cat "$SIGNOFF_NETLIST" circuits/comring_core.spice > "$dir/cells.spice"
-echo ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$dir/standard_cells.spice"
+awk '/^\.subckt sky130_fd_sc_hd__clkbuf_(4|16) /, /^\.ends/' \
+  "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$dir/standard_cells.spice"
+[ -s "$dir/standard_cells.spice" ] || { echo "clock buffer cells not found in the kit" >&2; exit 1; }
 cp benches/loop/fixture.spice benches/loop/open.spice benches/loop/closed.spice "$dir/"
 echo "set num_threads=1" > "$dir/.spiceinit"
 
@@ -49,48 +51,48 @@ simulate() {
 # open BAND VCTRL: prints "frequency vddr" of the ring through the regulator
 open() {
   simulate "open_$1_$2"
-  params "$1" 16 "vforce=$2" "tref=1" "tsync=1" "tstop=60n"
+  params "$1" 16 "vforce=$2" "tref=1" "tsync=1" "tstop=30n"
   ngspice -b open.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
-  frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 30e-9 | awk '/frequency_hz/ { print $3 }')
-  vddr=$("$measure" average open.txt --node "v(vddr)" --skip 30e-9 | awk '/average/ { print $3 }')
+  frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 15e-9 | awk '/frequency_hz/ { print $3 }')
+  vddr=$("$measure" average open.txt --node "v(vddr)" --skip 15e-9 | awk '/average/ { print $3 }')
   cd "$dir"
   echo "$frequency $vddr"
 }
 
-# band search at vmid: the slowest band that still reaches the target
-vmid=$(calc "0.69*$vdd")
-band=0
-for bit in 8 4 2 1; do
-  trial=$(( band | bit ))
-  set -- $(open "$trial" "$vmid")
-  echo "band $trial at vmid: $(calc "$1/1e6") MHz"
-  if awk "BEGIN { exit !($1 >= $target) }"; then band=$trial; fi
-done
+# preset band at each corner, the slowest band that reaches 800 MHz at vmid in the oscillator bench
+case $SIGNOFF_CORNER in
+  tt) band=3 ;;
+  ss) band=0 ;;
+  ff) band=6 ;;
+  *) echo "no preset band for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
 
 # lock point and gain from two points below vmid
-set -- $(open "$band" "$vmid")
-fhigh=$1 vhigh=$2
+vmid=$(calc "0.69*$vdd")
 vlow=$(calc "$vmid-0.04")
-set -- $(open "$band" "$vlow")
-flow=$1 vlowr=$2
-kv=$(calc "($fhigh-$flow)/($vhigh-$vlowr)")
-vlock=$(calc "$vhigh-($fhigh-$target)/$kv")
+high=$(open "$band" "$vmid")
+low=$(open "$band" "$vlow")
+[ -n "$high" ] && [ -n "$low" ] || { echo "open loop run failed" >&2; exit 1; }
+set -- $high $low
+kv=$(calc "($1-$3)/($2-$4)")
+vlock=$(calc "$vmid-($1-$target)*($vmid-$vlow)/($1-$3)")
+vddrlock=$(calc "$2-($1-$target)/$kv")
 k=$(calc "$kv/$target")
 
 # trim for a 3 MHz crossover, fc = icp r k fref / 2 pi, with a 1 uA unit
 trim=$(awk "BEGIN { t = 2*3.14159265*3e6/(7.5e3*$k*$fref)/1e-6 - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
-echo "band $band, lock near $vlock V, k $k per volt, trim $trim"
+echo "band $band, lock near vctrl $vlock V and vddr $vddrlock V, k $k per volt, trim $trim"
 
 # first divider edge with the reference held low
 simulate first
-params "$band" "$trim" "vlock=$vlock" "tref=1" "tsync=$tsync" "tstop=$(calc "$tsync+30e-9")"
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$tsync" "tstop=$(calc "$tsync+30e-9")"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
 cd "$dir"
 
 # closed loop with the reference leading by about 1 ns
 simulate closed
-params "$band" "$trim" "vlock=$vlock" "tref=$(calc "$first-$lead")" "tsync=$tsync" "tstop=$tstop"
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$tsync" "tstop=$tstop"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 "$measure" lock closed.txt --ref "v(ref)" --div "v(div)" --ring "v(ph0)" --vddr "v(vddr)" \
   --supply "i(vip)" --vdd "$vdd" --n "$n" --fref "$fref" --cycles 32 --kv "$kv" > lock.txt

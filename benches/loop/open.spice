@@ -7,7 +7,7 @@ rforce vforce vctrl 1
 .ic v(vddr)={vforce}
 .options method=trap
 .save v(ph0) v(vddr)
-.tran 5p {tstop}
+.tran 25p {tstop}
 .control
 set num_threads=1
 set wr_singlescale

@@ -10,16 +10,19 @@ fref=100e6
 n=8
 target=800e6
 lead=1e-9
-tsync=5e-9
-tstop=1.0e-6
+settle=100e-9
+tstop=1.1e-6
 started=$(date +%s)
 
 [ -x "$measure" ] || { echo "comring_measure is not built; run make first" >&2; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # run folder
-cp "$SIGNOFF_HEADER" "$dir/header.spice"
-cat "$SIGNOFF_NETLIST" circuits/comring_core.spice > "$dir/cells.spice"
+# the header and netlist may already sit in the run folder under other names
+cat "$SIGNOFF_HEADER" > "$dir/corner.spice.new"
+cat "$SIGNOFF_NETLIST" circuits/comring_core.spice > "$dir/circuit.spice.new"
+mv "$dir/corner.spice.new" "$dir/corner.spice"
+mv "$dir/circuit.spice.new" "$dir/circuit.spice"
 awk '/^\.subckt sky130_fd_sc_hd__clkbuf_(4|16) /, /^\.ends/' \
   "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$dir/standard_cells.spice"
 [ -s "$dir/standard_cells.spice" ] || { echo "clock buffer cells not found in the kit" >&2; exit 1; }
@@ -43,7 +46,7 @@ params() {
 simulate() {
   mkdir -p "$dir/$1"
   cd "$dir/$1"
-  for file in header.spice cells.spice standard_cells.spice fixture.spice open.spice closed.spice .spiceinit; do
+  for file in corner.spice circuit.spice standard_cells.spice fixture.spice open.spice closed.spice .spiceinit; do
     ln -sf "../$file" .
   done
 }
@@ -59,10 +62,10 @@ open() {
   echo "$frequency $vddr"
 }
 
-# preset band at each corner, the slowest band that reaches 800 MHz at vmid in the oscillator bench
+# preset band at each corner, the band nearest 800 MHz at vmid in the oscillator bench
 case $SIGNOFF_CORNER in
   tt) band=3 ;;
-  ss) band=0 ;;
+  ss) band=1 ;;
   ff) band=6 ;;
   *) echo "no preset band for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
@@ -83,16 +86,16 @@ k=$(calc "$kv/$target")
 trim=$(awk "BEGIN { t = 2*3.14159265*3e6/(7.5e3*$k*$fref)/1e-6 - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
 echo "band $band, lock near vctrl $vlock V and vddr $vddrlock V, k $k per volt, trim $trim"
 
-# first divider edge with the reference held low
+# first divider edge with the reference held low, after the regulator and ring have settled for 100 ns
 simulate first
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$tsync" "tstop=$(calc "$tsync+30e-9")"
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$(calc "$settle+30e-9")"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
 cd "$dir"
 
 # closed loop with the reference leading by about 1 ns
 simulate closed
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$tsync" "tstop=$tstop"
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$settle" "tstop=$tstop"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 "$measure" lock closed.txt --ref "v(ref)" --div "v(div)" --ring "v(ph0)" --vddr "v(vddr)" \
   --supply "i(vip)" --vdd "$vdd" --n "$n" --fref "$fref" --cycles 32 --kv "$kv" > lock.txt
@@ -105,3 +108,5 @@ echo "trim_code = $trim"
 echo "kring_per_v = $k"
 echo "initial_error_ps = $(awk 'NR == 1 { print $3 }' closed/trajectory.txt)"
 echo "loop_minutes = $(calc "($(date +%s)-$started)/60")"
+times > times.txt
+echo "loop_cpu_minutes = $(awk 'NR == 2 { split($1, user, /[ms]/); print user[1] + user[2]/60 }' times.txt)"

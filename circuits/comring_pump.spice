@@ -2,17 +2,17 @@
 
 * enable and trim inverters
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xt0p trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xt0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xt1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xt1n trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xt2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xt2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xt3p trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xt3n trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
-xt4p trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
-xt4n trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt0p trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt1n trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt3p trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt3n trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt4p trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xt4n trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cenb enb vss 10f
 ctrim0b trim0b vss 10f
 ctrim1b trim1b vss 10f
@@ -37,46 +37,46 @@ xcpd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * unit current from vdd over a replica of the filter resistor
 xdsw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider enable
 xdu0 dtop d1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu1 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu2 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu3 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu4 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu5 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu6 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu7 d7 d8 vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
-xdu8 d8 vref vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit, vref is vdd over ten
+xdu1 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu2 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu3 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu4 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu5 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu6 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu7 d7 d8 vss sky130_fd_pr__res_high_po_0p35 l=50
+xdu8 d8 vref vss sky130_fd_pr__res_high_po_0p35 l=50
 xdl vref vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm unit
 xotail otail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua tail
 xoinp oload vref otail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large area for offset
-xoinm gvi vx otail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large area for offset
+xoinm gvi vx otail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoloadd oload oload vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xoload gvi oload vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xoload gvi oload vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xocomp gvi vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, follower loop compensation
 xooff gvi enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the follower off
 xvi pu gvi vx vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower, gm/id 25 at 1 ua
 xrep0 vx r1 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep1 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep2 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep3 r3 r4 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep4 r4 r5 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep5 r5 r6 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep6 r6 r7 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep7 r7 r8 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep8 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep9 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep10 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep11 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep12 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep13 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep14 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep15 r15 r16 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep16 r16 r17 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep17 r17 r18 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep18 r18 r19 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep19 r19 r20 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep20 r20 r21 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep21 r21 r22 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xrep22 r22 vss vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
+xrep1 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep2 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep3 r3 r4 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep4 r4 r5 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep5 r5 r6 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep6 r6 r7 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep7 r7 r8 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep8 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep9 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep10 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep11 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep12 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep13 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep14 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep15 r15 r16 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep16 r16 r17 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep17 r17 r18 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep18 r18 r19 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep19 r19 r20 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep20 r20 r21 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep21 r21 r22 vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xrep22 r22 vss vss sky130_fd_pr__res_high_po_0p69 l=14.785
 xpu pu pu vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ two half units
 
 * trim legs of half a unit each
@@ -117,16 +117,16 @@ xsd2 vss up csd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * Every mirror idles near 2.2 uA so that its pole stays above 40 MHz. Both standing sinks
 * and sources copy one reference branch, so their corner drift cancels at out.
 xsref0 pstand nbias sref1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of four, 2.2 ua
-xsref1 sref1 nbias sref2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of four, 2.2 ua
-xsref2 sref2 nbias sref3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of four, 2.2 ua
-xsref3 sref3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of four, 2.2 ua
+xsref1 sref1 nbias sref2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsref2 sref2 nbias sref3 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsref3 sref3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpsd pstand pstand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standing reference, long for matching
 xpcopy nstand pstand vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as psd
 xnsd nstand nstand vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standing reference, long for matching
 xisb pb nstand vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as nsd
 xisd nd pstand vdd vdd sky130_fd_pr__pfet_01v8 w=4.06 l=4 ad=1.1774 as=1.1774 pd=8.7 ps=8.7 $ trimmed against the output cascode
 xpsoff pstand en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the standing reference
-xnsoff nstand enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the standing reference
+xnsoff nstand enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output mirrors, each input cascoded like its output
 xpa pam ga vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 39 ua with 0.2 v across at the window top
@@ -150,7 +150,7 @@ xnd2c ga vbnc nd2m vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58
 
 * mirror gates off
 xgaoff ga en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off in use
-xpboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off in use
-xgcoff gc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off in use
-xndoff nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off in use
+xpboff pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgcoff gc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xndoff nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

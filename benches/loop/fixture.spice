@@ -1,6 +1,6 @@
-* shared by the open and closed loop decks: supplies, codes, bias and loads around comring_core
-.include header.spice
-.include cells.spice
+* supplies, codes, bias and loads around comring_core, for the open and closed loop decks
+.include corner.spice
+.include circuit.spice
 .include standard_cells.spice
 .include params.spice
 

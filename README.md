@@ -1,0 +1,59 @@
+# comring
+
+comring is an integer-N charge-pump PLL for the PHY of a wide stacked-memory interface chip, built in SKY130 at 1.8 V ±5% for −40 to 125 °C. It multiplies a 100 MHz reference by N = 5 to 8 and delivers four quadrature phases at 500 to 800 MHz to the DQ and strobe serialisers. The ring oscillator runs from its own supply, which a regulator copies from the loop filter voltage, so the loop tunes the ring through its supply. The charge pump is of the complementary type (Huang and Wu, "The Design of a K-Band 0.8-V 9.2-mW Phase-Locked Loop", Section 2.3): NMOS and PMOS current-steering pairs switched by up, dn and their complements, so that the up and down currents are each the sum of a once-mirrored and a twice-mirrored current.
+
+```
+ ref ──► PFD ──up,upb,dn,dnb──► pump ──► filter ──vctrl──► regulator ──vddr──► ring (band[3:0])
+          ▲                      ▲ trim[4:0] ▲ preset        (OTA + PMOS pass)    │ 8 nodes
+          │                      │ ibias                                         ▼
+          └──── div ◄── divider (N = 5..8) ◄── restorers ──► ph0 ph90 ph180 ph270
+                    └── gated ring-cycle counter, count[8:0]
+```
+
+## Status
+
+The whole loop is built from transistors at the schematic level and locks at the typical corner from preset codes and a 1 ns phase error. The controller, the loop model, the pump layout and the driver are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | Function | Ports |
+|---|---|---|
+| comring_pfd | static CMOS phase-frequency detector with a reset delay | ref div up upb dn dnb vdd vss |
+| comring_pump | complementary current-steering pump, its bias, the V/R unit current and the 5-bit trim | ibias nbias up upb dn dnb trim4..trim0 en out vdd vss |
+| comring_filter | R = 7.5 kΩ, C1 = 42 pF, C2 = 0.6 pF, the preset ladder and switches | vctrl preset presethi en vdd vss |
+| comring_reg | five-transistor OTA and PMOS pass device | vctrl vddr nbias en vdd vss |
+| comring_ring | four pseudo-differential stages with latches and a 4-bit capacitor band | vddr band3..band0 p0 n0 p1 n1 p2 n2 p3 n3 vss |
+| comring_outbuf | level restorer from vddr swing to vdd swing and output driver | in inb out outb vdd vss |
+| comring_divider | TSPC programmable counter with retiming, and a 9-bit gated ring-cycle counter | clk nsel1 nsel0 sync gate div count8..count0 vdd vss |
+| comring_core | the analog top that connects the cells above | see circuits/comring_core.spice |
+
+The IP sinks ibias = 10 µA from the chip's reference. The ring and its band switches run from vddr. Every other block runs from vdd and vss. Stage 0 gives ph0 and ph180, stage 2 gives ph90 and ph270, stage 1 clocks the divider, and stage 3 carries a dummy restorer, so the eight ring nodes are loaded equally.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit for each block |
+| benches/ | signoff benches (oscillator, startup, quadrature, pfd_pump, divider, loop) and design runs in benches/design/ |
+| tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
+| measure/ | C++ measurement code of the transistor loop |
+| tests/ | tests of the measurement code |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | design review table, design failures and attempt records |
+
+## Use
+
+Two commands do all the set-up on a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the measurement code and runs the transistor loop at the typical corner (about 25 minutes on one core) |
+| `make check` | builds and runs the unit tests, runs `signoff run signoff/comring.toml` whole, and prints `signoff/pending` |
+| `make tables` | regenerates the kit tables |
+| `make design` | runs every design deck in benches/design/ at the typical corner |
+
+The project needs the `signoff` command, ngspice 45, g++ and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.

@@ -51,15 +51,19 @@ simulate() {
   done
 }
 
-# open BAND VCTRL: prints "frequency vddr" of the ring through the regulator
+# open BAND: prints "frequency vddr" at vmid and at vmid - 40 mV, the ring running through the regulator
+# each level is held long enough for the regulator to finish slewing at ss
 open() {
-  simulate "open_$1_$2"
-  params "$1" 16 "vforce=$2" "tref=1" "tsync=1" "tstop=30n"
+  simulate "open_$1"
+  params "$1" 16 "vhigh=$vmid" "vlow=$vlow" "tref=1" "tsync=1" "tstop=180n"
   ngspice -b open.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
-  frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 15e-9 | awk '/frequency_hz/ { print $3 }')
-  vddr=$("$measure" average open.txt --node "v(vddr)" --skip 15e-9 | awk '/average/ { print $3 }')
+  for window in "90e-9 120e-9" "150e-9 180e-9"; do
+    set -- $window
+    frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$1" --until "$2" | awk '/frequency_hz/ { print $3 }')
+    vddr=$("$measure" average open.txt --node "v(vddr)" --skip "$1" --until "$2" | awk '/average/ { print $3 }')
+    printf '%s %s ' "$frequency" "$vddr"
+  done
   cd "$dir"
-  echo "$frequency $vddr"
 }
 
 # preset band at each corner, the band nearest 800 MHz at vmid in the oscillator bench
@@ -73,10 +77,10 @@ esac
 # lock point and gain from two points below vmid
 vmid=$(calc "0.69*$vdd")
 vlow=$(calc "$vmid-0.04")
-high=$(open "$band" "$vmid")
-low=$(open "$band" "$vlow")
-[ -n "$high" ] && [ -n "$low" ] || { echo "open loop run failed" >&2; exit 1; }
-set -- $high $low
+points=$(open "$band")
+set -- $points
+[ $# -eq 4 ] || { echo "open loop run failed" >&2; exit 1; }
+fhigh=$1 flow=$3
 kv=$(calc "($1-$3)/($2-$4)")
 vlock=$(calc "$vmid-($1-$target)*($vmid-$vlow)/($1-$3)")
 vddrlock=$(calc "$2-($1-$target)/$kv")
@@ -91,7 +95,14 @@ simulate first
 params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$(calc "$settle+30e-9")"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
+held=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 80e-9 --until "$settle" | awk '/frequency_hz/ { print $3 }')
+[ -n "$first" ] && [ -n "$held" ] || { echo "first divider edge or held frequency not found" >&2; exit 1; }
 cd "$dir"
+
+# the held ring corrects the preset, which moves the first divider edge by well under 1% of a ring period
+vlock=$(calc "$vlock-($held-$target)*($vmid-$vlow)/($fhigh-$flow)")
+vddrlock=$(calc "$vddrlock-($held-$target)/$kv")
+echo "held at $(calc "$held/1e6") MHz, preset moved to vctrl $vlock V and vddr $vddrlock V"
 
 # closed loop with the reference leading by about 1 ns
 simulate closed

@@ -77,3 +77,34 @@ The plan was reviewed before design by readers who had only the specification an
      - serious
      - The latches carry 0.55 of the main inverters' drive, which makes the common-mode state unstable, and one latch device is 0.05 µm wider than its twin, so an exactly symmetric simulation also leaves that state.
      - Startup bench (exists), rows start_forced and start_ramp at tt, ss and ff, both end bands.
+
+Block runs
+----------
+
+Each block was run once at the typical corner for the findings above, on the schematic, and the other corners are given where they were run too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Run
+     - Finding
+     - Result
+   * - benches/design/ring_tuning.spice and the oscillator bench
+     - 3, 7 and case 11
+     - Fastest band at vmid 1218 MHz at tt, slowest 286 MHz. k at vmid 2.02 to 2.23 per volt at tt. Over the whole window the bands reach 156 MHz to 1673 MHz at tt, 124 to 1268 MHz at ss and 219 to 2230 MHz at ff, with at least 82% overlap.
+   * - benches/design/pump_pulse.spice and the pfd_pump bench
+     - 1 and 4
+     - Pulse-response pole 48 MHz on the up path and 66 MHz on the down path at trim 0. Net charge 0.18 fC a cycle at trim 0, leakage into vctrl 18 nA at 0.80·vdd at tt (43 nA at ss and ff), so the leakage budget of 10 nA is missed at the window's edges.
+   * - benches/design/reg_loop.spice, reg_psrr.spice, reg_noise.spice and reg_step.spice
+     - 8 (the regulator's pole in the loop)
+     - With the real ring as load the regulator's own phase margin is 84 to 87° at tt, 84 to 89° at ss and 83 to 86° at ff. Its closed-loop bandwidth is 36 to 68 MHz at tt and falls to 26 MHz at ss at light load, against the 60 MHz budget. PSRR at 1 MHz is 49.5 dB at vmid and 42.9 dB at the window's top with the fastest band, against 46 dB. Input noise is 14.6 nV/√Hz at 1 MHz against 8 nV/√Hz. These budgets move to the loop model, which takes the measured figures.
+   * - Divider bench
+     - 3 and case 12
+     - At 1750, 1300 and 2300 MHz at tt, ss and ff, above the fastest band at the window's top (1673, 1268 and 2230 MHz), every ratio from N = 5 to 8 was right and two consecutive gated counts both read 64. The design run divider_fmax at tt found N = 8 and the counter still right up to 1900 MHz.
+   * - benches/design/pfd_reset.spice
+     - 4
+     - Reset pulse 195 ps at tt, 249 ps at ss and 152 ps at ff, inside 150 to 250 ps. Skew between up and upb 2.1 ps at tt and 3.8 ps at ff, and 12.1 ps at ss against the 5 ps budget.
+   * - Transistor loop (loop bench)
+     - 10
+     - LOOP_FIGURES

@@ -17,9 +17,9 @@ const char* usage =
     "usage:\n"
     "  comring_measure lock FILE --ref COL --div COL --ring COL --vddr COL --supply COL --vdd V --n N\n"
     "                  [--fref HZ] [--cycles C] [--kv HZ_PER_V]\n"
-    "  comring_measure frequency FILE --node COL --threshold V [--skip SECONDS]\n"
+    "  comring_measure frequency FILE --node COL --threshold V [--skip SECONDS] [--until SECONDS]\n"
     "  comring_measure trajectory FILE --ref COL --div COL --vdd V [--fref HZ]\n"
-    "  comring_measure average FILE --node COL [--skip SECONDS]\n"
+    "  comring_measure average FILE --node COL [--skip SECONDS] [--until SECONDS]\n"
     "  comring_measure first-edge FILE --node COL --threshold V\n";
 
 struct UsageError : MeasureError {
@@ -161,19 +161,29 @@ int lock(const std::string& path, const Options& options)
     return 0;
 }
 
+// from --skip to --until, which defaults to the end of the record
+Window span(const std::vector<double>& time, const Options& options)
+{
+    double skip = options.number("skip");
+    double until = options.has("until") ? options.number("until") : time.back();
+    if (!(skip >= time.front() && until <= time.back() && skip < until))
+        throw MeasureError("the window from the skip to the end lies outside the record or is empty");
+    return Window{skip, until};
+}
+
 int frequency(const std::string& path, const Options& options)
 {
     double threshold = options.number("threshold");
-    double skip = options.number("skip");
 
     Waveforms waveforms = read_wrdata(path);
+    Window window = span(waveforms.time(), options);
     auto edges = rising_crossings(waveforms.time(), waveforms.column(options.text("node")), threshold);
     std::vector<double> kept;
     for (double edge : edges)
-        if (edge >= skip)
+        if (window.contains(edge))
             kept.push_back(edge);
     if (kept.size() < 3)
-        throw MeasureError(std::to_string(kept.size()) + " rising crossings after the skip, at least 3 needed");
+        throw MeasureError(std::to_string(kept.size()) + " rising crossings in the window, at least 3 needed");
 
     print({{"frequency_hz", (kept.size() - 1) / (kept.back() - kept.front())}});
     return 0;
@@ -181,14 +191,9 @@ int frequency(const std::string& path, const Options& options)
 
 int average_value(const std::string& path, const Options& options)
 {
-    double skip = options.number("skip");
-
     Waveforms waveforms = read_wrdata(path);
     const auto& time = waveforms.time();
-    if (!(skip >= time.front() && skip < time.back()))
-        throw MeasureError("the skip lies outside the record");
-
-    print({{"average", average(time, waveforms.column(options.text("node")), Window{skip, time.back()})}});
+    print({{"average", average(time, waveforms.column(options.text("node")), span(time, options))}});
     return 0;
 }
 
@@ -249,11 +254,11 @@ int main(int count, char** arguments)
             return lock(path, Options(rest, options, {"ref", "div", "ring", "vddr", "supply", "vdd", "n"},
                                       {{"fref", "100e6"}, {"cycles", "32"}, {"kv", ""}}));
         if (command == "frequency")
-            return frequency(path, Options(rest, options, {"node", "threshold"}, {{"skip", "0"}}));
+            return frequency(path, Options(rest, options, {"node", "threshold"}, {{"skip", "0"}, {"until", ""}}));
         if (command == "trajectory")
             return trajectory(path, Options(rest, options, {"ref", "div", "vdd"}, {{"fref", "100e6"}}));
         if (command == "average")
-            return average_value(path, Options(rest, options, {"node"}, {{"skip", "0"}}));
+            return average_value(path, Options(rest, options, {"node"}, {{"skip", "0"}, {"until", ""}}));
         if (command == "first-edge")
             return first_edge(path, Options(rest, options, {"node", "threshold"}, {}));
         throw UsageError("unknown command '" + command + "'");

@@ -405,6 +405,38 @@ std::string regulated_average()
     return near(run("average " + quote(path) + " --node 'v(vddr)' --skip 40e-9"), "average", 1.25, 1e-4);
 }
 
+std::string average_window()
+{
+    auto path = folder / "average_window.txt";
+    write_wrdata(path, {"v(vddr)"}, sample_times(100e-9, 13), {[](double time) {
+                     return time < 60e-9 ? 1.20 + 0.01 * std::sin(2 * pi * 100e6 * time) : 1.16;
+                 }});
+    return near(run("average " + quote(path) + " --node 'v(vddr)' --skip 20e-9 --until 60e-9"), "average", 1.20, 1e-4) +
+           near(run("average " + quote(path) + " --node 'v(vddr)' --skip 70e-9"), "average", 1.16, 1e-6);
+}
+
+std::string frequency_window()
+{
+    auto first = edge_times(40, 1e-9, 1.25e-9);
+    auto second = edge_times(40, 52e-9, 1.3e-9);
+    Signal early = pulses(first, 0.625e-9);
+    Signal late = pulses(second, 0.65e-9);
+    auto path = folder / "frequency_window.txt";
+    write_wrdata(path, {"v(node)"}, sample_times(105e-9, 19),
+                 {[=](double time) { return time < 51e-9 ? early(time) : late(time); }});
+    return near(run("frequency " + quote(path) + " --node 'v(node)' --threshold 0.9 --skip 5e-9 --until 45e-9"),
+                "frequency_hz", 800e6, 1e3) +
+           near(run("frequency " + quote(path) + " --node 'v(node)' --threshold 0.9 --skip 55e-9"), "frequency_hz",
+                1 / 1.3e-9, 1e3);
+}
+
+std::string window_reversed()
+{
+    auto path = folder / "window_reversed.txt";
+    write_wrdata(path, {"v(vddr)"}, sample_times(100e-9, 13), {[](double) { return 1.0; }});
+    return fails(run("average " + quote(path) + " --node 'v(vddr)' --skip 60e-9 --until 40e-9"));
+}
+
 std::string average_outside()
 {
     auto path = folder / "average_outside.txt";
@@ -487,6 +519,9 @@ int main(int count, char** arguments)
         {"phase_trajectory", phase_trajectory},
         {"regulated_average", regulated_average},
         {"average_outside", average_outside},
+        {"average_window", average_window},
+        {"frequency_window", frequency_window},
+        {"window_reversed", window_reversed},
         {"divider_first_edge", divider_first_edge},
         {"divider_silent", divider_silent},
     };

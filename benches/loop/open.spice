@@ -1,10 +1,10 @@
 comring open loop frequency
 .include fixture.spice
 
-* vctrl held by the bench, the loop open
-vforce vforce 0 {vforce}
+* vctrl held by the bench, the loop open, one step after the regulator has settled
+vforce vforce 0 pwl(0 {vhigh} 80n {vhigh} 81n {vlow})
 rforce vforce vctrl 1
-.ic v(vddr)={vforce}
+.ic v(vddr)={vhigh}
 .options method=trap
 .save v(ph0) v(vddr)
 .tran 25p {tstop}

@@ -67,3 +67,9 @@ The first loop deck forced 5 ps steps and ran about 16 ns a minute, so 1.5 µs w
 
 ## Regulator slewing at the start of the loop run
 At ss the closed loop started with vddr preset by an initial condition, and vddr fell from 1.19 V to 0.61 V before recovering after about 50 ns, because the regulator's OTA slews its 7.2 pF gate capacitor at about 12 V/µs once the ring starts drawing current. The divider edges that followed were 27 ns apart and the trajectory lost its pairing. The loop bench now holds the divider and the reference for 100 ns after the start, as the CLOSE state will, and only then releases them.
+
+## Lock point estimated before the regulator settled
+The loop bench estimated the lock voltage from two 30 ns open-loop runs, but at ss the regulator needs about 50 ns to bring vddr up, so both points were taken during its slew. The preset vctrl was then 11 mV below the real lock point, the phase error grew to 1240 ps before it turned, and after 1.1 µs it was still 167 ps. The open-loop run now lasts 130 ns, holds vmid for 80 ns and then steps 40 mV down, and the frequency and vddr are averaged over the last 30 ns of each level.
+
+## Lock point still off at ss after the longer open-loop run
+With 30 ns levels the open-loop estimate at ss still put the preset 5 mV above the lock point, because the regulator needs about 80 ns there, and the phase error swung to −412 ps and was 101 ps after 1.1 µs. The open-loop levels now last 120 and 60 ns, and the first pass of the closed deck, which holds the divider for 100 ns anyway, measures the ring over its last 20 ns and moves the preset by the remaining frequency error before the closed run.

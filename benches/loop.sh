@@ -1,5 +1,4 @@
 #!/bin/sh
-# transistor loop at one corner: lock point from the open loop, then the closed loop from a phase error
 set -eu
 
 root=$(pwd)
@@ -90,19 +89,24 @@ k=$(calc "$kv/$target")
 trim=$(awk "BEGIN { t = 2*3.14159265*3e6/(7.5e3*$k*$fref)/1e-6 - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
 echo "band $band, lock near vctrl $vlock V and vddr $vddrlock V, k $k per volt, trim $trim"
 
-# first divider edge with the reference held low, after the regulator and ring have settled for 100 ns
+# ring held for 100 ns with the divider and reference, as CLOSE holds them, to correct the preset
+simulate held
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$settle"
+ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
+held=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 80e-9 | awk '/frequency_hz/ { print $3 }')
+[ -n "$held" ] || { echo "held ring frequency not found" >&2; exit 1; }
+cd "$dir"
+vlock=$(calc "$vlock-($held-$target)*($vmid-$vlow)/($fhigh-$flow)")
+vddrlock=$(calc "$vddrlock-($held-$target)/$kv")
+echo "held at $(calc "$held/1e6") MHz, preset moved to vctrl $vlock V and vddr $vddrlock V"
+
+# first divider edge from the corrected preset, the reference still held low
 simulate first
 params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$(calc "$settle+30e-9")"
 ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
 first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
-held=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 80e-9 --until "$settle" | awk '/frequency_hz/ { print $3 }')
-[ -n "$first" ] && [ -n "$held" ] || { echo "first divider edge or held frequency not found" >&2; exit 1; }
+[ -n "$first" ] || { echo "first divider edge not found" >&2; exit 1; }
 cd "$dir"
-
-# the held ring corrects the preset, which moves the first divider edge by well under 1% of a ring period
-vlock=$(calc "$vlock-($held-$target)*($vmid-$vlow)/($fhigh-$flow)")
-vddrlock=$(calc "$vddrlock-($held-$target)/$kv")
-echo "held at $(calc "$held/1e6") MHz, preset moved to vctrl $vlock V and vddr $vddrlock V"
 
 # closed loop with the reference leading by about 1 ns
 simulate closed

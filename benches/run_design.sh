@@ -1,5 +1,4 @@
 #!/bin/sh
-# run one design deck at one corner: benches/run_design.sh benches/design/NAME.spice [tt|ss|ff]
 set -eu
 deck=$1
 corner=${2:-tt}

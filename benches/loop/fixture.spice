@@ -1,4 +1,3 @@
-* supplies, codes, bias and loads around comring_core, for the open and closed loop decks
 .include corner.spice
 .include circuit.spice
 .include standard_cells.spice

@@ -26,12 +26,12 @@ The plan was reviewed before design by readers who had only the specification an
      - Coverage was set at the window's edges while the band search runs at vmid. At ss, N = 8, the fastest band gave 429 to 637 MHz at vmid, so calibration failed or locked at the top of the window.
      - serious
      - Coverage is set at vmid at every corner, and the divider and counter count right with vctrl at the pump's compliance limit.
-     - Oscillator bench (exists), rows coverage_fast_vmid and coverage_slow_vmid: fastest band at vmid 1220, 943 and 1640 MHz and slowest 286, 205 and 424 MHz at tt, ss and ff. Divider bench (exists) at the ring's highest frequency at every corner.
+     - Oscillator bench (exists), rows coverage_fast_vmid and coverage_slow_vmid: fastest band at vmid 1220, 941 and 1640 MHz and slowest 286, 205 and 424 MHz at tt, ss and ff. Divider bench (exists) at the ring's highest frequency at every corner.
    * - 4
      - The lock rows measure the raw ref-to-div time. At ss, 125 °C, leakage, skew and mismatch gave 57.5 ps, and a net charge of 2 fC a cycle gave 250 ps at 8 µA.
      - serious
      - The static error is designed to 25 ps at every code: net charge 0.2 fC a cycle, leakage into vctrl 10 nA at 125 °C with the preset switches, skew 5 ps.
-     - pfd_pump bench (exists), nominal: net charge 0.18, 0.06 and 0.38 fC a cycle at trim 0 and leakage 18, 43 and 44 nA at the window's edges, at tt, ss and ff. Both miss the budget at the window's edges, and the static error row misses under mismatch; see the pending list. The lock error at ss with the lowest trim forced comes with the corner runs of the loop.
+     - pfd_pump bench (exists), nominal: net charge 0.18, 0.06 and 0.38 fC a cycle at trim 0 and leakage 18, 43 and 44 nA at the window's edges, at tt, ss and ff. Both miss the budget at the window's edges, and the static error row misses under mismatch (up to 1439 ps over eight samples at ff); see the pending list. The lock error at ss with the lowest trim forced comes with the corner runs of the loop.
    * - 5
      - The preset stayed at vhi after TRIM, so the loop was released far from lock and locked 4.9 to 5.65 µs after reset at ff.
      - serious
@@ -92,7 +92,7 @@ Each block was run once at the typical corner for the findings above, on the sch
      - Result
    * - benches/design/ring_tuning.spice and the oscillator bench
      - 3, 7 and case 11
-     - Fastest band at vmid 1218 MHz at tt, slowest 286 MHz. k at vmid 2.02 to 2.23 per volt at tt. Over the whole window the bands reach 156 MHz to 1673 MHz at tt, 124 to 1268 MHz at ss and 219 to 2230 MHz at ff, with at least 82% overlap.
+     - Fastest band at vmid 1218 MHz at tt, slowest 286 MHz. k at vmid 2.02 to 2.23 per volt at tt. Over the whole window the bands reach 156 MHz to 1673 MHz at tt, 123 to 1268 MHz at ss and 219 to 2230 MHz at ff, with at least 82.5% overlap.
    * - benches/design/pump_pulse.spice and the pfd_pump bench
      - 1 and 4
      - Pulse-response pole 48 MHz on the up path and 66 MHz on the down path at trim 0. Net charge 0.18 fC a cycle at trim 0, leakage into vctrl 18 nA at 0.80·vdd at tt (43 nA at ss and ff), so the leakage budget of 10 nA is missed at the window's edges.
@@ -107,4 +107,4 @@ Each block was run once at the typical corner for the findings above, on the sch
      - Reset pulse 195 ps at tt, 249 ps at ss and 152 ps at ff, inside 150 to 250 ps. Skew between up and upb 2.1 ps at tt and 3.8 ps at ff, and 12.1 ps at ss against the 5 ps budget.
    * - Transistor loop (loop bench)
      - 10
-     - LOOP_FIGURES
+     - From a reference lead of 0.80 to 0.86 ns the loop settles to 13.8, 32.5 and 24.3 ps over its last 32 reference cycles at tt, ss and ff, with the ring count exact, 4.38 mW at tt and a reference spur of −57.2 dBc at worst. One corner takes 22 to 28 minutes of CPU (loop_cpu_minutes in the log).

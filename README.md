@@ -12,34 +12,34 @@ comring is an integer-N charge-pump PLL for the PHY of a wide stacked-memory int
 
 ## Status
 
-The whole loop is built from transistors at the schematic level and locks at the typical corner from preset codes and a 1 ns phase error. The controller, the loop model, the pump layout and the driver are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors at the schematic level and locks at the typical, slow and fast corners from preset codes and a phase error of about 1 ns. The controller, the loop model, the pump layout and the driver are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). Each names the signoff bench that made it. The transistor loop runs comring_core at N = 8 from a preset band and trim, with vctrl preset near the lock point and the reference leading by about 1 ns; a figure of the loop is taken over its last 32 reference cycles.
+Every figure below comes from the schematic (no block is drawn yet), with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). Each names the signoff bench that made it, in the `signoff run` of `make check` unless stated. The transistor loop runs comring_core at N = 8 from a preset band and trim, with vctrl preset near the lock point and the reference leading by 0.80 to 0.86 ns at the PFD. It settles within 1 µs and holds for the last 32 reference cycles, over which its figures are taken. One corner takes 22 to 28 minutes of CPU.
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
-| Output range, lowest | at most 500 MHz | 156, 124, 219 MHz at tt, ss, ff | oscillator bench | met |
+| Output range, lowest | at most 500 MHz | 156, 123, 219 MHz at tt, ss, ff | oscillator bench | met |
 | Output range, highest | at least 800 MHz | 1673, 1268, 2230 MHz | oscillator bench | met |
-| Band overlap | at least 10% | 86.7, 82.3, 89.5% | oscillator bench | met |
-| Reference spur | at most −32 dBc | LOOP_SPUR | loop bench | met with the schematic pump; the extracted pump is pending |
-| Static phase error with mismatch | at most 100 ps | 9.6, 3.2, 23.9 ps nominal; 31.5 to 258.6 ps over eight samples at tt | pfd_pump bench | missed |
-| Power at 800 MHz | at most 9 mW | LOOP_POWER at tt | loop bench | met |
-| Lock at the typical corner | at most 50 ps | LOOP_TT | loop bench, tt | met |
-| Lock at every corner | at most 50 ps | LOOP_CORNERS | loop bench | LOOP_CORNER_STATUS |
+| Band overlap | at least 10% | 87.0, 82.5, 89.5% | oscillator bench | met |
+| Reference spur | at most −32 dBc | −57.2, −64.0, −60.6 dBc at tt, ss, ff | loop bench | met with the schematic pump; the extracted pump is pending |
+| Static phase error with mismatch | at most 100 ps | 9.6, 3.2, 23.9 ps nominal (pfd_pump bench under signoff sim); 18.6 to 880, 15.7 to 531 and 44 to 1439 ps over eight samples at tt, ss, ff | pfd_pump bench | missed |
+| Power at 800 MHz | at most 9 mW | 4.38 mW at tt | loop bench | met |
+| Lock at the typical corner | at most 50 ps | 13.8 ps | loop bench, tt | met |
+| Lock at every corner | at most 50 ps | 13.8, 32.5, 24.3 ps at tt, ss, ff | loop bench | met |
 | Ring cycles against 32·N | 0 | 0 at tt, ss and ff | loop bench | met |
-| Quadrature spacing (stretch) | at most 3° | 0.15° nominal; 0.71 to 12.41° over eight samples at tt | quadrature bench | missed |
+| Quadrature spacing (stretch) | at most 3° | 0.15° nominal (a design run of the quadrature deck); 0.71 to 12.41° over eight samples at tt | quadrature bench | missed |
 | Supply-induced jitter, random jitter, bandwidth, phase margin, lock time | see the specification | not measured | loop model, not built | pending |
 | Model agreement | at most 20% | not measured | loop model, not built | pending |
 
-The project adds rows of its own: the fastest band at vmid is at least 840 MHz and the slowest at most 475 MHz at every corner (1220, 943, 1640 MHz and 286, 205, 424 MHz), k at vmid lies within 1.0 to 3.0 per volt (1.92 to 2.23), the ring starts from the common-mode state 11, 00, 11, 00 and from a discharged start in both end bands (startup bench), and the divider divides by 5 to 8 and counts two consecutive gates right at the ring's highest frequency (divider bench at 1750, 1300 and 2300 MHz).
+The project adds rows of its own: the fastest band at vmid is at least 840 MHz and the slowest at most 475 MHz at every corner (1220, 941, 1640 MHz and 286, 205, 424 MHz), k at vmid lies within 1.0 to 3.0 per volt (1.92 to 2.23), the ring starts from the common-mode state 11, 00, 11, 00 and from a discharged start in both end bands (startup bench), and the divider divides by 5 to 8 and counts two consecutive gates right at the ring's highest frequency (divider bench at 1750, 1300 and 2300 MHz).
 
 Random jitter will be an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ![ring tuning at tt](doc/plots/tuning_tt.png) ![lock at tt](doc/plots/lock_tt.png)
 
-The plots are drawn by doc/plots/plot.py from the oscillator and loop benches at tt.
+The plots are generated files, drawn by doc/plots/plot.py from the oscillator and loop benches at tt of the `signoff run` in `make check`.
 
 ## Blocks
 

@@ -73,3 +73,6 @@ The loop bench estimated the lock voltage from two 30 ns open-loop runs, but at 
 
 ## Lock point still off at ss after the longer open-loop run
 With 30 ns levels the open-loop estimate at ss still put the preset 5 mV above the lock point, because the regulator needs about 80 ns there, and the phase error swung to −412 ps and was 101 ps after 1.1 µs. The open-loop levels now last 120 and 60 ns, and the first pass of the closed deck, which holds the divider for 100 ns anyway, measures the ring over its last 20 ns and moves the preset by the remaining frequency error before the closed run.
+
+## Preset correction moved the reference lead
+Moving the preset after the held pass shifted the ring's phase at the divider's release, because the ring runs 100 ns before it, so the reference led by 213 ps at ss and lagged by 259 ps at ff instead of leading by 1 ns. The loop bench now finds the first divider edge in a second held pass from the corrected preset.

@@ -16,8 +16,7 @@ started=$(date +%s)
 [ -x "$measure" ] || { echo "comring_measure is not built; run make first" >&2; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
-# run folder
-# the header and netlist may already sit in the run folder under other names
+# run folder, whose header and netlist may already sit there under other names
 cat "$SIGNOFF_HEADER" > "$dir/corner.spice.new"
 cat "$SIGNOFF_NETLIST" circuits/comring_core.spice > "$dir/circuit.spice.new"
 mv "$dir/corner.spice.new" "$dir/corner.spice"
@@ -28,7 +27,7 @@ awk '/^\.subckt sky130_fd_sc_hd__clkbuf_(4|16) /, /^\.ends/' \
 cp benches/loop/fixture.spice benches/loop/open.spice benches/loop/closed.spice "$dir/"
 echo "set num_threads=1" > "$dir/.spiceinit"
 
-# params BAND TRIM VALUES...: writes params.spice in the current folder
+# params BAND TRIM VALUES... writes params.spice in the current folder
 params() {
   band=$1 trim=$2
   shift 2
@@ -41,7 +40,7 @@ params() {
   } > params.spice
 }
 
-# simulate NAME DECK: one folder a run
+# simulate NAME: one folder a run
 simulate() {
   mkdir -p "$dir/$1"
   cd "$dir/$1"

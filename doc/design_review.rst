@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the specification and the plan. Each finding below is a failing case that they worked by hand, the fix that the plan took, and the test or run that covers it now or will cover it. A second review of the plan added cases 11 to 13. Figures come from the runs named beside them, on the schematic at the typical corner unless stated.
+The plan was reviewed before design against the specification alone. Each finding below is a failing case worked by hand through the plan, with the fix that the plan took and the test or run that covers it now or will cover it. A second review of the plan added cases 11 to 13. Figures come from the runs named beside them, on the schematic at the typical corner unless stated.
 
 .. list-table::
    :header-rows: 1

@@ -24,12 +24,12 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | Output range, highest | at least 800 MHz | 1673, 1268, 2230 MHz | oscillator bench | met |
 | Band overlap | at least 10% | 87.0, 82.5, 89.5% | oscillator bench | met |
 | Reference spur | at most −32 dBc | −57.2, −64.0, −60.6 dBc at tt, ss, ff | loop bench | met with the schematic pump; the extracted pump is pending |
-| Static phase error with mismatch | at most 100 ps | 9.6, 3.2, 23.9 ps nominal (pfd_pump bench under signoff sim); 18.6 to 880, 15.7 to 531 and 44 to 1439 ps over eight samples at tt, ss, ff | pfd_pump bench | missed |
+| Static phase error with mismatch | at most 100 ps | 9.6, 3.2, 23.9 ps nominal (pfd_pump deck in scratch runs with the same models); 18.6 to 880, 15.7 to 531 and 44 to 1439 ps over eight samples at tt, ss, ff | pfd_pump bench | missed |
 | Power at 800 MHz | at most 9 mW | 4.38 mW at tt | loop bench | met |
 | Lock at the typical corner | at most 50 ps | 13.8 ps | loop bench, tt | met |
 | Lock at every corner | at most 50 ps | 13.8, 32.5, 24.3 ps at tt, ss, ff | loop bench | met |
 | Ring cycles against 32·N | 0 | 0 at tt, ss and ff | loop bench | met |
-| Quadrature spacing (stretch) | at most 3° | 0.15° nominal (a design run of the quadrature deck); 0.71 to 12.41° over eight samples at tt | quadrature bench | missed |
+| Quadrature spacing (stretch) | at most 3° | 0.15° nominal at 743 MHz (a scratch run of an earlier version of the quadrature deck); 0.71 to 12.41° over eight samples at tt | quadrature bench | missed |
 | Supply-induced jitter, random jitter, bandwidth, phase margin, lock time | see the specification | not measured | loop model, not built | pending |
 | Model agreement | at most 20% | not measured | loop model, not built | pending |
 

@@ -33,7 +33,7 @@ Uncascoded L = 0.5 mirrors gave ratio errors of 4 to 8% from drain voltage diffe
 Standing currents scaled by length ratio from nbias and pbias drifted by ±275 nA between ss and ff. They now come from one reference branch copied 1:1 into both sides, which leaves −7 to −22 nA at vmid.
 
 ## Pump idle mismatch against the pulse pole
-A pulse pole of 40 MHz at ss needs about 2 µA idling in each output mirror, and the mismatch of that idle current (σ about 200 nA into vctrl) gives up to 259 ps of static phase error over eight samples at tt. Lowering the idle current trades the pole for the error, and follower-driven mirrors rang. Not fixed; the row is pending and the attempt is recorded in doc/attempts.
+A pulse pole of 40 MHz at ss needs about 2 µA idling in each output mirror, and the mismatch of that idle current (σ about 200 nA into vctrl) gives up to 880 ps of static phase error over eight samples at tt and up to 1439 ps at ff (pfd_pump bench in the signoff run of make check). Lowering the idle current trades the pole for the error, and follower-driven mirrors rang. Not fixed; the row is pending and the attempt is recorded in doc/attempts.
 
 ## Pump leakage at the window's edges
 The output cascodes lose headroom at the window's edges, so the idle current into vctrl reaches 18 nA at tt and 43 nA at ss and ff against 10 nA. Not fixed.

@@ -5,11 +5,12 @@ CONFIG := signoff/comring.toml
 all: loop
 
 include measure/measure.mk
+include rtl/rtl.mk
 
 loop: measure
 	signoff sim $(CONFIG) loop --corner tt
 
-test: test-measure
+test: test-measure rtl-lint
 
 check: test measure
 	status=0; signoff run $(CONFIG) || status=$$?; \

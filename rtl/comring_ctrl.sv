@@ -39,11 +39,14 @@ module comring_ctrl (
   localparam logic [4:0] SyncLatencyCycles = 5'd2;
   localparam logic [3:0] LockGoodWindows   = 4'd10;
 
-  // offset servo, windows of 1024 cycles, one in 64 judged while holding
-  localparam int unsigned        ServoWindowBits = 10;
-  localparam int unsigned        ServoHoldBits   = 6;
-  localparam logic signed [11:0] ServoThreshold  = 12'sd512;
-  localparam logic signed [6:0]  ServoLimit      = 7'sd63;
+  // offset servo, lengths in reference cycles
+  localparam logic [10:0]        SeekWindowCycles     = 11'd256;
+  localparam logic [10:0]        HoldWindowCycles     = 11'd1024;
+  localparam logic [10:0]        BlankingCycles       = 11'd128;
+  localparam logic signed [11:0] SeekThreshold        = 12'sd128;
+  localparam logic signed [11:0] HoldThreshold        = 12'sd512;
+  localparam logic [9:0]         ProbeIntervalWindows = 10'd512;
+  localparam logic signed [7:0]  ServoLimit           = 8'sd63;
 
   // trim = clamp(round(TrimGain * tap count / count rise) - TrimBase, 0, 31)
   localparam logic [10:0] TrimGain     = 11'd1065;
@@ -51,7 +54,10 @@ module comring_ctrl (
   localparam logic [5:0]  TrimBase     = 6'd8;
   localparam logic [5:0]  TrimLimit    = 6'd31;
   localparam logic [5:0]  QuotientBits = 6'd6;
-  localparam logic [15:0] MissPercent  = 16'd12;
+
+  // Half the widest band step at vmid (19.5%) plus one count of the 8-cycle
+  // search at N = 5 and one of the 32-cycle count, rounded up.
+  localparam logic [15:0] MissPercent = 16'd13;
 
   typedef enum logic [3:0] {
     StateOff      = 4'd0,
@@ -75,10 +81,10 @@ module comring_ctrl (
   } step_e;
 
   typedef enum logic [1:0] {
-    MoveNone   = 2'd0,
-    MoveSource = 2'd1,
-    MoveSink   = 2'd2
-  } move_e;
+    ServoSeek  = 2'd0,
+    ServoHold  = 2'd1,
+    ServoProbe = 2'd2
+  } servo_state_e;
 
   logic reset_n;
 
@@ -86,7 +92,7 @@ module comring_ctrl (
   logic [1:0] nsel_q;
   logic [3:0] band_override_q;
   logic [4:0] trim_override_q;
-  logic [6:0] offset_override_q;
+  logic [6:0] offset_written_q;
 
   state_e     state_q, state_d;
   step_e      step_q, step_d;
@@ -104,6 +110,7 @@ module comring_ctrl (
   logic       lost_q, caldone_q, calfail_q;
 
   logic signed [6:0] servo_code_q;
+  logic              servo_enable_d;
 
   // reset synchroniser
   logic [1:0] reset_sync_q;
@@ -119,15 +126,17 @@ module comring_ctrl (
   assign reset_n = reset_sync_q[1];
 
   // register port
-  logic write_enable, control_write, calibrate;
+  logic write_enable, control_write, offset_write, calibrate;
   logic [15:0] read_data;
 
   assign write_enable  = psel && penable && pwrite;
   assign control_write = write_enable && (paddr == 3'd0);
+  assign offset_write  = write_enable && (paddr == 3'd3);
 
-  assign en_d      = control_write ? pwdata[0] : en_q;
-  assign calibrate = control_write && pwdata[0]
-                     && (pwdata[1] || !en_q || (pwdata[3:2] != nsel_q));
+  assign en_d           = control_write ? pwdata[0] : en_q;
+  assign servo_enable_d = control_write ? pwdata[5] : servo_enable_q;
+  assign calibrate      = control_write && pwdata[0]
+                          && (pwdata[1] || !en_q || (pwdata[3:2] != nsel_q));
 
   always_ff @(posedge refclk or negedge reset_n) begin
     if (!reset_n) begin
@@ -137,7 +146,7 @@ module comring_ctrl (
       servo_enable_q    <= 1'b1;
       band_override_q   <= '0;
       trim_override_q   <= '0;
-      offset_override_q <= '0;
+      offset_written_q  <= '0;
     end else if (write_enable) begin
       unique case (paddr)
         3'd0: begin
@@ -148,7 +157,7 @@ module comring_ctrl (
         end
         3'd1:    band_override_q   <= pwdata[3:0];
         3'd2:    trim_override_q   <= pwdata[4:0];
-        3'd3:    offset_override_q <= pwdata[6:0];
+        3'd3:    offset_written_q  <= pwdata[6:0];
         default: ;
       endcase
     end
@@ -162,7 +171,7 @@ module comring_ctrl (
       3'd0:    read_data = {10'd0, servo_enable_q, auto_q, nsel_q, 1'b0, en_q};
       3'd1:    read_data = {4'd0, band, 4'd0, band_override_q};
       3'd2:    read_data = {3'd0, trim, 3'd0, trim_override_q};
-      3'd3:    read_data = {1'b0, offset, 1'b0, offset_override_q};
+      3'd3:    read_data = {1'b0, offset, 1'b0, offset_written_q};
       3'd4:    read_data = {4'd0, state_q, 3'd0, tap_q, calfail_q, caldone_q, lost_q,
                             state_q == StateLocked};
       3'd5:    read_data = {7'd0, count_middle_q};
@@ -637,95 +646,192 @@ module comring_ctrl (
   end
 
   // offset servo
-  logic [ServoWindowBits-1:0] servo_timer_q;
-  logic [ServoHoldBits-1:0]   servo_hold_count_q;
-  logic signed [11:0]         servo_sum_q, servo_sum_next;
-  logic signed [6:0]          servo_code_d;
-  logic                       servo_holding_q, servo_holding_d;
-  move_e                      servo_last_q, servo_last_d, servo_move;
-  logic                       servo_running, servo_window_end, servo_judged;
+  servo_state_e       servo_state_q, servo_state_d;
+  logic signed [6:0]  servo_code_d, servo_written_code, code_in_use;
+  logic signed [1:0]  servo_last_q, servo_last_d;
+  logic signed [1:0]  servo_side_q, servo_side_d;
+  logic signed [1:0]  servo_verdict;
+  logic [8:0]         servo_windows_q, servo_windows_d;
+  logic [9:0]         servo_timer_q;
+  logic               servo_blanking_q;
+  logic signed [11:0] servo_sum_q, servo_sum_next, servo_threshold;
+  logic               servo_running, servo_run_d, servo_window_end, servo_changed;
+
+  function automatic logic servo_fits(logic signed [6:0] code, logic signed [1:0] direction);
+    logic signed [7:0] target;
+    target = 8'(code) + 8'(direction);
+    return (target <= ServoLimit) && (target >= -ServoLimit);
+  endfunction
+
+  function automatic logic [9:0] window_last(servo_state_e state);
+    return (state == ServoSeek) ? 10'(SeekWindowCycles - 11'd1) : 10'(HoldWindowCycles - 11'd1);
+  endfunction
 
   assign servo_running    = (state_q == StateLocked) && servo_enable_q;
-  assign servo_window_end = &servo_timer_q;
-  assign servo_judged     = !servo_holding_q || (&servo_hold_count_q);
+  assign servo_run_d      = (state_d == StateLocked) && servo_enable_d;
+  assign servo_window_end = servo_running && !servo_blanking_q && (servo_timer_q == '0);
   assign servo_sum_next   = servo_sum_q + 12'($signed({1'b0, refleads_sync_q[1]}))
                             - 12'($signed({1'b0, divleads_sync_q[1]}));
+  assign servo_threshold  = (servo_state_q == ServoSeek) ? SeekThreshold : HoldThreshold;
+
+  assign servo_written_code = pwdata[6] ? $signed({1'b0, pwdata[5:0]})
+                                        : -$signed({1'b0, pwdata[5:0]});
 
   always_comb begin
-    servo_move = MoveNone;
-    if (servo_judged && (servo_sum_next > ServoThreshold)) begin
-      servo_move = MoveSource;
-    end else if (servo_judged && (servo_sum_next < -ServoThreshold)) begin
-      servo_move = MoveSink;
-    end
-  end
-
-  always_comb begin
-    servo_code_d    = servo_code_q;
-    servo_holding_d = servo_holding_q;
-    servo_last_d    = servo_last_q;
-
-    if (servo_move != MoveNone) begin
-      if (servo_move == MoveSource && servo_code_q != ServoLimit) begin
-        servo_code_d = servo_code_q + 7'sd1;
-      end else if (servo_move == MoveSink && servo_code_q != -ServoLimit) begin
-        servo_code_d = servo_code_q - 7'sd1;
-      end
-
-      // A reversal undoes the previous step and parks the code there.
-      if (!servo_holding_q && servo_last_q != MoveNone && servo_last_q != servo_move) begin
-        servo_holding_d = 1'b1;
-        servo_last_d    = MoveNone;
-      end else begin
-        servo_holding_d = 1'b0;
-        servo_last_d    = servo_move;
-      end
-    end
-  end
-
-  always_ff @(posedge refclk or negedge reset_n) begin
-    if (!reset_n) begin
-      servo_timer_q      <= '0;
-      servo_sum_q        <= '0;
-      servo_holding_q    <= 1'b0;
-      servo_hold_count_q <= '0;
-      servo_last_q       <= MoveNone;
-    end else if (!servo_running) begin
-      servo_timer_q      <= '0;
-      servo_sum_q        <= '0;
-      servo_holding_q    <= 1'b0;
-      servo_hold_count_q <= '0;
-      servo_last_q       <= MoveNone;
-    end else if (servo_window_end) begin
-      servo_timer_q      <= '0;
-      servo_sum_q        <= '0;
-      servo_holding_q    <= servo_holding_d;
-      servo_hold_count_q <= servo_holding_q ? servo_hold_count_q + 1'b1 : '0;
-      servo_last_q       <= servo_last_d;
+    if (servo_sum_next > servo_threshold) begin
+      servo_verdict = 2'sd1;
+    end else if (servo_sum_next < -servo_threshold) begin
+      servo_verdict = -2'sd1;
     end else begin
-      servo_timer_q <= servo_timer_q + 1'b1;
-      servo_sum_q   <= servo_sum_next;
+      servo_verdict = 2'sd0;
     end
+  end
+
+  // seek, hold and probe
+  // The zero lies between the held code and its neighbour on servo_side,
+  // which is 0 while that side is unknown.
+  always_comb begin
+    servo_state_d   = servo_state_q;
+    servo_code_d    = servo_code_q;
+    servo_last_d    = servo_last_q;
+    servo_side_d    = servo_side_q;
+    servo_windows_d = servo_windows_q;
+    servo_changed   = 1'b0;
+
+    if (servo_window_end) begin
+      unique case (servo_state_q)
+        ServoSeek: begin
+          if (servo_verdict == 2'sd0) begin
+            servo_state_d   = ServoHold;
+            servo_side_d    = 2'sd0;
+            servo_windows_d = '0;
+          end else if (servo_verdict == -servo_last_q) begin
+            servo_code_d    = servo_code_q + 7'(servo_verdict);
+            servo_state_d   = ServoHold;
+            servo_side_d    = servo_last_q;
+            servo_windows_d = '0;
+            servo_changed   = 1'b1;
+          end else if (servo_fits(servo_code_q, servo_verdict)) begin
+            servo_code_d  = servo_code_q + 7'(servo_verdict);
+            servo_last_d  = servo_verdict;
+            servo_changed = 1'b1;
+          end
+        end
+
+        // Hold windows are counted from 0, so the probe takes the place of window 512.
+        ServoHold: begin
+          if (servo_verdict != 2'sd0 && servo_verdict != servo_side_q) begin
+            servo_state_d = ServoSeek;
+            servo_last_d  = 2'sd0;
+            if (servo_fits(servo_code_q, servo_verdict)) begin
+              servo_code_d  = servo_code_q + 7'(servo_verdict);
+              servo_last_d  = servo_verdict;
+              servo_changed = 1'b1;
+            end
+          end else if (servo_side_q != 2'sd0 && servo_windows_q == 9'(ProbeIntervalWindows - 10'd2)
+                       && servo_fits(servo_code_q, servo_side_q)) begin
+            servo_state_d = ServoProbe;
+            servo_changed = 1'b1;
+          end else begin
+            servo_windows_d = servo_windows_q + 9'd1;
+          end
+        end
+
+        ServoProbe: begin
+          // A confirmed probe keeps the code in use, so it needs no blanking.
+          if (servo_verdict == servo_side_q) begin
+            servo_code_d  = servo_code_q + 7'(servo_side_q);
+            servo_state_d = ServoSeek;
+            servo_last_d  = servo_side_q;
+          end else begin
+            servo_state_d   = ServoHold;
+            servo_windows_d = '0;
+            servo_changed   = 1'b1;
+          end
+        end
+
+        default: begin
+          servo_state_d = ServoSeek;
+          servo_last_d  = 2'sd0;
+          servo_side_d  = 2'sd0;
+        end
+      endcase
+    end
+
+    // code written by the driver
+    if (offset_write) begin
+      servo_code_d    = servo_written_code;
+      servo_state_d   = ServoSeek;
+      servo_last_d    = 2'sd0;
+      servo_side_d    = 2'sd0;
+      servo_windows_d = '0;
+      servo_changed   = 1'b1;
+    end
+
+    if (!servo_run_d) begin
+      servo_state_d   = ServoSeek;
+      servo_last_d    = 2'sd0;
+      servo_side_d    = 2'sd0;
+      servo_windows_d = '0;
+    end
+
+    code_in_use = (servo_state_d == ServoProbe) ? servo_code_d + 7'(servo_side_d) : servo_code_d;
   end
 
   always_ff @(posedge refclk or negedge reset_n) begin
     if (!reset_n) begin
-      servo_code_q <= '0;
-    end else if (servo_running && servo_window_end) begin
-      servo_code_q <= servo_code_d;
+      servo_state_q   <= ServoSeek;
+      servo_code_q    <= '0;
+      servo_last_q    <= 2'sd0;
+      servo_side_q    <= 2'sd0;
+      servo_windows_q <= '0;
+    end else begin
+      servo_state_q   <= servo_state_d;
+      servo_code_q    <= servo_code_d;
+      servo_last_q    <= servo_last_d;
+      servo_side_q    <= servo_side_d;
+      servo_windows_q <= servo_windows_d;
+    end
+  end
+
+  // window timing
+  // Every window that follows a change of the code in use, and the first
+  // after entry, starts with blanked cycles while the loop settles.
+  always_ff @(posedge refclk or negedge reset_n) begin
+    if (!reset_n) begin
+      servo_blanking_q <= 1'b1;
+      servo_timer_q    <= 10'(BlankingCycles - 11'd1);
+      servo_sum_q      <= '0;
+    end else if (!servo_run_d || servo_changed) begin
+      servo_blanking_q <= 1'b1;
+      servo_timer_q    <= 10'(BlankingCycles - 11'd1);
+      servo_sum_q      <= '0;
+    end else if (servo_running) begin
+      if (servo_blanking_q && servo_timer_q == '0) begin
+        servo_blanking_q <= 1'b0;
+        servo_timer_q    <= window_last(servo_state_q);
+      end else if (servo_window_end) begin
+        servo_timer_q <= window_last(servo_state_d);
+        servo_sum_q   <= '0;
+      end else begin
+        servo_timer_q <= servo_timer_q - 10'd1;
+        servo_sum_q   <= servo_blanking_q ? '0 : servo_sum_next;
+      end
     end
   end
 
   // code outputs
-  logic [6:0] servo_offset;
-  logic [5:0] servo_magnitude;
-
-  assign servo_magnitude = (servo_code_q < 0) ? 6'(-servo_code_q) : 6'(servo_code_q);
-  assign servo_offset    = {servo_code_q > 0, servo_magnitude};
+  always_ff @(posedge refclk or negedge reset_n) begin
+    if (!reset_n) begin
+      offset <= '0;
+    end else begin
+      offset <= {code_in_use > 7'sd0,
+                 (code_in_use < 7'sd0) ? 6'(-code_in_use) : 6'(code_in_use)};
+    end
+  end
 
   assign band   = auto_q ? band_q : band_override_q;
   assign trim   = auto_q ? trim_q : trim_override_q;
-  assign offset = servo_enable_q ? servo_offset : offset_override_q;
   assign nsel   = nsel_q;
 
 endmodule

@@ -1,0 +1,230 @@
+#include "fit.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace comring {
+
+namespace {
+
+double to_number(const std::string& word, const std::string& where)
+{
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw FitError(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+// every name is taken exactly once, so names left over at the end are unknown
+class Entries {
+public:
+    Entries(std::istream& input, const std::string& source) : source(source)
+    {
+        std::string line;
+        int number = 0;
+        while (std::getline(input, line)) {
+            ++number;
+            auto comment = line.find('#');
+            if (comment != std::string::npos)
+                line.erase(comment);
+            std::istringstream words(line);
+            std::string name;
+            if (!(words >> name))
+                continue;
+            Entry entry{number, {}};
+            for (std::string word; words >> word;)
+                entry.words.push_back(word);
+            if (entry.words.empty())
+                throw FitError(place(number) + ": " + name + " has no value");
+            if (!entries.emplace(name, entry).second)
+                throw FitError(place(number) + ": " + name + " given twice");
+        }
+    }
+
+    std::string text(const std::string& name)
+    {
+        Entry entry = take(name);
+        if (entry.words.size() != 1)
+            throw FitError(place(entry.line) + ": " + name + " needs one word");
+        return entry.words.front();
+    }
+
+    double scalar(const std::string& name)
+    {
+        auto values = list(name, 1);
+        return values.front();
+    }
+
+    double positive(const std::string& name)
+    {
+        double value = scalar(name);
+        if (!(value > 0))
+            throw FitError(source + ": " + name + " must be positive");
+        return value;
+    }
+
+    std::vector<double> list(const std::string& name, std::size_t length)
+    {
+        Entry entry = take(name);
+        if (entry.words.size() != length)
+            throw FitError(place(entry.line) + ": " + name + " has " + std::to_string(entry.words.size()) +
+                           " values, " + std::to_string(length) + " expected");
+        std::vector<double> values;
+        for (const auto& word : entry.words)
+            values.push_back(to_number(word, place(entry.line) + ": " + name));
+        return values;
+    }
+
+    // a grid that sets the length of the lists read after it
+    std::vector<double> grid(const std::string& name, std::size_t shortest)
+    {
+        std::size_t length = find(name).words.size();
+        if (length < shortest)
+            throw FitError(place(find(name).line) + ": " + name + " needs at least " + std::to_string(shortest) +
+                           " values");
+        auto values = list(name, length);
+        for (std::size_t i = 1; i < values.size(); ++i)
+            if (!(values[i] > values[i - 1]))
+                throw FitError(source + ": " + name + " must ascend");
+        return values;
+    }
+
+    void finish() const
+    {
+        if (!entries.empty()) {
+            const auto& [name, entry] = *entries.begin();
+            throw FitError(place(entry.line) + ": unknown name " + name);
+        }
+    }
+
+private:
+    struct Entry {
+        int line;
+        std::vector<std::string> words;
+    };
+
+    std::string source;
+    std::map<std::string, Entry> entries;
+
+    std::string place(int line) const { return source + ":" + std::to_string(line); }
+
+    const Entry& find(const std::string& name) const
+    {
+        auto found = entries.find(name);
+        if (found == entries.end())
+            throw FitError(source + ": " + name + " is missing");
+        return found->second;
+    }
+
+    Entry take(const std::string& name)
+    {
+        Entry entry = find(name);
+        entries.erase(name);
+        return entry;
+    }
+};
+
+void require_positive(const std::vector<double>& values, const std::string& name, const std::string& source)
+{
+    for (double value : values)
+        if (!(value > 0))
+            throw FitError(source + ": every value of " + name + " must be positive");
+}
+
+void require_not_negative(const std::vector<double>& values, const std::string& name, const std::string& source)
+{
+    for (double value : values)
+        if (value < 0)
+            throw FitError(source + ": " + name + " must not be negative");
+}
+
+}
+
+Fit parse_fit(std::istream& input, const std::string& source)
+{
+    Entries entries(input, source);
+    Fit fit;
+
+    fit.corner = entries.text("corner");
+    fit.vdd = entries.positive("vdd");
+    fit.temp = entries.scalar("temp");
+    fit.fref = entries.positive("fref");
+
+    fit.window_low = entries.positive("window_low");
+    fit.tap_vmid = entries.positive("tap_vmid");
+    fit.tap_vhi = entries.positive("tap_vhi");
+    fit.window_high = entries.positive("window_high");
+    if (!(fit.window_low < fit.tap_vmid && fit.tap_vmid < fit.tap_vhi && fit.tap_vhi < fit.window_high &&
+          fit.window_high < fit.vdd))
+        throw FitError(source + ": window_low, tap_vmid, tap_vhi, window_high and vdd must ascend");
+
+    fit.ring_vddr = entries.grid("ring_vddr", 2);
+    std::size_t points = fit.ring_vddr.size();
+    for (int band = 0; band < band_count; ++band) {
+        fit.ring_frequency.push_back(entries.list("ring_frequency_" + std::to_string(band), points));
+        fit.ring_current.push_back(entries.list("ring_current_" + std::to_string(band), points));
+        require_not_negative(fit.ring_frequency.back(), "ring_frequency_" + std::to_string(band), source);
+    }
+
+    fit.pump_up = entries.list("pump_up", trim_count);
+    fit.pump_down = entries.list("pump_down", trim_count);
+    require_positive(fit.pump_up, "pump_up", source);
+    require_positive(fit.pump_down, "pump_down", source);
+    fit.pump_net_charge = entries.list("pump_net_charge", trim_count);
+    fit.pump_idle_vctrl = entries.grid("pump_idle_vctrl", 2);
+    fit.pump_idle = entries.list("pump_idle", fit.pump_idle_vctrl.size());
+    fit.pump_offset_step = entries.positive("pump_offset_step");
+    fit.pump_pole = entries.positive("pump_pole");
+    fit.pump_noise = entries.positive("pump_noise");
+    fit.pump_noise_idle = entries.positive("pump_noise_idle");
+
+    fit.pfd_reset = entries.positive("pfd_reset");
+    fit.pfd_delay = entries.positive("pfd_delay");
+    fit.sampler_offset = entries.scalar("sampler_offset");
+
+    fit.filter_r = entries.positive("filter_r");
+    fit.filter_c1 = entries.positive("filter_c1");
+    fit.filter_c2 = entries.positive("filter_c2");
+
+    fit.regulator_gain = entries.positive("regulator_gain");
+    fit.regulator_offset = entries.scalar("regulator_offset");
+    fit.regulator_bandwidth = entries.positive("regulator_bandwidth");
+    fit.regulator_damping = entries.positive("regulator_damping");
+    fit.regulator_psrr_frequency = entries.grid("regulator_psrr_frequency", 2);
+    fit.regulator_psrr_magnitude = entries.list("regulator_psrr_magnitude", fit.regulator_psrr_frequency.size());
+    fit.regulator_psrr_phase = entries.list("regulator_psrr_phase", fit.regulator_psrr_frequency.size());
+    require_positive(fit.regulator_psrr_frequency, "regulator_psrr_frequency", source);
+    require_positive(fit.regulator_psrr_magnitude, "regulator_psrr_magnitude", source);
+    fit.regulator_noise_frequency = entries.grid("regulator_noise_frequency", 2);
+    fit.regulator_noise = entries.list("regulator_noise", fit.regulator_noise_frequency.size());
+    require_positive(fit.regulator_noise_frequency, "regulator_noise_frequency", source);
+    require_positive(fit.regulator_noise, "regulator_noise", source);
+
+    fit.ring_noise_frequency = entries.grid("ring_noise_frequency", 2);
+    fit.ring_noise = entries.list("ring_noise", fit.ring_noise_frequency.size());
+    require_positive(fit.ring_noise_frequency, "ring_noise_frequency", source);
+    require_positive(fit.ring_noise, "ring_noise", source);
+
+    fit.divider_delay = entries.positive("divider_delay");
+    fit.delay_supply_sensitivity = entries.scalar("delay_supply_sensitivity");
+
+    entries.finish();
+    return fit;
+}
+
+Fit read_fit(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw FitError(path + ": cannot be read");
+    return parse_fit(input, path);
+}
+
+}

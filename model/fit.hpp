@@ -1,0 +1,71 @@
+#pragma once
+
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace comring {
+
+struct FitError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int band_count = 16;
+constexpr int trim_count = 32;
+
+// parameters of one corner, in SI units, as the model bench's fit writes them
+struct Fit {
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double fref = 0;
+
+    double window_low = 0;
+    double tap_vmid = 0;
+    double tap_vhi = 0;
+    double window_high = 0;
+
+    std::vector<double> ring_vddr;
+    std::vector<std::vector<double>> ring_frequency;
+    std::vector<std::vector<double>> ring_current;
+
+    std::vector<double> pump_up;
+    std::vector<double> pump_down;
+    std::vector<double> pump_net_charge;
+    std::vector<double> pump_idle_vctrl;
+    std::vector<double> pump_idle;
+    double pump_offset_step = 0;
+    double pump_pole = 0;
+    double pump_noise = 0;
+    double pump_noise_idle = 0;
+
+    double pfd_reset = 0;
+    double pfd_delay = 0;
+    double sampler_offset = 0;
+
+    double filter_r = 0;
+    double filter_c1 = 0;
+    double filter_c2 = 0;
+
+    double regulator_gain = 0;
+    double regulator_offset = 0;
+    double regulator_bandwidth = 0;
+    double regulator_damping = 0;
+    std::vector<double> regulator_psrr_frequency;
+    std::vector<double> regulator_psrr_magnitude;
+    std::vector<double> regulator_psrr_phase;
+    std::vector<double> regulator_noise_frequency;
+    std::vector<double> regulator_noise;
+
+    std::vector<double> ring_noise_frequency;
+    std::vector<double> ring_noise;
+
+    double divider_delay = 0;
+    double delay_supply_sensitivity = 0;
+};
+
+Fit parse_fit(std::istream& input, const std::string& source);
+Fit read_fit(const std::string& path);
+
+}

@@ -4,9 +4,21 @@ comring regulator loop
 .option method=trap
 
 * ring stand-in: a resistor to a knee voltage gives the ring's current and its
-* incremental conductance (1 + k*v)*i/v, with k the ring's gain in 1/V
-.param vset={0.69*vdd} iload=1.4m kring=1 cring=0.5p
-.param ginc={(1 + kring*vset)*iload/vset}
+* incremental conductance at the window's bottom, middle and top, as the ring
+* and its restorers draw them from a fixed vddr at each corner (band 15, 5, 15).
+* the ring cases below print the ring's own current, which must stay near these
+* values when the ring changes.
+.param lighti={vdd < 1.75 ? 0.296m : (vdd > 1.85 ? 0.446m : 0.340m)}
+.param lightg={vdd < 1.75 ? 1.47m : (vdd > 1.85 ? 2.53m : 1.87m)}
+.param midi={vdd < 1.75 ? 0.645m : (vdd > 1.85 ? 1.08m : 0.796m)}
+.param midg={vdd < 1.75 ? 2.24m : (vdd > 1.85 ? 3.56m : 2.78m)}
+.param heavyi={vdd < 1.75 ? 1.07m : (vdd > 1.85 ? 1.87m : 1.38m)}
+.param heavyg={vdd < 1.75 ? 2.70m : (vdd > 1.85 ? 4.21m : 3.38m)}
+.param loadcase=1 cring=0.5p
+.param frac={loadcase < 0.5 ? 0.58 : (loadcase < 1.5 ? 0.69 : (loadcase < 2.5 ? 0.80 : 0.58))}
+.param vset={frac*vdd}
+.param iload={loadcase < 0.5 ? lighti : (loadcase < 1.5 ? midi : (loadcase < 2.5 ? heavyi : lighti))}
+.param ginc={loadcase < 0.5 ? lightg : (loadcase < 1.5 ? midg : (loadcase < 2.5 ? heavyg : lighti/vset))}
 .param band3=0 band2=0 band1=0 band0=0 tone=1.5m
 
 vdd vdd 0 {vdd}
@@ -54,7 +66,9 @@ vtone60 tone60 tone80 sin(0 {tone} 60meg)
 vtone80 tone80 tone120 sin(0 {tone} 80meg)
 vtone120 tone120 tone160 sin(0 {tone} 120meg)
 vtone160 tone160 tone240 sin(0 {tone} 160meg)
-vtone240 tone240 vddr3 sin(0 {tone} 240meg)
+vtone240 tone240 tone320 sin(0 {tone} 240meg)
+vtone320 tone320 tone480 sin(0 {tone} 320meg)
+vtone480 tone480 vddr3 sin(0 {tone} 480meg)
 cwire3 vddr3 0 100f
 vband3 bandin3 0 {band3*vdd}
 vband2 bandin2 0 {band2*vdd}
@@ -84,24 +98,16 @@ cspareb spareb 0 10f
 .control
 set num_threads=1
 
-* stand-in cases: window bottom, middle and top at k = 1, the ring's lowest
-* gain, and a plain resistor as a stress case outside the ring's range, which
-* the worst-case figures leave out
-compose casefrac values 0.58 0.69 0.80 0.58
-compose caseiload values 0.4m 1.4m 3m 0.4m
-compose casek values 1 1 1 0
+* stand-in cases: window bottom, middle and top, and a plain resistor at the
+* bottom's current as a stress case outside the ring's range, which the
+* worst-case figures leave out
 set casenames = ( light mid heavy resistive )
 
 let pm_worst = 1000
 let bw_worst = 1e12
 let index = 0
 foreach casename $casenames
-  let frac = casefrac[index]
-  let cur = caseiload[index]
-  let kr = casek[index]
-  alterparam vset={$&frac*vdd}
-  alterparam iload=$&cur
-  alterparam kring=$&kr
+  alterparam loadcase=$&index
   reset
   op
   let offset = (v(vddr2) - v(vctrl2))*1000
@@ -157,26 +163,30 @@ end
 * ring cases: slowest band at the window's bottom, a middle band at vmid,
 * fastest band at the top
 setplot const
-compose ringfrac values 0.58 0.69 0.80
 compose ringcode values 15 5 0
-compose tones values 10e6 20e6 30e6 40e6 60e6 80e6 120e6 160e6 240e6
+compose tones values 10e6 20e6 30e6 40e6 60e6 80e6 120e6 160e6 240e6 320e6 480e6
 let ntones = length(tones)
 let logf = log10(tones)
 let index = 0
 foreach casename light mid heavy
-  let frac = ringfrac[index]
   let code = ringcode[index]
   let bit3 = floor(code/8)
   let bit2 = floor(code/4) - 2*bit3
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit0 = code - 2*floor(code/2)
-  alterparam vset={$&frac*vdd}
+  alterparam loadcase=$&index
   alterparam band3=$&bit3
   alterparam band2=$&bit2
   alterparam band1=$&bit1
   alterparam band0=$&bit0
   reset
+  save v(vddr3) v(sense3) @m.xreg3.xpass.msky130_fd_pr__pfet_01v8[id]
   tran 20p 550n uic
+  let charge = integ(@m.xreg3.xpass.msky130_fd_pr__pfet_01v8[id])
+  let first = mean(time lt 350n)*length(time)
+  let last = length(time) - 1
+  let ringcurrent = (charge[last] - charge[first])/(time[last] - time[first])*1000
+  set ringcurrent = "$&ringcurrent"
   linearize v(vddr3) v(sense3)
 
   * tones over two periods of 10 MHz once the start has settled
@@ -225,7 +235,7 @@ foreach casename light mid heavy
   echo "ring_phase_margin_{$casename}_deg = $&pm"
   echo "ring_crossover_{$casename}_mhz = $&fc"
   echo "ring_bandwidth_{$casename}_mhz = $&bw"
-  echo "case ring $casename band $&code vddr $&level V"
+  echo "case ring $casename band $&code vddr $&level V, ring current $ringcurrent mA"
   echo "case ring $casename gain in dB at the tones:" $&gaindb
   echo "case ring $casename phase in degrees at the tones:" $&gainph
   if pm < pm_worst

@@ -3,10 +3,19 @@ comring regulator noise
 .include cells.spice
 .option sparse
 
-* ring stand-in as in reg_loop, at the window's middle, since an oscillating
-* ring has no small-signal operating point
-.param vset={0.69*vdd} iload=1.4m kring=1 cring=0.5p
-.param ginc={(1 + kring*vset)*iload/vset}
+* ring stand-in as in reg_loop, since an oscillating ring has no small-signal
+* operating point
+.param lighti={vdd < 1.75 ? 0.296m : (vdd > 1.85 ? 0.446m : 0.340m)}
+.param lightg={vdd < 1.75 ? 1.47m : (vdd > 1.85 ? 2.53m : 1.87m)}
+.param midi={vdd < 1.75 ? 0.645m : (vdd > 1.85 ? 1.08m : 0.796m)}
+.param midg={vdd < 1.75 ? 2.24m : (vdd > 1.85 ? 3.56m : 2.78m)}
+.param heavyi={vdd < 1.75 ? 1.07m : (vdd > 1.85 ? 1.87m : 1.38m)}
+.param heavyg={vdd < 1.75 ? 2.70m : (vdd > 1.85 ? 4.21m : 3.38m)}
+.param loadcase=1 cring=0.5p
+.param frac={loadcase < 0.5 ? 0.58 : (loadcase < 1.5 ? 0.69 : 0.80)}
+.param vset={frac*vdd}
+.param iload={loadcase < 0.5 ? lighti : (loadcase < 1.5 ? midi : heavyi)}
+.param ginc={loadcase < 0.5 ? lightg : (loadcase < 1.5 ? midg : heavyg)}
 
 vdd vdd 0 {vdd}
 ven enin 0 {vdd}
@@ -26,17 +35,35 @@ cwire vddr 0 100f
 
 .control
 set num_threads=1
-noise v(vddr) vctrl dec 10 1k 100meg
-setplot noise1
 
-* ten points a decade from 1 kHz
-let density = inoise_spectrum*1e9
-let at10k = density[10]
-let at100k = density[20]
-let at1m = density[30]
-let at10m = density[40]
-echo "noise_nv_rthz = $&at1m"
-echo "noise_10mhz_nv_rthz = $&at10m"
-echo "input noise in nV/rtHz at 10k 100k 1M 10M: $&at10k $&at100k $&at1m $&at10m"
+* input noise at vctrl and output noise at vddr, ten points a decade from 1 kHz
+let index = 0
+foreach casename light mid heavy
+  alterparam loadcase=$&index
+  reset
+  noise v(vddr) vctrl dec 10 1k 100meg
+  setplot previous
+  let input = inoise_spectrum*1e9
+  let output = onoise_spectrum*1e9
+  let in10k = input[10]
+  let in100k = input[20]
+  let in1m = input[30]
+  let in10m = input[40]
+  let out1m = output[30]
+  let out10m = output[40]
+  echo "noise_{$casename}_10khz_nv_rthz = $&in10k"
+  echo "noise_{$casename}_100khz_nv_rthz = $&in100k"
+  echo "noise_{$casename}_1mhz_nv_rthz = $&in1m"
+  echo "noise_{$casename}_10mhz_nv_rthz = $&in10m"
+  echo "case $casename noise at vddr in nV/rtHz at 1M 10M: $&out1m $&out10m"
+  if index = 1
+    set mid1m = "$&in1m"
+    set mid10m = "$&in10m"
+  end
+  setplot const
+  let index = index + 1
+end
+echo "noise_nv_rthz = $mid1m"
+echo "noise_10mhz_nv_rthz = $mid10m"
 .endc
 .end

@@ -4,8 +4,17 @@ comring regulator supply rejection
 .option method=trap
 
 * ring stand-in as in reg_loop
-.param vset={0.69*vdd} iload=1.4m kring=1 cring=0.5p
-.param ginc={(1 + kring*vset)*iload/vset}
+.param lighti={vdd < 1.75 ? 0.296m : (vdd > 1.85 ? 0.446m : 0.340m)}
+.param lightg={vdd < 1.75 ? 1.47m : (vdd > 1.85 ? 2.53m : 1.87m)}
+.param midi={vdd < 1.75 ? 0.645m : (vdd > 1.85 ? 1.08m : 0.796m)}
+.param midg={vdd < 1.75 ? 2.24m : (vdd > 1.85 ? 3.56m : 2.78m)}
+.param heavyi={vdd < 1.75 ? 1.07m : (vdd > 1.85 ? 1.87m : 1.38m)}
+.param heavyg={vdd < 1.75 ? 2.70m : (vdd > 1.85 ? 4.21m : 3.38m)}
+.param loadcase=1 cring=0.5p
+.param frac={loadcase < 0.5 ? 0.58 : (loadcase < 1.5 ? 0.69 : (loadcase < 2.5 ? 0.80 : 0.58))}
+.param vset={frac*vdd}
+.param iload={loadcase < 0.5 ? lighti : (loadcase < 1.5 ? midi : (loadcase < 2.5 ? heavyi : lighti))}
+.param ginc={loadcase < 0.5 ? lightg : (loadcase < 1.5 ? midg : (loadcase < 2.5 ? heavyg : lighti/vset))}
 .param band3=0 band2=0 band1=0 band0=0
 
 vdd vdd 0 dc {vdd} ac 1
@@ -58,20 +67,12 @@ cspareb spareb 0 10f
 
 .control
 set num_threads=1
-compose casefrac values 0.58 0.69 0.80 0.58
-compose caseiload values 0.4m 1.4m 3m 0.4m
-compose casek values 1 1 1 0
 set casenames = ( light mid heavy resistive )
 
 let worst = 1000
 let index = 0
 foreach casename $casenames
-  let frac = casefrac[index]
-  let cur = caseiload[index]
-  let kr = casek[index]
-  alterparam vset={$&frac*vdd}
-  alterparam iload=$&cur
-  alterparam kring=$&kr
+  alterparam loadcase=$&index
   reset
   ac dec 10 1k 10g
   let rejection = -db(v(vddr))
@@ -84,6 +85,7 @@ foreach casename $casenames
   let at100m = rejection[50]
   let at1g = rejection[60]
   echo "psrr_{$casename}_db_1mhz = $&at1m"
+  echo "psrr_{$casename}_db_10mhz = $&at10m"
   echo "case $casename rejection in dB at 10k 100k 1M 10M 100M 1G: $&at10k $&at100k $&at1m $&at10m $&at100m $&at1g"
   if index < 3
     if at1m < worst
@@ -95,17 +97,15 @@ end
 
 * ring cases as in reg_loop
 setplot const
-compose ringfrac values 0.58 0.69 0.80
 compose ringcode values 15 5 0
 let index = 0
 foreach casename light mid heavy
-  let frac = ringfrac[index]
   let code = ringcode[index]
   let bit3 = floor(code/8)
   let bit2 = floor(code/4) - 2*bit3
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit0 = code - 2*floor(code/2)
-  alterparam vset={$&frac*vdd}
+  alterparam loadcase=$&index
   alterparam band3=$&bit3
   alterparam band2=$&bit2
   alterparam band1=$&bit1

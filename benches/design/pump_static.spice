@@ -1,59 +1,96 @@
 comring pump static currents
 .include header.spice
 .include cells.spice
-.param upstate=0 downstate=0 trim0=0 trim1=0 trim2=0 trim3=0 trim4=0
+.option noopiter
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-vup upsource 0 {upstate*vdd}
-vupb upbsource 0 {(1-upstate)*vdd}
-vdn dnsource 0 {downstate*vdd}
-vdnb dnbsource 0 {(1-downstate)*vdd}
+vup upsource 0 0
+vupb upbsource 0 {vdd}
+vdn dnsource 0 0
+vdnb dnbsource 0 {vdd}
 rup upsource up 1k
 rupb upbsource upb 1k
 rdn dnsource dn 1k
 rdnb dnbsource dnb 1k
-vtrim0 trim0 0 {trim0*vdd}
-vtrim1 trim1 0 {trim1*vdd}
-vtrim2 trim2 0 {trim2*vdd}
-vtrim3 trim3 0 {trim3*vdd}
-vtrim4 trim4 0 {trim4*vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
 ven en 0 {vdd}
 vout out 0 {0.69*vdd}
 xdut ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en out vdd 0 comring_pump
 
 .control
 set num_threads=1
-* idle, up held and down held at every code
-foreach code 0 8 16 31
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit3 = floor($code/8) - 2*floor($code/16)
-  let bit4 = floor($code/16)
-  alterparam trim0 = $&bit0
-  alterparam trim1 = $&bit1
-  alterparam trim2 = $&bit2
-  alterparam trim3 = $&bit3
-  alterparam trim4 = $&bit4
-  foreach state 0 1 2
-    alterparam upstate = 0
-    alterparam downstate = 0
-    if $state = 1
-      alterparam upstate = 1
+let supply = 0
+let level = 0
+let high = 0
+let idle = 0
+let upcurrent = 0
+let downcurrent = 0
+let margin = 0
+let tightest = 1
+op
+let supply = v(vdd)
+
+* currents into out, and the smallest vds - vdsat over the cascodes and mirrors in the
+* idle (0), up (1) and dn (2) states
+foreach code 0 31
+  let high = 0
+  if $code = 31
+    let high = supply
+  end
+  alter vtrim0 dc = $&high
+  alter vtrim1 dc = $&high
+  alter vtrim2 dc = $&high
+  alter vtrim3 dc = $&high
+  alter vtrim4 dc = $&high
+  foreach fraction 0.58 0.69 0.80
+    let level = $fraction*supply
+    alter vout dc = $&level
+    foreach state 0 1 2
+      alter vup dc = 0
+      alter vupb dc = $&supply
+      alter vdn dc = 0
+      alter vdnb dc = $&supply
+      if $state = 1
+        alter vup dc = $&supply
+        alter vupb dc = 0
+      end
+      if $state = 2
+        alter vdn dc = $&supply
+        alter vdnb dc = 0
+      end
+      op
+      if $state = 0
+        let idle = i(vout)
+      end
+      if $state = 1
+        let upcurrent = i(vout) - idle
+      end
+      if $state = 2
+        let downcurrent = idle - i(vout)
+      end
+      let tightest = 1
+      foreach device xmirrorup_in xmirrorup_out xcascodeup_in xcascodeup_out xfirstdown_in xfirstdown_out xfirstcascodedown_in xfirstcascodedown_out
+        let margin = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]) - @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat]
+        if margin < tightest
+          let tightest = margin
+          set tightdevice = $device
+        end
+      end
+      foreach device xmirrordown_in xmirrordown_out xcascodedown_in xcascodedown_out xfirstup_in xfirstup_out xfirstcascodeup_in xfirstcascodeup_out
+        let margin = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+        if margin < tightest
+          let tightest = margin
+          set tightdevice = $device
+        end
+      end
+      echo code $code out $fraction state $state vds over vdsat $&tightest V at $tightdevice
     end
-    if $state = 2
-      alterparam downstate = 1
-    end
-    reset
-    dc vout 0.9 1.6 0.01
-    let low = 0.58*v(vdd)[0]
-    let middle = 0.69*v(vdd)[0]
-    let high = 0.80*v(vdd)[0]
-    meas dc ilow find i(vout) at=$&low
-    meas dc imiddle find i(vout) at=$&middle
-    meas dc ihigh find i(vout) at=$&high
-    echo code $code state $state current into out $&ilow $&imiddle $&ihigh A
+    echo code $code out $fraction idle $&idle A up $&upcurrent A down $&downcurrent A
   end
 end
 .endc

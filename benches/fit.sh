@@ -1,0 +1,335 @@
+#!/bin/sh
+set -eu
+
+output=$1
+root=$(pwd)
+decks=$root/benches/fit
+work=$SIGNOFF_DIR/fit
+vdd=$SIGNOFF_VDD
+temp=$SIGNOFF_TEMP
+fref=100e6
+target=800e6
+grid="0.55 0.58 0.61 0.64 0.665 0.69 0.72 0.75 0.775 0.80 0.83"
+psrr="1e5 3.16228e5 1e6 3.16228e6 1e7 3.16228e7 1e8"
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+fail() { echo "fit: $*" >&2; exit 1; }
+
+tap_vmid=$(calc "0.69*$vdd")
+tap_vhi=$(calc "0.75*$vdd")
+
+# ramp lengths scale with the corner's expected ring period
+case $SIGNOFF_PROCESS in
+  ff) scale=0.45e-9 ;;
+  tt) scale=0.6e-9 ;;
+  *) scale=0.75e-9 ;;
+esac
+
+# run folder with the corner, the cells and the clock buffers of the kit
+rm -rf "$work"
+mkdir -p "$work"
+cat "$SIGNOFF_HEADER" > "$work/corner.spice"
+cat "$SIGNOFF_NETLIST" > "$work/circuit.spice"
+awk '/^\.subckt sky130_fd_sc_hd__clkbuf_(2|16) /, /^\.ends/' \
+  "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$work/standard_cells.spice"
+[ "$(grep -c '^\.subckt' "$work/standard_cells.spice")" -eq 2 ] || fail "clock buffer cells not found in the kit"
+
+# part NAME DECK: a folder of its own with the deck, one thread for ngspice
+part() {
+  mkdir -p "$work/$1"
+  cd "$work/$1"
+  ln -sf ../corner.spice ../circuit.spice ../standard_cells.spice .
+  echo "set num_threads=1" > .spiceinit
+  cp "$decks/$2" .
+  : > report.txt
+}
+
+# simulate DECK: any error in the log voids the run
+simulate() {
+  ngspice -b "$1" > run.log 2>&1 || { tail -20 run.log >&2; fail "ngspice failed on $1 in $(pwd)"; }
+  if grep -i "error" run.log | grep -v "^Reference value" > errors.txt; then
+    head -5 errors.txt >&2
+    fail "ngspice reported an error on $1 in $(pwd)"
+  fi
+}
+
+# finish: CPU seconds of the part's children
+finish() {
+  times > times.txt
+  awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/); print user[1]*60 + user[2] + kernel[1]*60 + kernel[2] }' times.txt > cpu.txt
+}
+
+# both PART_A PART_B: two parts side by side, each in a subshell
+both() {
+  ( "$1" ) &
+  first=$!
+  ( "$2" ) &
+  second=$!
+  status=0
+  wait $first || status=1
+  wait $second || status=1
+  [ $status -eq 0 ] || fail "$1 or $2 failed"
+}
+
+# ring frequency and current: ramps of vddr for every code, and a check held at
+# the window's low edge
+ring() {
+  part ring ring.spice
+  awk -v vdd="$vdd" -v scale="$scale" -v codes="0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8" -v periods=8 \
+    -v first_settle=10 -v check_fraction=0.58 -v schedule=schedule.txt \
+    -f "$decks/ring_stimulus.awk" > ring_stimulus.spice
+  simulate ring.spice
+  awk -v vdd="$vdd" -v fractions="$grid" -v schedule=schedule.txt -v report=report.txt \
+    -f "$decks/ring_table.awk" schedule.txt ring.txt > fit.txt
+  finish
+}
+
+# lock point: the band nearest the target at vmid, and vddr, current and k where it meets it
+lock_point() {
+  awk -v target="$target" -v at="$tap_vmid" '
+    function value(line, v,    n, j, share) {
+      n = split(line, item, " ")
+      for (j = 2; j < n - 1 && grid_v[j] < v; j++) ;
+      share = (v - grid_v[j - 1]) / (grid_v[j] - grid_v[j - 1])
+      return item[j] + share * (item[j + 1] - item[j])
+    }
+    $1 == "ring_vddr" { points = split($0, grid_line, " "); for (j = 2; j <= points; j++) grid_v[j - 1] = grid_line[j] }
+    $1 ~ /^ring_frequency_/ { band = substr($1, 16) + 0; frequency[band] = $0 }
+    $1 ~ /^ring_current_/ { band = substr($1, 14) + 0; current[band] = $0 }
+    END {
+      for (band in frequency) {
+        f = value(frequency[band], at)
+        if (best == "" || (f - target) ^ 2 < (best_f - target) ^ 2) { best = band; best_f = f }
+      }
+      n = split(frequency[best], f_item, " ")
+      split(current[best], i_item, " ")
+      for (j = 2; j < n; j++) if ((f_item[j] - target) * (f_item[j + 1] - target) <= 0) break
+      if (j == n) { print "no grid span of band " best " holds the target" > "/dev/stderr"; exit 1 }
+      share = (target - f_item[j]) / (f_item[j + 1] - f_item[j])
+      volts = grid_v[j - 1] + share * (grid_v[j] - grid_v[j - 1])
+      amps = i_item[j] + share * (i_item[j + 1] - i_item[j])
+      gain = (f_item[j + 1] - f_item[j]) / (grid_v[j] - grid_v[j - 1]) / target
+      printf "%d %.6g %.6g %.6g\n", best, volts, amps, gain
+    }' "$work/ring/fit.txt" > "$work/lock_point.txt"
+  read -r band vlock ilock kring < "$work/lock_point.txt"
+  conductance=$(calc "(1 + $kring*$vlock)*$ilock/$vlock")
+  bits=""
+  for bit in 3 2 1 0; do bits="$bits band$bit=$(( (band >> bit) & 1 ))"; done
+  {
+    echo ".param tap_vmid=$tap_vmid vlock=$vlock ilock=$ilock conductance=$conductance $bits"
+    echo "lock_band = $band"
+    echo "lock_vddr_v = $vlock"
+    echo "lock_current_a = $ilock"
+    echo "lock_k_per_v = $kring"
+  } > "$work/lock_point.report"
+  head -1 "$work/lock_point.report" > "$work/parameters.spice"
+}
+
+# impulse sensitivity: 20 kicks of 2 fC into p0, 3.618 periods apart, so that
+# their phases spread over the period whatever the exact frequency
+isf() {
+  part isf isf.spice
+  ln -sf ../parameters.spice .
+  awk -v period="$(calc "1/$target")" -v kicks=20 -v charge=2e-15 -v width=20e-12 'BEGIN {
+    t = 14 * period; line = "0 0"
+    peak = 2 * charge / width
+    for (k = 0; k < kicks; k++) {
+      line = line sprintf(" %.6g 0 %.6g %.6g %.6g 0", t, t + width / 2, peak, t + width)
+      printf "%.6g\n", t > "kick_times.txt"
+      t += 3.618034 * period
+    }
+    printf "ikick 0 p0 pwl(%s)\n.param tstop=%.6g tstep=%.6g\n", line, t + 3 * period, period / 50
+  }' > kicks.spice
+  simulate isf.spice
+  awk -v kicks=kick_times.txt -v width=20e-12 -v charge=2e-15 -v report=report.txt \
+    -f "$decks/isf.awk" kick_times.txt isf.txt > sensitivity.txt
+  awk -v sensitivity=sensitivity.txt -v points=24 -v rise=10 -f "$decks/bias_points.awk" sensitivity.txt isf.txt > bias_points.spice
+  finish
+}
+
+# device noise at the bias points of one period, and the ring's capacitance at vddr
+ring_noise() {
+  part ring_noise ring_noise.spice
+  ln -sf ../parameters.spice ../isf/bias_points.spice .
+  simulate ring_noise.spice
+  points=$(ls noise_*.raw | wc -l)
+  [ "$points" -eq 24 ] || fail "$points of 24 ring noise points"
+  files=$(j=0; while [ $j -lt 24 ]; do printf 'noise_%d.raw ' $j; j=$((j + 1)); done)
+  awk -v points_file=bias_points.spice -v report=report.txt -f "$decks/ring_noise.awk" bias_points.spice $files > fit.txt
+  awk '$1 == "ring_capacitance" { sum += $3; n++ } END { if (n != 24) exit 1; printf "%.6g\n", sum / n }' run.log > capacitance.txt \
+    || fail "ring capacitance missing"
+  echo "ring_capacitance_f = $(cat capacitance.txt)" >> report.txt
+  finish
+}
+
+# delays of ph0 and div from their ring edges, with vdd 2% low and 2% high
+delay() {
+  part delay delay.spice
+  echo "$(cat ../parameters.spice) tlow=6n thigh=14n tstop=22n" > parameters.spice
+  simulate delay.spice
+  awk -v low=6e-9 -v high=14e-9 -v stop=22e-9 -v settle=1.5e-9 -v vdd="$vdd" -v target="$target" -v report=report.txt \
+    -f "$decks/delay.awk" delay.txt > fit.txt
+  finish
+}
+
+# pump currents, idle current and offset step; the regulator's offset, transfer,
+# supply rejection and noise, and the filter, with the ring as its incremental
+# load at the lock point
+blocks() {
+  part blocks blocks.spice
+  {
+    cat ../parameters.spice
+    echo ".param cring=$(cat ../ring_noise/capacitance.txt)"
+    echo ".control"
+    echo "setplot const"
+    echo "let supply = $vdd"
+    echo "let tap = $tap_vmid"
+    echo "let idle_low = $(calc "0.55*$vdd")"
+    echo "let idle_high = $(calc "0.835*$vdd")"
+    echo "let idle_step = $(calc "0.04*$vdd")"
+    echo ".endc"
+  } > parameters.spice
+  simulate blocks.spice
+  awk -v report=report.txt '
+    # the legs add at the tail and one mirror copies the sum, so each code is the
+    # sum of its legs less a compression quadratic in that sum, fixed at code 31
+    function current(state, code,    bit, sum, squares) {
+      sum = 0; squares = 0
+      for (bit = 0; bit < 5; bit++)
+        if (int(code / 2 ^ bit) % 2) { sum += leg[state, bit]; squares += leg[state, bit] ^ 2 }
+      return base[state] + sum - compression[state] * (sum ^ 2 - squares)
+    }
+    FILENAME == "pump_idle.txt" { idle[int($1 + 0.5)] = $2; next }
+    FILENAME == "pump_idle_vctrl.txt" { grid = grid sprintf(" %.6g", $1); idle_line = idle_line sprintf(" %.6g", $2); next }
+    $1 == "up" { measured["up", $2] = $3 - idle[$2] }
+    $1 == "down" { measured["down", $2] = idle[$2] - $3 }
+    $1 == "offset" { offset[$2, $3] = $4 }
+    $1 == "regulator_offset" { regulator = $2 }
+    END {
+      split("up down", states, " ")
+      for (k = 1; k <= 2; k++) {
+        state = states[k]
+        base[state] = measured[state, 0]
+        sum = 0; squares = 0
+        for (bit = 0; bit < 5; bit++) {
+          leg[state, bit] = measured[state, 2 ^ bit] - base[state]
+          sum += leg[state, bit]; squares += leg[state, bit] ^ 2
+        }
+        compression[state] = (base[state] + sum - measured[state, 31]) / (sum ^ 2 - squares)
+        line = "pump_" state
+        for (code = 0; code < 32; code++) line = line sprintf(" %.6g", current(state, code))
+        print line
+        printf "pump_%s_check_error_pct = %.4g\n", state, 100 * (current(state, 21) / measured[state, 21] - 1) >> report
+      }
+      print "pump_idle_vctrl" grid
+      print "pump_idle" idle_line
+      printf "pump_offset_step %.6g\n", (offset[1, 63] - offset[0, 63]) / 126
+      printf "regulator_offset %.6g\n", regulator
+      printf "pump_offset_step_half_scale_a = %.6g\n", (offset[1, 32] - offset[0, 32]) / 64 >> report
+      printf "pump_offset_zero_a = %.6g\n", offset[1, 0] - offset[0, 0] >> report
+    }' pump_idle.txt pump_idle_vctrl.txt run.log > fit.txt
+  for state in on idle; do
+    awk -f "$decks/pump_noise.awk" "noise_$state.raw" > "noise_$state.txt"
+  done
+  awk '$1 == 1e6 { printf "pump_noise %.6g\n", $2 }' noise_on.txt >> fit.txt
+  awk '$1 == 1e6 { printf "pump_noise_idle %.6g\n", $2 }' noise_idle.txt >> fit.txt
+  awk -v admittance_file=regulator_ac.txt -v psrr_file=regulator_psrr.txt -v fit_low=1e3 -v fit_high=2e7 \
+    -v psrr_list="$psrr" -v report=report.txt -f "$decks/regulator.awk" regulator_ac.txt regulator_psrr.txt >> fit.txt
+  awk -v vector=onoise_spectrum -v frequency_name=regulator_noise_frequency -v value_name=regulator_noise \
+    -f "$decks/spectrum.awk" regulator_noise.raw >> fit.txt
+  finish
+}
+
+# pulse charge and pole at three trim codes, the net charge of the others
+# interpolated against log(8 + trim); pfd reset and delay, and the phase
+# sampler's thresholds, at trim 0
+pulse() {
+  part pulse pulse.spice
+  {
+    echo ".param tap_vmid=$tap_vmid"
+    echo ".control"
+    echo "setplot const"
+    echo "let supply = $vdd"
+    echo "compose codes values 0 10 31"
+    echo ".endc"
+  } > parameters.spice
+  simulate pulse.spice
+  awk -v report=report.txt -v fref="$fref" '
+    function between(trim,    k, a, b) {
+      for (k = 1; k < count - 1 && code_at[k + 1] < trim; k++) ;
+      a = log(8 + code_at[k]); b = log(8 + code_at[k + 1])
+      return net[code_at[k]] + (log(8 + trim) - a) / (b - a) * (net[code_at[k + 1]] - net[code_at[k]])
+    }
+    $1 == "cycle" {
+      code = $2; code_at[++count] = code
+      zero = $5 - $4; late = $6 - $5
+      net[code] = zero - $3 / fref
+      delay = ((($9 - $8) - ($8 - $7)) / (late - zero) - (($15 - $14) - ($14 - $13)) / (($12 - $11) - ($11 - $10))) / fref
+      pole = 1 / (2 * 3.14159265358979 * delay)
+      if (slowest == "" || pole < slowest) slowest = pole
+      printf "pump_pole_%d_hz = %.4g\npump_step_current_%d_a = %.4g\n", code, pole, code, (late - zero) / 50e-12 >> report
+    }
+    $1 == "edges" { reset = 0.5 * ($4 - $3 + $7 - $6); pfd_delay = $3 - $2; down_delay = $6 - $5 }
+    $1 == "threshold" { low[$2] = $3; high[$2] = $4 }
+    END {
+      if (count != 3 || reset == "" || !(1 in low) || !(0 in low)) { print "pulse runs missing" > "/dev/stderr"; exit 1 }
+      if (high[1] > 299e-12 || low[0] < -299e-12) { print "a sampler threshold lies outside 300 ps" > "/dev/stderr"; exit 1 }
+      line = "pump_net_charge"
+      for (trim = 0; trim < 32; trim++) line = line sprintf(" %.6g", trim in net ? net[trim] : between(trim))
+      print line
+      printf "pump_pole %.6g\npfd_reset %.6g\npfd_delay %.6g\n", slowest, reset, pfd_delay
+      printf "sampler_offset %.6g\n", (low[1] + high[1] + low[0] + high[0]) / 4
+      printf "pfd_down_delay_s = %.6g\n", down_delay >> report
+      printf "sampler_refleads_threshold_s = %.6g\nsampler_divleads_threshold_s = %.6g\n", (low[1] + high[1]) / 2, (low[0] + high[0]) / 2 >> report
+    }' run.log > fit.txt
+  finish
+}
+
+started=$(date +%s)
+( ring )
+lock_point
+both isf delay
+( ring_noise )
+both blocks pulse
+
+# the fit file in the order of its definition, every name present exactly once
+{
+  echo "corner $SIGNOFF_CORNER"
+  echo "vdd $vdd"
+  echo "temp $temp"
+  echo "fref $fref"
+  echo "window_low $(calc "0.58*$vdd")"
+  echo "tap_vmid $tap_vmid"
+  echo "tap_vhi $tap_vhi"
+  echo "window_high $(calc "0.80*$vdd")"
+  cat "$work"/*/fit.txt
+} > "$work/pool.txt"
+names="corner vdd temp fref window_low tap_vmid tap_vhi window_high ring_vddr"
+band=0
+while [ $band -lt 16 ]; do names="$names ring_frequency_$band ring_current_$band"; band=$((band + 1)); done
+names="$names pump_up pump_down pump_net_charge pump_idle_vctrl pump_idle pump_offset_step pump_pole
+  pump_noise pump_noise_idle pfd_reset pfd_delay sampler_offset filter_r filter_c1 filter_c2
+  regulator_gain regulator_offset regulator_bandwidth regulator_damping regulator_psrr_frequency
+  regulator_psrr_magnitude regulator_psrr_phase regulator_noise_frequency regulator_noise
+  ring_noise_frequency ring_noise divider_delay delay_supply_sensitivity"
+{
+  echo "# comring loop model parameters at corner $SIGNOFF_CORNER, from transistor runs of the blocks"
+  echo "# by benches/fit.sh. pump_up and pump_down are simulated at trim 0, 1, 2, 4, 8, 16 and 31,"
+  echo "# pump_net_charge at 0, 10 and 31, and the codes between follow the forms given there."
+  echo "# ring_noise is an estimate from the impulse sensitivity and device noise at the cycle's"
+  echo "# bias points, because ngspice has no periodic noise analysis."
+  for name in $names; do
+    [ "$(grep -c "^$name " "$work/pool.txt")" -eq 1 ] || fail "$name is missing or given twice"
+    grep "^$name " "$work/pool.txt"
+  done
+} > "$output"
+[ "$(grep -vc '^#' "$output")" -eq "$(grep -c . "$work/pool.txt")" ] || fail "the parts wrote a name that the fit file does not hold"
+
+# figures of the fit and the CPU seconds of each part
+tail -n +2 "$work/lock_point.report"
+for name in ring isf delay ring_noise blocks pulse; do
+  cat "$work/$name/report.txt"
+  echo "fit_cpu_${name}_s = $(cat "$work/$name/cpu.txt")"
+done
+echo "fit_cpu_s = $(cat "$work"/*/cpu.txt | awk '{ sum += $1 } END { print sum }')"
+echo "fit_minutes = $(calc "($(date +%s) - $started)/60")"

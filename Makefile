@@ -6,11 +6,14 @@ all: loop
 
 include measure/measure.mk
 include rtl/rtl.mk
+include model/model.mk
+include benches/fit.mk
+include benches/crossings.mk
 
 loop: measure
 	signoff sim $(CONFIG) loop --corner tt
 
-test: test-measure rtl-lint
+test: test-measure rtl-lint test-model
 
 check: test measure
 	status=0; signoff run $(CONFIG) || status=$$?; \

@@ -1,5 +1,7 @@
 comring oscillator bench
 
+.param level=0.58
+
 * supplies
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
@@ -11,40 +13,15 @@ iref vref nbias 10u
 rref vref nbias 5meg
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* enable, then the control window's low edge, middle and high edge
-venable enablesource 0 pwl(0 0 1n 0 1.05n {vdd})
+* control level and band codes, rewritten by the control section for each run
+venable enablesource 0 {vdd}
 renable enablesource en 1k
-vcontrol controlsource 0 pwl(0 {0.58*vdd} 260.5n {0.58*vdd} 261.5n {0.69*vdd} 389.5n {0.69*vdd}
-+ 390.5n {0.80*vdd})
+vcontrol controlsource 0 pwl(0 {level*vdd} 10u {level*vdd})
 rcontrol controlsource vctrl 1k
-
-* band codes 0 to 15 at each control level, in windows of 1.8 periods of the slowest corner plus 1 ns
-vband3 bandsource3 0 pwl(0 0 154.45n 0 154.5n {vdd} 260.45n {vdd} 260.5n 0 321.95n 0 322n {vdd}
-+ 389.45n {vdd} 389.5n 0 443.45n 0 443.5n {vdd} 494.95n {vdd} 495n 0)
-vband2 bandsource2 0 pwl(0 0 121.45n 0 121.5n {vdd} 154.45n {vdd} 154.5n 0 201.45n 0 201.5n {vdd}
-+ 260.45n {vdd} 260.5n 0 300.45n 0 300.5n {vdd} 321.95n {vdd} 322n 0 352.45n 0 352.5n {vdd}
-+ 389.45n {vdd} 389.5n 0 426.45n 0 426.5n {vdd} 443.45n {vdd} 443.5n 0 466.45n 0 466.5n {vdd}
-+ 494.95n {vdd} 495n 0)
-vband1 bandsource1 0 pwl(0 0 109.45n 0 109.5n {vdd} 121.45n {vdd} 121.5n 0 136.45n 0 136.5n {vdd}
-+ 154.45n {vdd} 154.5n 0 176.45n 0 176.5n {vdd} 201.45n {vdd} 201.5n 0 229.45n 0 229.5n {vdd}
-+ 260.45n {vdd} 260.5n 0 291.95n 0 292n {vdd} 300.45n {vdd} 300.5n 0 310.45n 0 310.5n {vdd}
-+ 321.95n {vdd} 322n 0 336.45n 0 336.5n {vdd} 352.45n {vdd} 352.5n 0 369.95n 0 370n {vdd}
-+ 389.45n {vdd} 389.5n 0 419.95n 0 420n {vdd} 426.45n {vdd} 426.5n 0 434.45n 0 434.5n {vdd}
-+ 443.45n {vdd} 443.5n 0 453.95n 0 454n {vdd} 466.45n {vdd} 466.5n 0 479.95n 0 480n {vdd}
-+ 494.95n {vdd} 495n 0)
-vband0 bandsource0 0 pwl(0 0 104.45n 0 104.5n {vdd} 109.45n {vdd} 109.5n 0 114.95n 0 115n {vdd}
-+ 121.45n {vdd} 121.5n 0 128.45n 0 128.5n {vdd} 136.45n {vdd} 136.5n 0 144.95n 0 145n {vdd}
-+ 154.45n {vdd} 154.5n 0 164.95n 0 165n {vdd} 176.45n {vdd} 176.5n 0 188.45n 0 188.5n {vdd}
-+ 201.45n {vdd} 201.5n 0 214.95n 0 215n {vdd} 229.45n {vdd} 229.5n 0 244.45n 0 244.5n {vdd}
-+ 260.45n {vdd} 260.5n 0 288.45n 0 288.5n {vdd} 291.95n {vdd} 292n 0 295.95n 0 296n {vdd}
-+ 300.45n {vdd} 300.5n 0 305.45n 0 305.5n {vdd} 310.45n {vdd} 310.5n 0 315.95n 0 316n {vdd}
-+ 321.95n {vdd} 322n 0 328.95n 0 329n {vdd} 336.45n {vdd} 336.5n 0 344.45n 0 344.5n {vdd}
-+ 352.45n {vdd} 352.5n 0 360.95n 0 361n {vdd} 369.95n {vdd} 370n 0 379.45n 0 379.5n {vdd}
-+ 389.45n {vdd} 389.5n 0 416.95n 0 417n {vdd} 419.95n {vdd} 420n 0 422.95n 0 423n {vdd}
-+ 426.45n {vdd} 426.5n 0 430.45n 0 430.5n {vdd} 434.45n {vdd} 434.5n 0 438.95n 0 439n {vdd}
-+ 443.45n {vdd} 443.5n 0 448.45n 0 448.5n {vdd} 453.95n {vdd} 454n 0 459.95n 0 460n {vdd}
-+ 466.45n {vdd} 466.5n 0 472.95n 0 473n {vdd} 479.95n {vdd} 480n 0 487.45n 0 487.5n {vdd}
-+ 494.95n {vdd} 495n 0)
+vband3 bandsource3 0 pwl(0 0 10u 0)
+vband2 bandsource2 0 pwl(0 0 10u 0)
+vband1 bandsource1 0 pwl(0 0 10u 0)
+vband0 bandsource0 0 pwl(0 0 10u 0)
 rband3 bandsource3 band3 1k
 rband2 bandsource2 band2 1k
 rband1 bandsource1 band1 1k
@@ -73,60 +50,238 @@ cclockb clockb 0 10f
 cspare spare 0 10f
 cspareb spareb 0 10f
 
+* every run starts in the differential mode with vddr at its control level
+.ic v(vddr)={level*vdd}
+.ic v(p0)={level*vdd} v(n0)=0 v(p1)=0 v(n1)={level*vdd}
+.ic v(p2)={level*vdd} v(n2)=0 v(p3)=0 v(n3)={level*vdd}
+
 .option method=trap
 
 .control
 set num_threads=1
-tran 10p 495n 0 20p
-compose start values 100n 104.5n 109.5n 115n 121.5n 128.5n 136.5n 145n 154.5n 165n 176.5n 188.5n
-+ 201.5n 215n 229.5n 244.5n 285.5n 288.5n 292n 296n 300.5n 305.5n 310.5n 316n 322n 329n 336.5n 344.5n
-+ 352.5n 361n 370n 379.5n 414.5n 417n 420n 423n 426.5n 430.5n 434.5n 439n 443.5n 448.5n 454n 460n
-+ 466.5n 473n 480n 487.5n
-compose stop values 104.5n 109.5n 115n 121.5n 128.5n 136.5n 145n 154.5n 165n 176.5n 188.5n 201.5n
-+ 215n 229.5n 244.5n 260.5n 288.5n 292n 296n 300.5n 305.5n 310.5n 316n 322n 329n 336.5n 344.5n 352.5n
-+ 361n 370n 379.5n 389.5n 417n 420n 423n 426.5n 430.5n 434.5n 439n 443.5n 448.5n 454n 460n 466.5n
-+ 473n 480n 487.5n 495n
+let vsupply = @vdd[dc]
+compose levels values 0.58 0.69 0.80
+
+* windows in ns, 1.8 periods of the slowest corner plus 1 ns for each code,
+* at the window's low edge, at vmid and at the high edge
+compose window values 4.5 5 5.5 6 7 7.5 8.5 9 10 10.5 11.5 12 13 13.5 14.5 15
++ 3 3.5 3.5 4 4.5 5 5 5.5 6.5 6.5 7 7.5 8 8.5 9 9
++ 2.5 3 3 3 3.5 3.5 4 4 4.5 5 5.5 5.5 6 6 6.5 7
+let settle = 40
 let frequency = vector(48)*0
 let supply = vector(48)*0
 let current = vector(48)*0
-let half = v(vdd)[0]/2
+let stretch = vector(3)*0
 let valid = 1
 
-* one period of ph0 in every window
+* loop vectors live in the constant plot, so that every run's plot sees them
+let half = vsupply/2
+let index = 0
 let level = 0
-while level < 3
-  let code = 0
-  while code < 16
-    let slot = 16*level + code
-    let from = start[slot] + 1n
-    let to = stop[slot]
-    let ta = 0
-    let tb = 0
-    meas tran ta when v(ph0)=half cross=1 from=$&from > /dev/null
-    meas tran tb when v(ph0)=half cross=3 from=$&from > /dev/null
-    if tb > ta
-      if tb < to
-        let frequency[slot] = 1/(tb - ta)
-        meas tran average avg i(vdd) from=$&ta to=$&tb > /dev/null
-        let current[slot] = -average
-        meas tran rail avg v(vddr) from=$&ta to=$&tb > /dev/null
-        let supply[slot] = rail
-      else
-        let valid = 0
-        echo "window $&code at level $&level is too short"
+let code = 0
+let position = 0
+let slot = 0
+let before = 0
+let at = 0
+let s = 0
+let from = 0
+let to = 0
+let ta = 0
+let tb = 0
+let allowed = 0
+let average = 0
+let rail = 0
+let stop = 0
+let timestep = 0
+let maxstep = 0
+let start = vector(17)*0
+let bits3 = vector(62)*0
+let bits2 = vector(62)*0
+let bits1 = vector(62)*0
+let bits0 = vector(62)*0
+
+* The slowest band is timed first at each level in one coarse run, and a level
+* whose period is longer than its windows allow has its run stretched in time,
+* windows and step limit alike, so a slow crossing costs no more points.
+alterparam level=0.80
+reset
+let ramp = vector(12)
+let ramp[0] = 0
+let ramp[1] = 0.80*vsupply
+let ramp[2] = 30n
+let ramp[3] = 0.80*vsupply
+let ramp[4] = 31n
+let ramp[5] = 0.69*vsupply
+let ramp[6] = 70n
+let ramp[7] = 0.69*vsupply
+let ramp[8] = 71n
+let ramp[9] = 0.58*vsupply
+let ramp[10] = 1u
+let ramp[11] = 0.58*vsupply
+let slowest = vector(4)
+let slowest[0] = 0
+let slowest[1] = vsupply
+let slowest[2] = 1u
+let slowest[3] = vsupply
+alter @vcontrol[pwl] = ramp
+alter @vband3[pwl] = slowest
+alter @vband2[pwl] = slowest
+alter @vband1[pwl] = slowest
+alter @vband0[pwl] = slowest
+compose probefrom values 95n 55n 20n
+compose probeto values 220n 70n 30n
+tran 100p 220n 0 100p
+let index = 0
+while index < 3
+  let from = probefrom[index]
+  let to = probeto[index]
+  let ta = 0
+  let tb = 0
+  meas tran ta when v(ph0)=half rise=1 from=$&from > /dev/null
+  meas tran tb when v(ph0)=half rise=2 from=$&from > /dev/null
+  let allowed = (window[16*index + 15] - 1)/1.8
+  let level = levels[index]
+  if tb > ta
+    if tb < to
+      let stretch[index] = 1e9*(tb - ta)/allowed
+      if stretch[index] < 1
+        let stretch[index] = 1
       end
+      let s = stretch[index]
+      echo "slowest band at level $&level: stretch $&s"
     else
-      let valid = 0
-      echo "no oscillation in window $&code at level $&level"
+      echo "slowest band at level $&level is too slow to time"
     end
-    let code = code + 1
+  else
+    echo "no oscillation in the slowest band at level $&level"
   end
-  let level = level + 1
+  let index = index + 1
 end
 
-* figures
+* One run a level, band codes from 15 down to 0, so that the large capacitor
+* is only ever switched off. Switching it on dumps the charge of its floating
+* bottom plate onto the ring nodes, which stalled the ring for about 40 ns at
+* the window's low edge at ss, 1.71 V, -40 C.
+let index = 0
+while index < 3
+  let level = levels[index]
+  let s = stretch[index]
+  if s > 0
+    alterparam level=$&level
+    reset
+    let start[0] = settle*s*1e-9
+    let position = 0
+    while position < 16
+      let code = 15 - position
+      let start[position + 1] = start[position] + window[16*index + code]*s*1e-9
+      let position = position + 1
+    end
+    let bits3[1] = vsupply
+    let bits2[1] = vsupply
+    let bits1[1] = vsupply
+    let bits0[1] = vsupply
+    let position = 1
+    while position < 16
+      let before = 16 - position
+      let code = 15 - position
+      let at = 4*position - 2
+      let bits3[at] = start[position] - 50e-12
+      let bits2[at] = bits3[at]
+      let bits1[at] = bits3[at]
+      let bits0[at] = bits3[at]
+      let bits3[at + 1] = floor(before/8)*vsupply
+      let bits2[at + 1] = (floor(before/4) - 2*floor(before/8))*vsupply
+      let bits1[at + 1] = (floor(before/2) - 2*floor(before/4))*vsupply
+      let bits0[at + 1] = (before - 2*floor(before/2))*vsupply
+      let bits3[at + 2] = start[position]
+      let bits2[at + 2] = start[position]
+      let bits1[at + 2] = start[position]
+      let bits0[at + 2] = start[position]
+      let bits3[at + 3] = floor(code/8)*vsupply
+      let bits2[at + 3] = (floor(code/4) - 2*floor(code/8))*vsupply
+      let bits1[at + 3] = (floor(code/2) - 2*floor(code/4))*vsupply
+      let bits0[at + 3] = (code - 2*floor(code/2))*vsupply
+      let position = position + 1
+    end
+    alter @vband3[pwl] = bits3
+    alter @vband2[pwl] = bits2
+    alter @vband1[pwl] = bits1
+    alter @vband0[pwl] = bits0
+    let stop = start[16]
+    let timestep = 10e-12*s
+    let maxstep = 20e-12*s
+    tran $&timestep $&stop 0 $&maxstep
+
+    * one period of ph0 in every window
+    let position = 0
+    while position < 16
+      let code = 15 - position
+      let slot = 16*index + code
+      let from = start[position] + 1e-9*s
+      let to = start[position + 1]
+      let ta = 0
+      let tb = 0
+      meas tran ta when v(ph0)=half cross=1 from=$&from > /dev/null
+      meas tran tb when v(ph0)=half cross=3 from=$&from > /dev/null
+      if tb > ta
+        if tb < to
+          let frequency[slot] = 1/(tb - ta)
+          meas tran average avg i(vdd) from=$&ta to=$&tb > /dev/null
+          let current[slot] = -average
+          meas tran rail avg v(vddr) from=$&ta to=$&tb > /dev/null
+          let supply[slot] = rail
+        else
+          let valid = 0
+          echo "window $&code at level $&level is too short"
+        end
+      else
+        let valid = 0
+        echo "no oscillation in window $&code at level $&level"
+      end
+      let position = position + 1
+    end
+  else
+    let valid = 0
+  end
+  let index = index + 1
+end
+
+* Each window starts 1 ns after a band change, while the regulator still
+* recovers from the step in load, so vddr differs by up to about 10 mV between
+* windows. The figures take every band at the mean vddr of its level, on the
+* parabola through the band's three measured points.
 if valid > 0
-  let vsupply = v(vdd)[0]
+  let reference = vector(3)
+  let index = 0
+  while index < 3
+    let reference[index] = mean(supply[16*index, 16*index + 15])
+    let index = index + 1
+  end
+  let levelled = frequency*0
+  let gain = vector(16)
+  let code = 0
+  while code < 16
+    let f0 = frequency[code]
+    let f1 = frequency[16 + code]
+    let f2 = frequency[32 + code]
+    let x0 = supply[code]
+    let x1 = supply[16 + code]
+    let x2 = supply[32 + code]
+    let d0 = (x0 - x1)*(x0 - x2)
+    let d1 = (x1 - x0)*(x1 - x2)
+    let d2 = (x2 - x0)*(x2 - x1)
+    let index = 0
+    while index < 3
+      let x = reference[index]
+      let levelled[16*index + code] = f0*(x - x1)*(x - x2)/d0 + f1*(x - x0)*(x - x2)/d1 + f2*(x - x0)*(x - x1)/d2
+      let index = index + 1
+    end
+    let x = reference[1]
+    let slope = f0*(2*x - x1 - x2)/d0 + f1*(2*x - x0 - x2)/d1 + f2*(2*x - x0 - x1)/d2
+    let gain[code] = slope/levelled[16 + code]
+    let code = code + 1
+  end
+
   let fmin = 1e30
   let fmax = 0
   let fslow = 1e30
@@ -139,12 +294,9 @@ if valid > 0
   let power = 0
   let code = 0
   while code < 16
-    let low = frequency[code]
-    let mid = frequency[16 + code]
-    let high = frequency[32 + code]
-    let x0 = supply[code]
-    let x1 = supply[16 + code]
-    let x2 = supply[32 + code]
+    let low = levelled[code]
+    let mid = levelled[16 + code]
+    let high = levelled[32 + code]
     if low < fmin
       let fmin = low
     end
@@ -157,14 +309,11 @@ if valid > 0
     if mid > ffast
       let ffast = mid
     end
-    * slope at vmid of the parabola through the three window points
-    let slope = (mid - low)/(x1 - x0)*(x2 - x1)/(x2 - x0) + (high - mid)/(x2 - x1)*(x1 - x0)/(x2 - x0)
-    let gain = slope/mid
-    if gain < kmin
-      let kmin = gain
+    if gain[code] < kmin
+      let kmin = gain[code]
     end
-    if gain > kmax
-      let kmax = gain
+    if gain[code] > kmax
+      let kmax = gain[code]
     end
     if abs(mid - 800e6) < nearest
       let nearest = abs(mid - 800e6)
@@ -172,9 +321,9 @@ if valid > 0
     end
     if code < 15
       let next = code + 1
-      let lownext = frequency[next]
-      let midnext = frequency[16 + next]
-      let highnext = frequency[32 + next]
+      let lownext = levelled[next]
+      let midnext = levelled[16 + next]
+      let highnext = levelled[32 + next]
       let top = high
       if highnext < top
         let top = highnext
@@ -215,12 +364,17 @@ if valid > 0
   echo "k_vmid_min = $&kmin"
   echo "k_vmid_max = $&kmax"
   echo "power_mw_ring = $&power"
+  let x0 = reference[0]
+  let x1 = reference[1]
+  let x2 = reference[2]
+  echo "vddr at the three levels: $&x0 $&x1 $&x2 V"
   let code = 0
   while code < 16
-    let low = frequency[code]/1e6
-    let mid = frequency[16 + code]/1e6
-    let high = frequency[32 + code]/1e6
-    echo "band $&code: $&low $&mid $&high MHz"
+    let low = levelled[code]/1e6
+    let mid = levelled[16 + code]/1e6
+    let high = levelled[32 + code]/1e6
+    let k = gain[code]
+    echo "band $&code: $&low $&mid $&high MHz, k $&k per volt at vmid"
     let code = code + 1
   end
 end

@@ -14,7 +14,7 @@ xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * band 0011 and the control voltage that give 800 MHz at tt
 venable enablesource 0 {vdd}
 renable enablesource en 1k
-vcontrol controlsource 0 {0.70*vdd}
+vcontrol controlsource 0 {0.681*vdd}
 rcontrol controlsource vctrl 1k
 vhigh highsource 0 {vdd}
 vlow lowsource 0 0
@@ -47,21 +47,35 @@ cspare spare 0 10f
 cspareb spareb 0 10f
 
 * start in the differential mode with vddr near its final value
-.ic v(vddr)={0.70*vdd}
-.ic v(p0)={0.70*vdd} v(n0)=0 v(p1)=0 v(n1)={0.70*vdd}
-.ic v(p2)={0.70*vdd} v(n2)=0 v(p3)=0 v(n3)={0.70*vdd}
+.ic v(vddr)={0.681*vdd}
+.ic v(p0)={0.681*vdd} v(n0)=0 v(p1)=0 v(n1)={0.681*vdd}
+.ic v(p2)={0.681*vdd} v(n2)=0 v(p3)=0 v(n3)={0.681*vdd}
 
 .option method=trap
 
 .control
 set num_threads=1
-tran 5p 60n 0 5p
-let half = v(vdd)[0]/2
+let half = @vdd[dc]/2
 let spacing = vector(4)*0
 let first = 0
-meas tran first when v(ph0)=half rise=1 from=40n > /dev/null
+let second = 0
+let last = 0
+let stop = 0
+tran 10p 40n 0 10p
 
-* spacings summed over ten cycles from the first ph0 edge after 40 ns
+* a ring slower than about 800 MHz, at a crossing, is run again for long enough
+meas tran last when v(ph0)=half rise=11 from=25n > /dev/null
+if last eq 0
+  meas tran first when v(ph0)=half rise=1 from=25n > /dev/null
+  meas tran second when v(ph0)=half rise=2 from=25n > /dev/null
+  if second > first
+    let stop = 26n + 12*(second - first)
+    tran 10p $&stop 0 10p
+  end
+end
+meas tran first when v(ph0)=half rise=1 from=25n > /dev/null
+
+* spacings summed over ten cycles from the first ph0 edge after 25 ns
 let counted = 0
 let cycle = 1
 while cycle < 11
@@ -71,8 +85,8 @@ while cycle < 11
   let t180 = 0
   let t270 = 0
   let t360 = 0
-  meas tran t0 when v(ph0)=half rise=$&cycle from=40n > /dev/null
-  meas tran t360 when v(ph0)=half rise=$&next from=40n > /dev/null
+  meas tran t0 when v(ph0)=half rise=$&cycle from=25n > /dev/null
+  meas tran t360 when v(ph0)=half rise=$&next from=25n > /dev/null
   meas tran t90 when v(ph90)=half rise=$&cycle from=$&first > /dev/null
   meas tran t180 when v(ph180)=half rise=$&cycle from=$&first > /dev/null
   meas tran t270 when v(ph270)=half rise=$&cycle from=$&first > /dev/null

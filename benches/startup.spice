@@ -61,9 +61,10 @@ set num_threads=1
 let vsupply = 0
 let result = vector(2)*0
 
-* a forced run lasts 100 ns and a ramp run 150 ns, since the regulator takes about
-* 80 ns to bring vddr up. Full-swing cycles of ph0 and ph180 are counted over the
-* last 30 ns.
+* a forced run lasts 60 ns and a ramp run 90 ns, since the regulator brings
+* vddr within 5 mV of vmid about 60 ns after en rises at ss. Full-swing cycles
+* of ph0 and ph180 are counted over the last 30 ns, or 45 ns in the slowest
+* band, which runs at 126 MHz at ss, 1.71 V and -40 C.
 let mode = 0
 while mode < 2
   let passes = 0
@@ -72,8 +73,8 @@ while mode < 2
     alterparam forced = $&mode
     alterparam bit = $&bit
     reset
-    let stop = 150n - 50n*mode
-    let from = stop - 30n
+    let stop = 90n - 30n*mode + 15n*bit
+    let from = stop - 30n - 15n*bit
     tran 10p $&stop 0 20p
     let vsupply = v(vdd)[0]
     let railstart = v(vddr)[0]

@@ -6,113 +6,116 @@
 * xlatchdown_p0 is 0.05 um wider than its twin so that a start from an exactly
 * symmetric state has a seed in simulation.
 
-* band capacitors are weighted 1 : 2.15 : 4.6 : 10 rather than binary, to keep the
-* largest step between adjacent codes under 20% over a 4.4x range, and their switches
-* sit at the vss end so that the gate drive is the full vdd at every vddr
+* band capacitors switch at their vss end, so the gate drive is the full vdd at
+* every vddr. Drawn areas run 1 : 2.4 : 5.0 : 10.6, super-binary so that the
+* steps at the carries (codes 3 to 4 and 7 to 8) stay near the others, and the
+* largest step at vmid is about 17% over a range of 3.6 to 4.2.
+* The three larger capacitors are square and the wide pfets are folded around
+* a shared drain, which keeps the fixed load of the fastest band small.
 
 * stage 0
-xmainup_p0 p0 n3 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ l 0.15, 4x the drive of l 0.3 at vmid
+xmainup_p0 p0 n3 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16 $ l 0.15, 4x the drive of l 0.3 at vmid
 xmaindown_p0 p0 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ equal to the pull-up at vmid
-xlatchup_p0 p0 n0 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ 0.55 of the main pull-down
+xlatchup_p0 p0 n0 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76 $ 0.55 of the main pull-down
 xlatchdown_p0 p0 n0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ 0.55 of the main pull-up, plus the seed
-xmainup_n0 n0 p3 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_n0 n0 p3 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_n0 n0 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_n0 n0 p0 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
-xlatchdown_n0 n0 p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 0.55 of the main pull-up
-xcap0_p0 p0 band0_p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
-xswitch0_p0 band0_p0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ron c near 12 ps
-xcap1_p0 p0 band1_p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_p0 band1_p0 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ ron c near 12 ps
-xcap2_p0 p0 band2_p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_p0 band2_p0 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 $ ron c near 12 ps
-xcap3_p0 p0 band3_p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_p0 band3_p0 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ron c near 12 ps
-xcap0_n0 n0 band0_n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xlatchup_n0 n0 p0 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
+xlatchdown_n0 n0 p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcap0_p0 p0 band0_p0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
+xswitch0_p0 band0_p0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, ron c near 25 ps at tt
+xcap1_p0 p0 band1_p0 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_p0 band1_p0 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ width follows area, ron c 40 to 50 ps at tt, since wider switches load the fastest band
+xcap2_p0 p0 band2_p0 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_p0 band2_p0 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_p0 p0 band3_p0 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_p0 band3_p0 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcap0_n0 n0 band0_n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_n0 band0_n0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_n0 n0 band1_n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_n0 band1_n0 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_n0 n0 band2_n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_n0 band2_n0 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_n0 n0 band3_n0 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_n0 band3_n0 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcap1_n0 n0 band1_n0 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_n0 band1_n0 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_n0 n0 band2_n0 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_n0 band2_n0 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_n0 n0 band3_n0 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_n0 band3_n0 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * stage 1
-xmainup_p1 p1 p0 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_p1 p1 p0 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_p1 p1 p0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_p1 p1 n1 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_p1 p1 n1 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_p1 p1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmainup_n1 n1 n0 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_n1 n1 n0 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_n1 n1 n0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_n1 n1 p1 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_n1 n1 p1 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_n1 n1 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xcap0_p1 p1 band0_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap0_p1 p1 band0_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_p1 band0_p1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_p1 p1 band1_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_p1 band1_p1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_p1 p1 band2_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_p1 band2_p1 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_p1 p1 band3_p1 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_p1 band3_p1 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xcap0_n1 n1 band0_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap1_p1 p1 band1_p1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_p1 band1_p1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_p1 p1 band2_p1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_p1 band2_p1 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_p1 p1 band3_p1 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_p1 band3_p1 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcap0_n1 n1 band0_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_n1 band0_n1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_n1 n1 band1_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_n1 band1_n1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_n1 n1 band2_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_n1 band2_n1 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_n1 n1 band3_n1 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_n1 band3_n1 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcap1_n1 n1 band1_n1 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_n1 band1_n1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_n1 n1 band2_n1 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_n1 band2_n1 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_n1 n1 band3_n1 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_n1 band3_n1 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * stage 2
-xmainup_p2 p2 p1 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_p2 p2 p1 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_p2 p2 p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_p2 p2 n2 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_p2 p2 n2 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_p2 p2 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmainup_n2 n2 n1 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_n2 n2 n1 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_n2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_n2 n2 p2 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_n2 n2 p2 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_n2 n2 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xcap0_p2 p2 band0_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap0_p2 p2 band0_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_p2 band0_p2 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_p2 p2 band1_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_p2 band1_p2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_p2 p2 band2_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_p2 band2_p2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_p2 p2 band3_p2 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_p2 band3_p2 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xcap0_n2 n2 band0_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap1_p2 p2 band1_p2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_p2 band1_p2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_p2 p2 band2_p2 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_p2 band2_p2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_p2 p2 band3_p2 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_p2 band3_p2 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcap0_n2 n2 band0_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_n2 band0_n2 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_n2 n2 band1_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_n2 band1_n2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_n2 n2 band2_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_n2 band2_n2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_n2 n2 band3_n2 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_n2 band3_n2 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcap1_n2 n2 band1_n2 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_n2 band1_n2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_n2 n2 band2_n2 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_n2 band2_n2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_n2 n2 band3_n2 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_n2 band3_n2 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * stage 3
-xmainup_p3 p3 p2 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_p3 p3 p2 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_p3 p3 p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_p3 p3 n3 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_p3 p3 n3 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_p3 p3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmainup_n3 n3 n2 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xmainup_n3 n3 n2 vddr vddr sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
 xmaindown_n3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xlatchup_n3 n3 p3 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xlatchup_n3 n3 p3 vddr vddr sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.986 as=1.972 pd=7.38 ps=14.76
 xlatchdown_n3 n3 p3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xcap0_p3 p3 band0_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap0_p3 p3 band0_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_p3 band0_p3 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_p3 p3 band1_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_p3 band1_p3 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_p3 p3 band2_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_p3 band2_p3 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_p3 p3 band3_p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_p3 band3_p3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xcap0_n3 n3 band0_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.45
+xcap1_p3 p3 band1_p3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_p3 band1_p3 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_p3 p3 band2_p3 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_p3 band2_p3 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_p3 p3 band3_p3 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_p3 band3_p3 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcap0_n3 n3 band0_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.21
 xswitch0_n3 band0_n3 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_n3 n3 band1_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=5.27
-xswitch1_n3 band1_n3 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xcap2_n3 n3 band2_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=11.27
-xswitch2_n3 band2_n3 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.5597 as=0.5597 pd=4.44 ps=4.44
-xcap3_n3 n3 band3_n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=24.5
-xswitch3_n3 band3_n3 band3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xcap1_n3 n3 band1_n3 sky130_fd_pr__cap_mim_m3_1 w=3.28 l=3.28
+xswitch1_n3 band1_n3 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xcap2_n3 n3 band2_n3 sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+xswitch2_n3 band2_n3 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xcap3_n3 n3 band3_n3 sky130_fd_pr__cap_mim_m3_1 w=6.83 l=6.83
+xswitch3_n3 band3_n3 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * wiring
 cwire_p0 p0 vss 5f
@@ -123,4 +126,39 @@ cwire_p2 p2 vss 5f
 cwire_n2 n2 vss 5f
 cwire_p3 p3 vss 5f
 cwire_n3 n3 vss 5f
+
+* bottom plates: metal-3 plate and fringe from the kit's magic technology file,
+* plus 0.65 ff of strap to the switch
+cbottom0_p0 band0_p0 vss 1.11f
+cbottom1_p0 band1_p0 vss 1.39f
+cbottom2_p0 band2_p0 vss 1.77f
+cbottom3_p0 band3_p0 vss 2.44f
+cbottom0_n0 band0_n0 vss 1.11f
+cbottom1_n0 band1_n0 vss 1.39f
+cbottom2_n0 band2_n0 vss 1.77f
+cbottom3_n0 band3_n0 vss 2.44f
+cbottom0_p1 band0_p1 vss 1.11f
+cbottom1_p1 band1_p1 vss 1.39f
+cbottom2_p1 band2_p1 vss 1.77f
+cbottom3_p1 band3_p1 vss 2.44f
+cbottom0_n1 band0_n1 vss 1.11f
+cbottom1_n1 band1_n1 vss 1.39f
+cbottom2_n1 band2_n1 vss 1.77f
+cbottom3_n1 band3_n1 vss 2.44f
+cbottom0_p2 band0_p2 vss 1.11f
+cbottom1_p2 band1_p2 vss 1.39f
+cbottom2_p2 band2_p2 vss 1.77f
+cbottom3_p2 band3_p2 vss 2.44f
+cbottom0_n2 band0_n2 vss 1.11f
+cbottom1_n2 band1_n2 vss 1.39f
+cbottom2_n2 band2_n2 vss 1.77f
+cbottom3_n2 band3_n2 vss 2.44f
+cbottom0_p3 band0_p3 vss 1.11f
+cbottom1_p3 band1_p3 vss 1.39f
+cbottom2_p3 band2_p3 vss 1.77f
+cbottom3_p3 band3_p3 vss 2.44f
+cbottom0_n3 band0_n3 vss 1.11f
+cbottom1_n3 band1_n3 vss 1.39f
+cbottom2_n3 band2_n3 vss 1.77f
+cbottom3_n3 band3_n3 vss 2.44f
 .ends

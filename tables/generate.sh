@@ -4,6 +4,11 @@ set -eu
 models=$PDK_ROOT/sky130A/libs.tech/combined
 work=build/tables
 
+# every devices file runs as a circuit of its own. ngspice iterates a circuit until all
+# of its devices converge, so a device added to a circuit moves the last digit of the
+# rows of the others.
+groups="devices devices_pfet_01v8_lvt"
+
 header() {
   case $1 in
     tt) vdd=1.8;  temp=27;  res=nom;  cap=nom;  rescap=res_typical__cap_typical ;;
@@ -24,28 +29,40 @@ header() {
   echo ".param vdd=$vdd"
 }
 
-run() {
-  dir=$work/$1/$2
-  rm -rf "$dir"
-  mkdir -p "$dir"
-  header "$2" > "$dir/header.spice"
-  cp tables/$1.spice "$dir/deck.spice"
-  cp tables/devices.spice "$dir/devices.spice"
-  echo "set num_threads=1" > "$dir/.spiceinit"
-  start=$(date +%s)
-  (cd "$dir" && ngspice -b deck.spice > run.log 2>&1) || { tail -20 "$dir/run.log"; exit 1; }
+simulate() {
+  (cd "$1" && ngspice -b deck.spice > "$2" 2>&1) || { tail -20 "$1/$2"; exit 1; }
   # a measure that finds no edge is allowed, and the inverter table shows it as a dash
-  if grep -i '^error' "$dir/run.log" | grep -qv '^Error: measure '; then
-    grep -i '^error' "$dir/run.log" | head -5
+  if grep -i '^error' "$1/$2" | grep -qv '^Error: measure '; then
+    grep -i '^error' "$1/$2" | head -5
     exit 1
   fi
-  echo "$1 $2 $(( $(date +%s) - start )) s"
 }
 
-run gmid tt
+run() {
+  deck=$1
+  corner=$2
+  shift 2
+  dir=$work/$deck/$corner
+  rm -rf "$dir"
+  mkdir -p "$dir"
+  header "$corner" > "$dir/header.spice"
+  cp tables/$deck.spice "$dir/deck.spice"
+  echo "set num_threads=1" > "$dir/.spiceinit"
+  start=$(date +%s)
+  if [ $# -eq 0 ]; then
+    simulate "$dir" run.log
+  fi
+  for group in "$@"; do
+    cp tables/$group.spice "$dir/devices.spice"
+    simulate "$dir" $group.log
+  done
+  echo "$deck $corner $(( $(date +%s) - start )) s"
+}
+
+run gmid tt $groups
 for corner in tt ss ff; do
-  run threshold $corner
-  run gate_cap $corner
+  run threshold $corner $groups
+  run gate_cap $corner $groups
   run inverter $corner
 done
 

@@ -2,8 +2,12 @@ import math
 import os
 import sys
 
-DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"]
-LENGTHS = ["015", "030", "050", "100"]
+LENGTHS = {
+    "nfet_01v8": ["015", "030", "050", "100"],
+    "nfet_01v8_lvt": ["015", "030", "050", "100"],
+    "pfet_01v8": ["015", "030", "050", "100"],
+    "pfet_01v8_lvt": ["035", "050", "100"],
+}
 CORNERS = [("tt", 27), ("ss", 125), ("ff", -40)]
 WIDTH = 2.0
 GMID_TARGETS = [5, 8, 10, 12, 15, 18, 20, 22]
@@ -13,6 +17,12 @@ THRESHOLD_VDS = [0.1, 0.9]
 
 def length(tag):
     return int(tag) / 100.0
+
+
+def sweeps():
+    for device, tags in LENGTHS.items():
+        for tag in tags:
+            yield device, tag
 
 
 def read_columns(path):
@@ -91,23 +101,22 @@ def at_gmid(points, target):
 def gmid_tables(work, out):
     compact = []
     sweep = []
-    for device in DEVICES:
-        for tag in LENGTHS:
-            rows = read_columns(os.path.join(work, "gmid", "tt", f"{device}_{tag}.dat"))
-            for (temp, vds), block in sorted(groups(rows, (1, 2)).items(), key=lambda g: (g[0][0], -g[0][1])):
-                block = sorted(block, key=lambda r: r[0])
-                points = gmid_points(block)
-                keys = [device, f"{length(tag):g}", f"{temp:g}", f"{vds:g}"]
-                for target in GMID_TARGETS:
-                    point = at_gmid(points, target)
-                    if point is None:
-                        compact.append(keys + [str(target), "-", "-", "-", "-"])
-                    else:
-                        compact.append(keys + [str(target), f"{point['vgs']:.3f}", fmt(point["id"]),
-                                               fmt(point["gmgds"], 3), fmt(point["ft"], 3)])
-                for point in points[::SWEEP_STRIDE]:
-                    sweep.append(keys + [f"{point['vgs']:.2f}", fmt(point["id"]), fmt(point["gmid"], 3),
-                                         fmt(point["gmgds"], 3), fmt(point["ft"], 3)])
+    for device, tag in sweeps():
+        rows = read_columns(os.path.join(work, "gmid", "tt", f"{device}_{tag}.dat"))
+        for (temp, vds), block in sorted(groups(rows, (1, 2)).items(), key=lambda g: (g[0][0], -g[0][1])):
+            block = sorted(block, key=lambda r: r[0])
+            points = gmid_points(block)
+            keys = [device, f"{length(tag):g}", f"{temp:g}", f"{vds:g}"]
+            for target in GMID_TARGETS:
+                point = at_gmid(points, target)
+                if point is None:
+                    compact.append(keys + [str(target), "-", "-", "-", "-"])
+                else:
+                    compact.append(keys + [str(target), f"{point['vgs']:.3f}", fmt(point["id"]),
+                                           fmt(point["gmgds"], 3), fmt(point["ft"], 3)])
+            for point in points[::SWEEP_STRIDE]:
+                sweep.append(keys + [f"{point['vgs']:.2f}", fmt(point["id"]), fmt(point["gmid"], 3),
+                                     fmt(point["gmgds"], 3), fmt(point["ft"], 3)])
     write(os.path.join(out, "gmid.txt"), "gmid.spice",
           ["device", "l_um", "temp_c", "vds_v", "gm_id", "vgs_v", "id_ua_per_um", "gm_gds", "ft_ghz"], compact)
     write(os.path.join(out, "gmid_sweep.txt"), "gmid.spice",
@@ -116,24 +125,23 @@ def gmid_tables(work, out):
 
 def threshold_tables(work, out):
     lines = []
-    for device in DEVICES:
-        for tag in LENGTHS:
-            target = 100e-9 * WIDTH / length(tag)
-            for corner, _ in CORNERS:
-                rows = read_columns(os.path.join(work, "threshold", corner, f"{device}_{tag}.dat"))
-                for vds in THRESHOLD_VDS:
-                    values = []
-                    for temp in (-40.0, 27.0, 125.0):
-                        block = sorted((r for r in rows if r[1] == temp and abs(r[2] - vds) < 1e-9),
-                                       key=lambda r: r[0])
-                        value = None
-                        for lower, upper in zip(block, block[1:]):
-                            if abs(lower[3]) < target <= abs(upper[3]):
-                                value = interpolate(math.log(target), math.log(abs(lower[3])),
-                                                    math.log(abs(upper[3])), lower[0], upper[0])
-                                break
-                        values.append("-" if value is None else f"{value:.3f}")
-                    lines.append([device, f"{length(tag):g}", corner, f"{vds:g}"] + values)
+    for device, tag in sweeps():
+        target = 100e-9 * WIDTH / length(tag)
+        for corner, _ in CORNERS:
+            rows = read_columns(os.path.join(work, "threshold", corner, f"{device}_{tag}.dat"))
+            for vds in THRESHOLD_VDS:
+                values = []
+                for temp in (-40.0, 27.0, 125.0):
+                    block = sorted((r for r in rows if r[1] == temp and abs(r[2] - vds) < 1e-9),
+                                   key=lambda r: r[0])
+                    value = None
+                    for lower, upper in zip(block, block[1:]):
+                        if abs(lower[3]) < target <= abs(upper[3]):
+                            value = interpolate(math.log(target), math.log(abs(lower[3])),
+                                                math.log(abs(upper[3])), lower[0], upper[0])
+                            break
+                    values.append("-" if value is None else f"{value:.3f}")
+                lines.append([device, f"{length(tag):g}", corner, f"{vds:g}"] + values)
     write(os.path.join(out, "threshold.txt"), "threshold.spice",
           ["device", "l_um", "corner", "vds_v", "vth_v_at_-40c", "vth_v_at_27c", "vth_v_at_125c"], lines)
 
@@ -141,20 +149,19 @@ def threshold_tables(work, out):
 def gate_cap_table(work, out):
     supplies = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.8]
     lines = []
-    for device in DEVICES:
-        for tag in LENGTHS:
-            for corner, temp in CORNERS:
-                rows = sorted(read_columns(os.path.join(work, "gate_cap", corner, f"{device}_{tag}.dat")))
-                charge = 0.0
-                average = {}
-                for lower, upper in zip(rows, rows[1:]):
-                    charge += 0.5 * (abs(lower[1]) + abs(upper[1])) * (upper[0] - lower[0])
-                    for supply in supplies:
-                        if abs(upper[0] - supply) < 1e-6:
-                            average[supply] = charge / supply
-                cells = [fmt(abs(rows[0][1]) / WIDTH * 1e15, 3)]
-                cells += [fmt(average[s] / WIDTH * 1e15, 3) for s in supplies]
-                lines.append([device, f"{length(tag):g}", corner, f"{temp:g}"] + cells)
+    for device, tag in sweeps():
+        for corner, temp in CORNERS:
+            rows = sorted(read_columns(os.path.join(work, "gate_cap", corner, f"{device}_{tag}.dat")))
+            charge = 0.0
+            average = {}
+            for lower, upper in zip(rows, rows[1:]):
+                charge += 0.5 * (abs(lower[1]) + abs(upper[1])) * (upper[0] - lower[0])
+                for supply in supplies:
+                    if abs(upper[0] - supply) < 1e-6:
+                        average[supply] = charge / supply
+            cells = [fmt(abs(rows[0][1]) / WIDTH * 1e15, 3)]
+            cells += [fmt(average[s] / WIDTH * 1e15, 3) for s in supplies]
+            lines.append([device, f"{length(tag):g}", corner, f"{temp:g}"] + cells)
     write(os.path.join(out, "gate_cap.txt"), "gate_cap.spice",
           ["device", "l_um", "corner", "temp_c", "cgg_off_ff_per_um"]
           + [f"cg_{s:g}v_ff_per_um" for s in supplies], lines)

@@ -5,16 +5,28 @@ root=$(pwd)
 dir=$SIGNOFF_DIR
 vdd=$SIGNOFF_VDD
 measure=$root/build/measure/comring_measure
+model=$root/build/model/comring_model
 fref=100e6
 n=8
 target=800e6
-lead=1e-9
-settle=100e-9
-tstop=1.1e-6
+hold=100e-9
+lead=0.5e-9
+cycles=16
+window=10
+drift_bound=2
 started=$(date +%s)
 
 [ -x "$measure" ] || { echo "comring_measure is not built; run make first" >&2; exit 1; }
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
+
+# cpu seconds of every child that has finished, kept in $cpu
+measure_cpu() {
+  times > "$dir/times.txt"
+  cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+             END { print total + 0 }' "$dir/times.txt")
+}
+minutes_since() { calc "($cpu-$1)/60"; }
 
 # run folder, whose header and netlist may already sit there under other names
 cat "$SIGNOFF_HEADER" > "$dir/corner.spice.new"
@@ -24,7 +36,7 @@ mv "$dir/circuit.spice.new" "$dir/circuit.spice"
 awk '/^\.subckt sky130_fd_sc_hd__clkbuf_(4|16) /, /^\.ends/' \
   "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$dir/standard_cells.spice"
 [ -s "$dir/standard_cells.spice" ] || { echo "clock buffer cells not found in the kit" >&2; exit 1; }
-cp benches/loop/fixture.spice benches/loop/open.spice benches/loop/closed.spice "$dir/"
+cp benches/loop/*.spice "$dir/"
 echo "set num_threads=1" > "$dir/.spiceinit"
 
 # params BAND TRIM VALUES... writes params.spice in the current folder
@@ -40,87 +52,180 @@ params() {
   } > params.spice
 }
 
-# simulate NAME: one folder a run
+# simulate NAME: a folder of its own with links to the decks, left as the current folder
 simulate() {
   mkdir -p "$dir/$1"
   cd "$dir/$1"
-  for file in corner.spice circuit.spice standard_cells.spice fixture.spice open.spice closed.spice .spiceinit; do
-    ln -sf "../$file" .
+  for file in "$dir"/*.spice "$dir/.spiceinit"; do
+    ln -sf "$file" .
   done
+  rm -f params.spice
 }
+spice() { ngspice -b "$1" > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }; }
 
-# open BAND: prints "frequency vddr" at vmid and at vmid - 40 mV, the ring running through the regulator
-# each level is held long enough for the regulator to finish slewing at ss
-open() {
-  simulate "open_$1"
-  params "$1" 16 "vhigh=$vmid" "vlow=$vlow" "tref=1" "tsync=1" "tstop=180n"
-  ngspice -b open.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
-  for window in "90e-9 120e-9" "150e-9 180e-9"; do
-    set -- $window
-    frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$1" --until "$2" | awk '/frequency_hz/ { print $3 }')
-    vddr=$("$measure" average open.txt --node "v(vddr)" --skip "$1" --until "$2" | awk '/average/ { print $3 }')
-    printf '%s %s ' "$frequency" "$vddr"
-  done
-  cd "$dir"
-}
-
-# preset band at each corner, the band nearest 800 MHz at vmid in the oscillator bench
-case $SIGNOFF_CORNER in
-  tt) band=3 ;;
-  ss) band=1 ;;
-  ff) band=6 ;;
-  *) echo "no preset band for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
-esac
-
-# lock point and gain from two points below vmid
+# lock point from the model fit at this corner, or from an open-loop run without a fit
+measure_cpu
+fit=
+start=$cpu
 vmid=$(calc "0.69*$vdd")
-vlow=$(calc "$vmid-0.04")
-points=$(open "$band")
-set -- $points
-[ $# -eq 4 ] || { echo "open loop run failed" >&2; exit 1; }
-fhigh=$1 flow=$3
-kv=$(calc "($1-$3)/($2-$4)")
-vlock=$(calc "$vmid-($1-$target)*($vmid-$vlow)/($1-$3)")
-vddrlock=$(calc "$2-($1-$target)/$kv")
-k=$(calc "$kv/$target")
+if [ -f benches/fit.sh ] && sh benches/fit.sh "$dir/fit.txt" > "$dir/fit.log" 2>&1; then
+  fit=$dir/fit.txt
+  band=$(figure lock_band "$dir/fit.log")
+  vddrlock=$(figure lock_vddr_v "$dir/fit.log")
+  k=$(figure lock_k_per_v "$dir/fit.log")
+  gain=$(awk '$1 == "regulator_gain" { print $2 }' "$fit")
+  offset=$(awk '$1 == "regulator_offset" { print $2 }' "$fit")
+  [ -n "$band" ] && [ -n "$vddrlock" ] && [ -n "$k" ] && [ -n "$gain" ] && [ -n "$offset" ] ||
+    { echo "the fit gave no lock point or regulator gain" >&2; exit 1; }
+  vlock=$(calc "$vmid+($vddrlock-$vmid-$offset)/$gain")
+  kvddr=$(calc "$k*$target")
+  kv=$(calc "$kvddr*$gain")
+  measure_cpu
+  echo "fit_cpu_minutes = $(minutes_since "$start")"
+else
+  # A failed fit leaves model_agreement unmeasured, so its row fails, while the transistor rows are still taken.
+  if [ -f benches/fit.sh ]; then
+    echo "note: the model fit failed (see fit.log), so the loop presets from an open-loop run" >&2
+    measure_cpu
+    echo "fit_cpu_minutes = $(minutes_since "$start")"
+    start=$cpu
+  fi
+
+  # preset band at each corner, the band nearest 800 MHz at vmid in the oscillator bench
+  case $SIGNOFF_CORNER in
+    tt) band=3 ;;
+    ss) band=1 ;;
+    ff) band=6 ;;
+    *) echo "no preset band for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+  esac
+
+  # open loop: frequency and vddr over the last 25 ns of vmid and of a level 40 mV below. A lock point more than
+  # 40 mV from vmid means that calibration would pick a neighbouring band, so the run moves there, at most twice.
+  vlow=$(calc "$vmid-0.04")
+  for attempt in 1 2 3; do
+    simulate "open_$band"
+    params "$band" 16 "vhigh=$vmid" "vlow=$vlow" "tref=1" "tsync=1" "tstop=150n"
+    spice open.spice
+    points=
+    for span in "75e-9 100e-9" "125e-9 150e-9"; do
+      set -- $span
+      frequency=$("$measure" frequency open.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$1" --until "$2")
+      average=$("$measure" average open.txt --node "v(vddr)" --skip "$1" --until "$2")
+      points="$points $(echo "$frequency" | awk '{ print $3 }') $(echo "$average" | awk '{ print $3 }')"
+    done
+    set -- $points
+    [ $# -eq 4 ] || { echo "open loop run failed" >&2; exit 1; }
+    kv=$(calc "($1-$3)/($vmid-$vlow)")
+    kvddr=$(calc "($1-$3)/($2-$4)")
+    vlock=$(calc "$vmid-($1-$target)/$kv")
+    vddrlock=$(calc "$2-($1-$target)/$kvddr")
+    k=$(calc "$kvddr/$target")
+    cd "$dir"
+    step=$(awk "BEGIN { d = $vlock - $vmid; print (d > 0.04) ? -1 : (d < -0.04) ? 1 : 0 }")
+    [ "$step" -eq 0 ] && break
+    [ "$attempt" -lt 3 ] || { echo "band $band locks at vctrl $vlock V, outside the band search's reach" >&2; exit 1; }
+    echo "band $band locks at vctrl $vlock V, more than 40 mV from vmid; trying band $((band + step))"
+    band=$((band + step))
+    [ "$band" -ge 0 ] && [ "$band" -le 15 ] || { echo "no band left to try" >&2; exit 1; }
+  done
+  measure_cpu
+  echo "open_cpu_minutes = $(minutes_since "$start")"
+fi
 
 # trim for a 3 MHz crossover, fc = icp r k fref / 2 pi, with a 1 uA unit
 trim=$(awk "BEGIN { t = 2*3.14159265*3e6/(7.5e3*$k*$fref)/1e-6 - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
 echo "band $band, lock near vctrl $vlock V and vddr $vddrlock V, k $k per volt, trim $trim"
 
-# ring held for 100 ns with the divider and reference, as CLOSE holds them, to correct the preset
-simulate held
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$settle"
-ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
-held=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip 80e-9 | awk '/frequency_hz/ { print $3 }')
-[ -n "$held" ] || { echo "held ring frequency not found" >&2; exit 1; }
+# settling run: transistor pfd, pump and filter, the regulator, ring and divider behavioural with the gain
+# found above. It is run again twice as long if the phase error still drifts.
+start=$cpu
+simulate settle
+length=1.5e-6
+while :; do
+  tref=20e-9
+  # This deck can stop on a time step too small at a reference edge, which depends on the step limit, so a
+  # failed run is repeated with other limits before it counts as a failure.
+  for step in 25e-12 23e-12 17e-12; do
+    params "$band" "$trim" "vlock=$vlock" "kv=$kv" "target=$target" "tref=$tref" "tdiv=$(calc "$tref+$lead")" \
+      "tsync=1" "tstop=$length" "step=$step"
+    ngspice -b settle.spice > run.log 2>&1 && break
+    mv run.log "failed_$step.log"
+    [ "$step" != 17e-12 ] || { tail -5 "failed_$step.log" >&2; exit 1; }
+    echo "note: the settling run failed with a step limit of $step s and is repeated with a smaller one"
+  done
+  "$measure" lock settle.txt --ref "v(ref)" --div "v(div)" --vdd "$vdd" --fref "$fref" --cycles 32 > lock.txt
+  drift=$(figure drift_ps lock.txt)
+  awk "BEGIN { exit !($drift < $drift_bound && $drift > -$drift_bound) }" && break
+  [ "$length" = 1.5e-6 ] || { echo "the settling run still drifts $drift ps at $length s" >&2; exit 1; }
+  length=3e-6
+done
+"$measure" trajectory settle.txt --ref "v(ref)" --div "v(div)" --vdd "$vdd" > trajectory.txt
 cd "$dir"
-vlock=$(calc "$vlock-($held-$target)*($vmid-$vlow)/($fhigh-$flow)")
-vddrlock=$(calc "$vddrlock-($held-$target)/$kv")
+measure_cpu
+settle_cpu=$(minutes_since "$start")
+
+# transistor loop, ring held with the divider and reference for 100 ns as CLOSE holds them. The held pass
+# corrects the preset by the ring's remaining frequency error, and the first pass finds the first divider edge
+# from the corrected preset. Both passes are needed, because the divider's first count after release can be
+# N + 1 when sync falls near a clock edge, so a release moved with the ring's predicted edges is not safe.
+start=$cpu
+simulate held
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=1" "tstop=$hold"
+spice closed.spice
+held=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$(calc "$hold-20e-9")" \
+  | awk '/frequency_hz/ { print $3 }')
+[ -n "$held" ] || { echo "held ring frequency not found" >&2; exit 1; }
+vlock=$(calc "$vlock-($held-$target)/$kv")
+vddrlock=$(calc "$vddrlock-($held-$target)/$kvddr")
 echo "held at $(calc "$held/1e6") MHz, preset moved to vctrl $vlock V and vddr $vddrlock V"
 
-# first divider edge from the corrected preset, the reference still held low
+# the preset's remaining error is read from the ring just before release
 simulate first
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$settle" "tstop=$(calc "$settle+30e-9")"
-ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$hold" "tstop=$(calc "$hold+5e-9")"
+spice closed.spice
 first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
-[ -n "$first" ] || { echo "first divider edge not found" >&2; exit 1; }
-cd "$dir"
+released=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$(calc "$hold-20e-9")" \
+  --until "$hold" | awk '/frequency_hz/ { print $3 }')
+[ -n "$first" ] && [ -n "$released" ] || { echo "first pass gave no divider edge or ring frequency" >&2; exit 1; }
+preset_error=$(calc "($released-$target)/$kv*1e3")
 
-# closed loop with the reference leading by about 1 ns
 simulate closed
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$settle" "tstop=$tstop"
-ngspice -b closed.spice > run.log 2>&1 || { tail -5 run.log >&2; exit 1; }
-"$measure" lock closed.txt --ref "v(ref)" --div "v(div)" --ring "v(ph0)" --vddr "v(vddr)" \
-  --supply "i(vip)" --vdd "$vdd" --n "$n" --fref "$fref" --cycles 32 --kv "$kv" > lock.txt
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$hold" \
+  "tstop=$(calc "$first+($cycles+0.2)/$fref")"
+spice closed.spice
 "$measure" trajectory closed.txt --ref "v(ref)" --div "v(div)" --vdd "$vdd" > trajectory.txt
+"$measure" locked closed.txt --ref "v(ref)" --div "v(div)" --ring "v(ph0)" --vddr "v(vddr)" --supply "i(vip)" \
+  --vdd "$vdd" --n "$n" --fref "$fref" --cycles "$window" --kv "$kv" > locked.txt
 cd "$dir"
-cat closed/lock.txt
+measure_cpu
+closed_cpu=$(minutes_since "$start")
 
+# model from the transistor run's start
+if [ -n "$fit" ]; then
+  [ -x "$model" ] || { echo "comring_model is not built" >&2; exit 1; }
+  start=$cpu
+  steps=$(wc -l < closed/trajectory.txt)
+  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --lead "$lead" --cycles "$steps" \
+    > closed/model.txt
+  "$measure" agreement closed/trajectory.txt --model closed/model.txt
+  measure_cpu
+  echo "model_cpu_minutes = $(minutes_since "$start")"
+else
+  echo "note: no model fit, so the model is not compared" >&2
+fi
+
+echo "# settling run, ring and divider behavioural"
+cat settle/lock.txt
+echo "settle_initial_error_ps = $(awk 'NR == 1 { print $3 }' settle/trajectory.txt)"
+echo "settle_microseconds = $(calc "$length*1e6")"
+echo "# transistor run, $cycles reference cycles from a preset near lock"
+cat closed/locked.txt
+echo "initial_error_ps = $(awk 'NR == 1 { print $3 }' closed/trajectory.txt)"
+echo "preset_error_mv = $preset_error"
 echo "band_code = $band"
 echo "trim_code = $trim"
 echo "kring_per_v = $k"
-echo "initial_error_ps = $(awk 'NR == 1 { print $3 }' closed/trajectory.txt)"
+echo "settle_cpu_minutes = $settle_cpu"
+echo "closed_cpu_minutes = $closed_cpu"
 echo "loop_minutes = $(calc "($(date +%s)-$started)/60")"
-times > times.txt
-echo "loop_cpu_minutes = $(awk 'NR == 2 { split($1, user, /[ms]/); print user[1] + user[2]/60 }' times.txt)"
+echo "loop_cpu_minutes = $(calc "$cpu/60")"

@@ -15,12 +15,14 @@ namespace {
 
 const char* usage =
     "usage:\n"
-    "  comring_measure lock FILE --ref COL --div COL --ring COL --vddr COL --supply COL --vdd V --n N\n"
+    "  comring_measure lock FILE --ref COL --div COL --vdd V [--fref HZ] [--cycles C]\n"
+    "  comring_measure locked FILE --ref COL --div COL --ring COL --vddr COL --supply COL --vdd V --n N\n"
     "                  [--fref HZ] [--cycles C] [--kv HZ_PER_V]\n"
     "  comring_measure frequency FILE --node COL --threshold V [--skip SECONDS] [--until SECONDS]\n"
     "  comring_measure trajectory FILE --ref COL --div COL --vdd V [--fref HZ]\n"
     "  comring_measure average FILE --node COL [--skip SECONDS] [--until SECONDS]\n"
-    "  comring_measure first-edge FILE --node COL --threshold V\n";
+    "  comring_measure first-edge FILE --node COL --threshold V\n"
+    "  comring_measure agreement TRAJECTORY --model FILE\n";
 
 struct UsageError : MeasureError {
     using MeasureError::MeasureError;
@@ -101,7 +103,48 @@ std::vector<double> edges_between(const std::vector<double>& edges, std::size_t 
     return std::vector<double>(edges.begin() + first, edges.begin() + last);
 }
 
+std::vector<double> reference_edges_of(const Waveforms& waveforms, const Options& options, double threshold,
+                                       std::size_t needed, const std::string& purpose)
+{
+    auto edges = rising_crossings(waveforms.time(), waveforms.column(options.text("ref")), threshold);
+    if (edges.size() < needed)
+        throw MeasureError(std::to_string(edges.size()) + " reference edges, " + std::to_string(needed) +
+                           " needed for " + purpose);
+    return edges;
+}
+
+// phase error over the final window, the window before it, and the final window's two halves
 int lock(const std::string& path, const Options& options)
+{
+    double vdd = options.positive("vdd");
+    double reference_frequency = options.positive("fref");
+    long cycles = options.whole("cycles");
+    if (cycles % 2 != 0)
+        throw UsageError("--cycles must be even, because the drift compares the window's halves");
+
+    Waveforms waveforms = read_wrdata(path);
+    double threshold = vdd / 2;
+    auto reference_edges = reference_edges_of(waveforms, options, threshold, 2 * cycles + 1,
+                                              "the settling and final windows of " + std::to_string(cycles) + " cycles");
+    auto divider_edges = rising_crossings(waveforms.time(), waveforms.column(options.text("div")), threshold);
+    std::size_t last = reference_edges.size() - 1;
+    double limit = 0.5 / reference_frequency;
+    auto errors = phase_errors(edges_between(reference_edges, last - cycles, last), divider_edges, limit);
+    auto settling = phase_errors(edges_between(reference_edges, last - 2 * cycles, last - cycles), divider_edges, limit);
+    std::size_t half = cycles / 2;
+    double drift = mean({errors.begin() + half, errors.end()}) - mean({errors.begin(), errors.begin() + half});
+
+    print({
+        {"lock_error_ps", largest_magnitude(errors) * 1e12},
+        {"lock_error_mean_ps", mean(errors) * 1e12},
+        {"drift_ps", drift * 1e12},
+        {"settled_error_ps", largest_magnitude(settling) * 1e12},
+    });
+    return 0;
+}
+
+// ring count, power, control ripple and the share of the first cycle's error removed, over the final window
+int locked(const std::string& path, const Options& options)
 {
     double vdd = options.positive("vdd");
     long ratio = options.whole("n");
@@ -111,46 +154,36 @@ int lock(const std::string& path, const Options& options)
 
     Waveforms waveforms = read_wrdata(path);
     const auto& time = waveforms.time();
-    const auto& reference = waveforms.column(options.text("ref"));
-    const auto& divider = waveforms.column(options.text("div"));
-    const auto& ring = waveforms.column(options.text("ring"));
-    const auto& regulated = waveforms.column(options.text("vddr"));
-    const auto& supply = waveforms.column(options.text("supply"));
-
-    // reference edges
     double threshold = vdd / 2;
-    auto reference_edges = rising_crossings(time, reference, threshold);
-    std::size_t needed = 2 * cycles + 1;
-    if (reference_edges.size() < needed)
-        throw MeasureError(std::to_string(reference_edges.size()) + " reference edges, " + std::to_string(needed) +
-                           " needed for the settling and final windows of " + std::to_string(cycles) + " cycles");
+    auto reference_edges = reference_edges_of(waveforms, options, threshold, cycles + 1,
+                                              "a final window of " + std::to_string(cycles) + " cycles");
     std::size_t last = reference_edges.size() - 1;
     Window window{reference_edges[last - cycles], reference_edges[last]};
 
-    // phase error in the final and the preceding window
-    auto divider_edges = rising_crossings(time, divider, threshold);
+    // first cycle against the final window
+    auto divider_edges = rising_crossings(time, waveforms.column(options.text("div")), threshold);
     double limit = 0.5 / reference_frequency;
-    auto errors = phase_errors(edges_between(reference_edges, last - cycles, last), divider_edges, limit);
-    auto settling = phase_errors(edges_between(reference_edges, last - 2 * cycles, last - cycles), divider_edges, limit);
+    double initial = phase_errors({reference_edges.front()}, divider_edges, limit).front();
+    double settled = mean(phase_errors(edges_between(reference_edges, last - cycles, last), divider_edges, limit));
+    if (!(std::abs(initial) > 0))
+        throw MeasureError("the first cycle has no phase error, so the correction is undefined");
 
     // ring cycles against N
-    long ring_count = static_cast<long>(count_edges(rising_crossings(time, ring, threshold), window));
-    long count_error = std::labs(ring_count - cycles * ratio);
+    auto ring_edges = rising_crossings(time, waveforms.column(options.text("ring")), threshold);
+    long count_error = std::labs(static_cast<long>(count_edges(ring_edges, window)) - cycles * ratio);
 
     // ngspice gives a source's current as flowing into its positive terminal. A supply that delivers power therefore
     // reads negative, and the sign is flipped here.
-    double power = -vdd * average(time, supply, window);
+    double power = -vdd * average(time, waveforms.column(options.text("supply")), window);
 
     // control ripple at fref
-    double ripple = std::abs(fourier_coefficient(time, regulated, reference_frequency, window));
+    double ripple = std::abs(fourier_coefficient(time, waveforms.column(options.text("vddr")), reference_frequency, window));
 
     std::vector<Figure> figures = {
-        {"lock_error_ps", largest_magnitude(errors) * 1e12},
-        {"lock_error_mean_ps", mean(errors) * 1e12},
-        {"settled_error_ps", largest_magnitude(settling) * 1e12},
         {"count_error", static_cast<double>(count_error)},
         {"power_mw", power * 1e3},
         {"ripple_mv", ripple * 1e3},
+        {"correction_fraction", (initial - settled) / initial},
     };
     if (options.has("kv")) {
         if (!(ripple > 0))
@@ -208,6 +241,21 @@ int first_edge(const std::string& path, const Options& options)
     return 0;
 }
 
+// largest difference of the model's trajectory from the transistors', as a share of the initial error
+int agreement(const std::string& path, const Options& options)
+{
+    auto transistors = read_transistor_trajectory(path);
+    auto model = read_model_trajectory(options.text("model"));
+    double initial = transistors.front();
+    if (!(std::abs(initial) > 0))
+        throw MeasureError("the initial phase error is zero, so the agreement is undefined");
+    Difference difference = largest_difference(transistors, model);
+
+    print({{"model_agreement_pct", 100 * difference.largest / std::abs(initial)},
+           {"agreement_cycle", static_cast<double>(difference.cycle)}});
+    return 0;
+}
+
 int trajectory(const std::string& path, const Options& options)
 {
     double vdd = options.positive("vdd");
@@ -251,8 +299,10 @@ int main(int count, char** arguments)
         char** options = arguments + 3;
 
         if (command == "lock")
-            return lock(path, Options(rest, options, {"ref", "div", "ring", "vddr", "supply", "vdd", "n"},
-                                      {{"fref", "100e6"}, {"cycles", "32"}, {"kv", ""}}));
+            return lock(path, Options(rest, options, {"ref", "div", "vdd"}, {{"fref", "100e6"}, {"cycles", "32"}}));
+        if (command == "locked")
+            return locked(path, Options(rest, options, {"ref", "div", "ring", "vddr", "supply", "vdd", "n"},
+                                        {{"fref", "100e6"}, {"cycles", "32"}, {"kv", ""}}));
         if (command == "frequency")
             return frequency(path, Options(rest, options, {"node", "threshold"}, {{"skip", "0"}, {"until", ""}}));
         if (command == "trajectory")
@@ -261,6 +311,8 @@ int main(int count, char** arguments)
             return average_value(path, Options(rest, options, {"node"}, {{"skip", "0"}, {"until", ""}}));
         if (command == "first-edge")
             return first_edge(path, Options(rest, options, {"node", "threshold"}, {}));
+        if (command == "agreement")
+            return agreement(path, Options(rest, options, {"model"}, {}));
         throw UsageError("unknown command '" + command + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "comring_measure: %s\n%s", error.what(), usage);

@@ -221,4 +221,69 @@ double mean(const std::vector<double>& values)
     return sum / values.size();
 }
 
+std::vector<double> read_transistor_trajectory(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+
+    std::vector<double> errors;
+    std::string line;
+    double previous = -1.0;
+    for (std::size_t number = 1; std::getline(file, line); ++number) {
+        auto fields = split(line);
+        double time, error;
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        if (fields.size() != 3 || fields[0] != "edge" || !parse_number(fields[1], time) ||
+            !parse_number(fields[2], error))
+            throw MeasureError(where + "expected 'edge TIME ERROR_PS'");
+        if (time <= previous)
+            throw MeasureError(where + "edge time does not increase");
+        previous = time;
+        errors.push_back(error * 1e-12);
+    }
+    if (errors.empty())
+        throw MeasureError(path + ": no edges");
+    return errors;
+}
+
+std::vector<double> read_model_trajectory(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+
+    std::vector<double> errors;
+    std::string line;
+    for (std::size_t number = 1; std::getline(file, line); ++number) {
+        auto fields = split(line);
+        if (number == 1 && fields == std::vector<std::string>{"cycle", "error_s"})
+            continue;
+        double cycle, error;
+        if (fields.size() != 2 || !parse_number(fields[0], cycle) || !parse_number(fields[1], error) ||
+            cycle != static_cast<double>(errors.size()))
+            throw MeasureError(path + ":" + std::to_string(number) + ": expected 'CYCLE ERROR_S' with cycle " +
+                               std::to_string(errors.size()));
+        errors.push_back(error);
+    }
+    if (errors.empty())
+        throw MeasureError(path + ": no cycles");
+    return errors;
+}
+
+Difference largest_difference(const std::vector<double>& first, const std::vector<double>& second)
+{
+    if (first.empty())
+        throw MeasureError("no cycles to compare");
+    if (second.size() < first.size())
+        throw MeasureError(std::to_string(second.size()) + " cycles to compare with " + std::to_string(first.size()));
+    Difference difference{0.0, 0};
+    for (std::size_t cycle = 0; cycle < first.size(); ++cycle) {
+        double gap = std::abs(first[cycle] - second[cycle]);
+        if (gap > difference.largest)
+            difference = {gap, cycle};
+    }
+    return difference;
+}
+
 }

@@ -58,4 +58,16 @@ std::vector<double> phase_errors(const std::vector<double>& reference_edges, con
 double largest_magnitude(const std::vector<double>& values);
 double mean(const std::vector<double>& values);
 
+// phase error of each reference cycle, in seconds, from the trajectory command's output or the model's step output
+std::vector<double> read_transistor_trajectory(const std::string& path);
+std::vector<double> read_model_trajectory(const std::string& path);
+
+struct Difference {
+    double largest;
+    std::size_t cycle;
+};
+
+// over the cycles of the first trajectory, which the second must cover
+Difference largest_difference(const std::vector<double>& first, const std::vector<double>& second);
+
 }

@@ -85,13 +85,26 @@ void write_wrdata(const std::filesystem::path& path, const std::vector<std::stri
 
 // loop record
 
+// the final window holds reference edges 37 to 68 of 70, from 372 to 692 ns, and the settling window 5 to 36.
+// Values change 4 ns outside the final window, so a measurement that strays from it reads the wrong ones.
+constexpr double window_start = first_edge + 37 * period;
+constexpr double window_stop = first_edge + 69 * period;
+
+bool inside(double time)
+{
+    return time >= window_start - 4e-9 && time < window_stop + 4e-9;
+}
+
 struct Loop {
     int edges = 70;
-    std::function<double(int)> delay = [](int) { return 0.0; };
+    std::function<double(int)> delay = [](int k) { return k == 0 ? 300e-12 : k >= 37 && k <= 68 ? 30e-12 : 120e-12; };
     std::vector<int> missing;
     double ratio = 8;
+    double ratio_outside = 9;
     double current = -1e-3;
+    double current_outside = -3e-3;
     double fundamental = 0.0;
+    double fundamental_outside = 8e-3;
     double third = 0.0;
 };
 
@@ -105,22 +118,21 @@ std::filesystem::path write_loop(const std::string& name, const Loop& loop)
         if (std::find(loop.missing.begin(), loop.missing.end(), k) == loop.missing.end())
             divider.push_back(reference[k] + loop.delay(k));
 
-    double ring_period = period / loop.ratio;
     double stop = first_edge + loop.edges * period;
-    auto ring = edge_times(static_cast<int>(stop / ring_period) + 1, 0.3 * ring_period, ring_period);
+    std::vector<double> ring{0.3 * period / loop.ratio};
+    while (ring.back() < stop)
+        ring.push_back(ring.back() + period / (inside(ring.back()) ? loop.ratio : loop.ratio_outside));
 
-    double fundamental = loop.fundamental;
-    double third = loop.third;
-    double current = loop.current;
     std::vector<Signal> signals = {
         pulses(reference, period / 2),
         pulses(divider, period / 2),
-        pulses(ring, ring_period / 2),
+        pulses(ring, period / loop.ratio / 2),
         [=](double time) {
+            double fundamental = inside(time) ? loop.fundamental : loop.fundamental_outside;
             return 1.25 + fundamental * std::sin(2 * pi * 100e6 * time + 0.4) +
-                   third * std::sin(2 * pi * 300e6 * time + 1.1);
+                   loop.third * std::sin(2 * pi * 300e6 * time + 1.1);
         },
-        [=](double) { return current; },
+        [=](double time) { return inside(time) ? loop.current : loop.current_outside; },
     };
 
     auto path = folder / (name + ".txt");
@@ -173,8 +185,13 @@ Run run(const std::string& arguments)
 std::string lock_arguments(const std::filesystem::path& path, const std::string& reference = "v(ref)",
                            const std::string& divider = "v(div)")
 {
-    return "lock " + quote(path) + " --ref " + quote(reference) + " --div " + quote(divider) +
-           " --ring 'v(ring)' --vddr 'v(vddr)' --supply 'i(vsupply)' --vdd 1.8 --n 8";
+    return "lock " + quote(path) + " --ref " + quote(reference) + " --div " + quote(divider) + " --vdd 1.8";
+}
+
+std::string locked_arguments(const std::filesystem::path& path, const std::string& supply = "i(vsupply)")
+{
+    return "locked " + quote(path) + " --ref 'v(ref)' --div 'v(div)' --ring 'v(ring)' --vddr 'v(vddr)' --supply " +
+           quote(supply) + " --vdd 1.8 --n 8";
 }
 
 // checks return an empty string when they hold
@@ -235,7 +252,7 @@ std::string late_divider()
     loop.delay = [](int) { return 37e-12; };
     Run result = run(lock_arguments(write_loop("late_divider", loop)));
     return near(result, "lock_error_ps", 37, 0.5) + near(result, "lock_error_mean_ps", 37, 0.5) +
-           near(result, "settled_error_ps", 37, 0.5);
+           near(result, "settled_error_ps", 37, 0.5) + near(result, "drift_ps", 0, 0.1);
 }
 
 std::string early_divider()
@@ -256,7 +273,7 @@ std::string swapped_inputs()
 
 std::string ring_at_ratio()
 {
-    Run result = run(lock_arguments(write_loop("ring_at_ratio", Loop())));
+    Run result = run(locked_arguments(write_loop("ring_at_ratio", Loop())));
     return near(result, "count_error", 0, 0);
 }
 
@@ -264,7 +281,8 @@ std::string ring_slow()
 {
     Loop loop;
     loop.ratio = 7.9;
-    Run result = run(lock_arguments(write_loop("ring_slow", loop)));
+    loop.ratio_outside = 7.9;
+    Run result = run(locked_arguments(write_loop("ring_slow", loop)));
     auto found = result.figures.find("count_error");
     if (found == result.figures.end())
         return "count_error missing ";
@@ -273,7 +291,7 @@ std::string ring_slow()
 
 std::string supply_power()
 {
-    Run result = run(lock_arguments(write_loop("supply_power", Loop())));
+    Run result = run(locked_arguments(write_loop("supply_power", Loop())));
     return near(result, "power_mw", 1.8, 1e-6);
 }
 
@@ -283,32 +301,32 @@ std::string control_ripple()
     loop.fundamental = 2e-3;
     loop.third = 5e-3;
     auto path = write_loop("control_ripple", loop);
-    Run result = run(lock_arguments(path) + " --kv 2.4e9");
+    Run result = run(locked_arguments(path) + " --kv 2.4e9");
     double spur = 20 * std::log10(2.4e9 * 2e-3 / 200e6);
     return near(result, "ripple_mv", 2, 0.02) + near(result, "spur_dbc", spur, 0.1);
 }
 
 std::string no_spur_without_gain()
 {
-    Run result = run(lock_arguments(write_loop("no_spur_without_gain", Loop())));
+    Run result = run(locked_arguments(write_loop("no_spur_without_gain", Loop())));
     return result.figures.count("spur_dbc") ? "spur_dbc printed without --kv " : "";
 }
 
-// final window holds edges 37 to 68 of 70, the settling window 5 to 36
-std::string worst_early()
+// the worst error sits on the final window's first or last edge, and a larger one just outside
+std::string worst_first()
 {
     Loop loop;
-    loop.delay = [](int k) { return k == 40 ? -55e-12 : k == 60 ? 30e-12 : 10e-12; };
-    Run result = run(lock_arguments(write_loop("worst_early", loop)));
+    loop.delay = [](int k) { return k == 37 ? -55e-12 : k == 60 ? 30e-12 : k == 69 ? 90e-12 : 10e-12; };
+    Run result = run(lock_arguments(write_loop("worst_first", loop)));
     return near(result, "lock_error_ps", 55, 0.5) + near(result, "settled_error_ps", 10, 0.5);
 }
 
-std::string worst_late()
+std::string worst_last()
 {
     Loop loop;
-    loop.delay = [](int k) { return k == 40 ? 30e-12 : k == 66 ? -55e-12 : 10e-12; };
-    Run result = run(lock_arguments(write_loop("worst_late", loop)));
-    return near(result, "lock_error_ps", 55, 0.5) + near(result, "settled_error_ps", 10, 0.5);
+    loop.delay = [](int k) { return k == 36 ? 90e-12 : k == 40 ? 30e-12 : k == 68 ? -55e-12 : 10e-12; };
+    Run result = run(lock_arguments(write_loop("worst_last", loop)));
+    return near(result, "lock_error_ps", 55, 0.5) + near(result, "settled_error_ps", 90, 0.5);
 }
 
 std::string settling_window()
@@ -317,6 +335,69 @@ std::string settling_window()
     loop.delay = [](int k) { return k == 20 ? 80e-12 : 10e-12; };
     Run result = run(lock_arguments(write_loop("settling_window", loop)));
     return near(result, "settled_error_ps", 80, 0.5) + near(result, "lock_error_ps", 10, 0.5);
+}
+
+// halves of the final window are edges 37 to 52 and 53 to 68
+std::string drift_rising()
+{
+    Loop loop;
+    loop.delay = [](int k) { return k <= 52 ? 20e-12 : 26e-12; };
+    Run result = run(lock_arguments(write_loop("drift_rising", loop)));
+    return near(result, "drift_ps", 6, 0.1) + near(result, "lock_error_mean_ps", 23, 0.1);
+}
+
+std::string drift_falling()
+{
+    Loop loop;
+    loop.delay = [](int k) { return k <= 52 ? 26e-12 : 20e-12; };
+    Run result = run(lock_arguments(write_loop("drift_falling", loop)));
+    return near(result, "drift_ps", -6, 0.1);
+}
+
+std::string drift_odd_cycles()
+{
+    return fails(run(lock_arguments(write_loop("drift_odd_cycles", Loop())) + " --cycles 31"));
+}
+
+std::string correction_toward_lock()
+{
+    Run result = run(locked_arguments(write_loop("correction_toward_lock", Loop())));
+    return near(result, "correction_fraction", 0.9, 1e-3);
+}
+
+std::string correction_lagging()
+{
+    Loop loop;
+    loop.delay = [](int k) { return k == 0 ? -200e-12 : -20e-12; };
+    Run result = run(locked_arguments(write_loop("correction_lagging", loop)));
+    return near(result, "correction_fraction", 0.9, 1e-3);
+}
+
+std::string correction_wrong_way()
+{
+    Loop loop;
+    loop.delay = [](int k) { return k == 0 ? 100e-12 : k >= 37 && k <= 68 ? 250e-12 : 90e-12; };
+    Run result = run(locked_arguments(write_loop("correction_wrong_way", loop)));
+    return near(result, "correction_fraction", -1.5, 1e-3);
+}
+
+std::string correction_no_step()
+{
+    Loop loop;
+    loop.delay = [](int) { return 0.0; };
+    return fails(run(locked_arguments(write_loop("correction_no_step", loop))));
+}
+
+std::string locked_too_few_edges()
+{
+    Loop loop;
+    loop.edges = 32;
+    return fails(run(locked_arguments(write_loop("locked_too_few_edges", loop))));
+}
+
+std::string locked_missing_supply()
+{
+    return fails(run(locked_arguments(write_loop("locked_missing_supply", Loop()), "i(vdd)")));
 }
 
 std::string missing_file()
@@ -481,6 +562,102 @@ std::string phase_trajectory()
     return k == loop.edges ? "" : std::to_string(k) + " edges ";
 }
 
+// model against transistors
+
+std::filesystem::path write_lines(const std::string& name, const std::vector<std::string>& lines)
+{
+    auto path = folder / (name + ".txt");
+    written.push_back(path);
+    std::ofstream file(path);
+    for (const auto& line : lines)
+        file << line << "\n";
+    return path;
+}
+
+std::filesystem::path write_transistors(const std::string& name, const std::vector<double>& errors)
+{
+    std::vector<std::string> lines;
+    for (std::size_t k = 0; k < errors.size(); ++k) {
+        char line[64];
+        std::snprintf(line, sizeof line, "edge %.9e %.3f", 101e-9 + k * period, errors[k]);
+        lines.push_back(line);
+    }
+    return write_lines(name + "_transistors", lines);
+}
+
+std::filesystem::path write_model(const std::string& name, const std::vector<double>& errors)
+{
+    std::vector<std::string> lines{"cycle error_s"};
+    for (std::size_t k = 0; k < errors.size(); ++k) {
+        char line[64];
+        std::snprintf(line, sizeof line, "%zu %.6e", k, errors[k] * 1e-12);
+        lines.push_back(line);
+    }
+    return write_lines(name + "_model", lines);
+}
+
+Run compare(const std::string& name, const std::vector<double>& transistors, const std::vector<double>& model)
+{
+    return run("agreement " + quote(write_transistors(name, transistors)) + " --model " +
+               quote(write_model(name, model)));
+}
+
+const std::vector<double> step = {800, 500, 200, 0, -100, -50, 0};
+
+std::string agreement_early()
+{
+    Run result = compare("agreement_early", step, {800, 540, 230, 10, -120, -50, 0});
+    return near(result, "model_agreement_pct", 5, 1e-3) + near(result, "agreement_cycle", 1, 0);
+}
+
+std::string agreement_late()
+{
+    Run result = compare("agreement_late", step, {800, 520, 230, 10, -160, -50, 0});
+    return near(result, "model_agreement_pct", 7.5, 1e-3) + near(result, "agreement_cycle", 4, 0);
+}
+
+std::string agreement_lagging()
+{
+    Run result = compare("agreement_lagging", {-400, -250, -100, 0, 50}, {-400, -270, -100, 10, 50});
+    return near(result, "model_agreement_pct", 5, 1e-3) + near(result, "agreement_cycle", 1, 0);
+}
+
+std::string agreement_inverted()
+{
+    Run result = compare("agreement_inverted", step, {-800, -500, -200, 0, 100, 50, 0});
+    return near(result, "model_agreement_pct", 200, 1e-3) + near(result, "agreement_cycle", 0, 0);
+}
+
+std::string agreement_short_model()
+{
+    return fails(compare("agreement_short_model", step, {800, 500, 200}));
+}
+
+std::string agreement_garbled_model()
+{
+    auto model = write_lines("agreement_garbled", {"cycle error_s", "0 8e-10", "1 5e-1O", "2 2e-10"});
+    return fails(run("agreement " + quote(write_transistors("agreement_garbled", {800, 500, 200})) + " --model " +
+                     quote(model)));
+}
+
+std::string agreement_skipped_cycle()
+{
+    auto model = write_lines("agreement_skipped", {"0 8e-10", "2 2e-10", "3 0"});
+    return fails(run("agreement " + quote(write_transistors("agreement_skipped", {800, 500})) + " --model " +
+                     quote(model)));
+}
+
+std::string agreement_missing_model()
+{
+    return fails(run("agreement " + quote(write_transistors("agreement_missing", step)) + " --model " +
+                     quote(folder / "absent_model.txt")));
+}
+
+std::string agreement_no_step()
+{
+    return fails(compare("agreement_no_step", {0, 10, 5}, {0, 10, 5}));
+}
+
 }
 
 int main(int count, char** arguments)
@@ -504,9 +681,18 @@ int main(int count, char** arguments)
         {"supply_power", supply_power},
         {"control_ripple", control_ripple},
         {"no_spur_without_gain", no_spur_without_gain},
-        {"worst_early", worst_early},
-        {"worst_late", worst_late},
+        {"worst_first", worst_first},
+        {"worst_last", worst_last},
         {"settling_window", settling_window},
+        {"drift_rising", drift_rising},
+        {"drift_falling", drift_falling},
+        {"drift_odd_cycles", drift_odd_cycles},
+        {"correction_toward_lock", correction_toward_lock},
+        {"correction_lagging", correction_lagging},
+        {"correction_wrong_way", correction_wrong_way},
+        {"correction_no_step", correction_no_step},
+        {"locked_too_few_edges", locked_too_few_edges},
+        {"locked_missing_supply", locked_missing_supply},
         {"missing_file", missing_file},
         {"missing_column", missing_column},
         {"garbled_row", garbled_row},
@@ -524,6 +710,15 @@ int main(int count, char** arguments)
         {"window_reversed", window_reversed},
         {"divider_first_edge", divider_first_edge},
         {"divider_silent", divider_silent},
+        {"agreement_early", agreement_early},
+        {"agreement_late", agreement_late},
+        {"agreement_lagging", agreement_lagging},
+        {"agreement_inverted", agreement_inverted},
+        {"agreement_short_model", agreement_short_model},
+        {"agreement_garbled_model", agreement_garbled_model},
+        {"agreement_skipped_cycle", agreement_skipped_cycle},
+        {"agreement_missing_model", agreement_missing_model},
+        {"agreement_no_step", agreement_no_step},
     };
 
     int passed = 0;

@@ -2,7 +2,7 @@ comring open loop frequency
 .include fixture.spice
 
 * vctrl held by the bench, the loop open, one step after the regulator has settled
-vforce vforce 0 pwl(0 {vhigh} 120n {vhigh} 121n {vlow})
+vforce vforce 0 pwl(0 {vhigh} 100n {vhigh} 101n {vlow})
 rforce vforce vctrl 1
 .ic v(vddr)={vhigh}
 .options method=trap

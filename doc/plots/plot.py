@@ -37,17 +37,23 @@ def tuning(log, corner):
     figure.savefig(here / f"tuning_{corner}.png")
 
 
-def lock(folder, corner):
-    folder = Path(folder)
+def trajectory(path):
     edges = []
-    for line in (folder / "closed" / "trajectory.txt").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         word, time, error = line.split()
         edges.append((float(time) * 1e9, float(error)))
-    if len(edges) < 64:
-        sys.exit(f"{folder}: {len(edges)} reference edges, 64 expected")
+    return edges
+
+
+def lock(folder, corner):
+    folder = Path(folder)
+    settling = trajectory(folder / "settle" / "trajectory.txt")
+    transistors = trajectory(folder / "closed" / "trajectory.txt")
+    if len(settling) < 64 or len(transistors) < 11:
+        sys.exit(f"{folder}: {len(settling)} and {len(transistors)} reference edges, 64 and 11 expected")
 
     control = []
-    with open(folder / "closed" / "closed.txt") as record:
+    with open(folder / "settle" / "settle.txt") as record:
         names = record.readline().split()
         column = names.index("v(vctrl)")
         for index, line in enumerate(record):
@@ -55,13 +61,19 @@ def lock(folder, corner):
                 fields = line.split()
                 control.append((float(fields[0]) * 1e9, float(fields[column])))
 
+    # the transistor run is drawn from the settling run's first edge, so both steps start together
+    offset = transistors[0][0] - settling[0][0]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    upper.plot([time for time, _ in edges], [error for _, error in edges], marker=".", markersize=3, linewidth=0.8)
+    upper.plot([time for time, _ in settling], [error for _, error in settling], marker=".", markersize=3,
+               linewidth=0.8, label="ring and divider behavioural")
+    upper.plot([time - offset for time, _ in transistors], [error for _, error in transistors], marker=".",
+               markersize=3, linewidth=0.8, label="all transistors")
     upper.axhspan(-50, 50, color="0.9", zorder=0)
     upper.set_ylabel("div − ref (ps)")
-    upper.set_title(f"transistor loop lock at N = 8, schematic, {corner}", fontsize=10)
+    upper.set_title(f"loop lock at N = 8, schematic, {corner}", fontsize=10)
+    upper.legend(fontsize=7)
     lower.plot([time for time, _ in control], [value for _, value in control], linewidth=0.8)
-    lower.set_ylabel("vctrl (V)")
+    lower.set_ylabel("vctrl, settling run (V)")
     lower.set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(here / f"lock_{corner}.png")

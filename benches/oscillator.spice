@@ -159,9 +159,9 @@ while index < 3
 end
 
 * One run a level, band codes from 15 down to 0, so that the large capacitor
-* is only ever switched off. Switching it on dumps the charge of its floating
-* bottom plate onto the ring nodes, which stalled the ring for about 40 ns at
-* the window's low edge at ss, 1.71 V, -40 C.
+* is only ever switched off. Switching it on dumps the charge of its bottom
+* plate onto the ring nodes, which stalled the ring for about 40 ns at the
+* window's low edge at ss, 1.71 V, -40 C.
 let index = 0
 while index < 3
   let level = levels[index]

@@ -14,7 +14,7 @@ xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * band 0011 and the control voltage that give 800 MHz at tt
 venable enablesource 0 {vdd}
 renable enablesource en 1k
-vcontrol controlsource 0 {0.681*vdd}
+vcontrol controlsource 0 {0.687*vdd}
 rcontrol controlsource vctrl 1k
 vhigh highsource 0 {vdd}
 vlow lowsource 0 0
@@ -47,9 +47,9 @@ cspare spare 0 10f
 cspareb spareb 0 10f
 
 * start in the differential mode with vddr near its final value
-.ic v(vddr)={0.681*vdd}
-.ic v(p0)={0.681*vdd} v(n0)=0 v(p1)=0 v(n1)={0.681*vdd}
-.ic v(p2)={0.681*vdd} v(n2)=0 v(p3)=0 v(n3)={0.681*vdd}
+.ic v(vddr)={0.687*vdd}
+.ic v(p0)={0.687*vdd} v(n0)=0 v(p1)=0 v(n1)={0.687*vdd}
+.ic v(p2)={0.687*vdd} v(n2)=0 v(p3)=0 v(n3)={0.687*vdd}
 
 .option method=trap
 

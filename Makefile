@@ -1,6 +1,7 @@
 CONFIG := signoff/comring.toml
+PUMP_CONFIG := signoff/comring_pump.toml
 
-.PHONY: all loop check test tables design clean
+.PHONY: all loop check check-steps test tables design clean
 
 all: loop
 
@@ -9,14 +10,25 @@ include rtl/rtl.mk
 include model/model.mk
 include benches/fit.mk
 include benches/crossings.mk
+include benches/pfd_pump.mk
 
 loop: measure
 	signoff sim $(CONFIG) loop --corner tt
 
 test: test-measure rtl-lint test-model
 
-check: test measure
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# cpu minutes of every process that the check waited for, from the shell's own times
+check:
+	@mkdir -p build
+	@sh -c '$(MAKE) --no-print-directory check-steps; status=$$?; times > build/check_times.txt; \
+	  awk '"'"'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+	    printf "make check used %.1f cpu minutes\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'"'"' \
+	    build/check_times.txt; exit $$status'
+
+check-steps: test measure model
+	status=0; \
+	signoff run $(PUMP_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; grep -v '^\s*$$' signoff/pending; exit $$status
 
 tables:

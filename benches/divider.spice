@@ -77,11 +77,13 @@ cdiv div 0 20f
 vrefsrc refsrc 0 pulse(0 {clocked*vdd} 2n 80p 80p 4.92n 10n)
 xrefbuf refsrc 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
 cref ref 0 20f
-xpfd ref div up upb dn dnb vdd 0 comring_pfd
+xpfd ref div sync up upb dn dnb refleads divleads vdd 0 comring_pfd
 cup up 0 20f
 cupb upb 0 20f
 cdn dn 0 20f
 cdnb dnb 0 20f
+crefleads refleads 0 20f
+cdivleads divleads 0 20f
 
 ccount0 count0 0 10f
 ccount1 count1 0 10f

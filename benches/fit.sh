@@ -11,6 +11,8 @@ fref=100e6
 target=800e6
 grid="0.55 0.58 0.61 0.64 0.665 0.69 0.72 0.75 0.775 0.80 0.83"
 psrr="1e5 3.16228e5 1e6 3.16228e6 1e7 3.16228e7 1e8"
+charge_codes="0 31"
+charge_offsets="-500e-12 -50e-12 -15e-12 0 15e-12 50e-12 500e-12"
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 fail() { echo "fit: $*" >&2; exit 1; }
@@ -130,7 +132,7 @@ lock_point() {
 isf() {
   part isf isf.spice
   ln -sf ../parameters.spice .
-  awk -v period="$(calc "1/$target")" -v kicks=20 -v charge=2e-15 -v width=20e-12 'BEGIN {
+  awk -v period="$(calc "1/$target")" -v kicks=16 -v charge=2e-15 -v width=20e-12 'BEGIN {
     t = 14 * period; line = "0 0"
     peak = 2 * charge / width
     for (k = 0; k < kicks; k++) {
@@ -184,6 +186,7 @@ blocks() {
     echo "setplot const"
     echo "let supply = $vdd"
     echo "let tap = $tap_vmid"
+    echo "compose taps values $tap_vmid $tap_vhi"
     echo "let idle_low = $(calc "0.55*$vdd")"
     echo "let idle_high = $(calc "0.835*$vdd")"
     echo "let idle_step = $(calc "0.04*$vdd")"
@@ -228,60 +231,147 @@ blocks() {
       printf "pump_offset_step_half_scale_a = %.6g\n", (offset[1, 32] - offset[0, 32]) / 64 >> report
       printf "pump_offset_zero_a = %.6g\n", offset[1, 0] - offset[0, 0] >> report
     }' pump_idle.txt pump_idle_vctrl.txt run.log > fit.txt
-  for state in on idle; do
+  for state in on idle source sink; do
     awk -f "$decks/pump_noise.awk" "noise_$state.raw" > "noise_$state.txt"
   done
-  awk '$1 == 1e6 { printf "pump_noise %.6g\n", $2 }' noise_on.txt >> fit.txt
-  awk '$1 == 1e6 { printf "pump_noise_idle %.6g\n", $2 }' noise_idle.txt >> fit.txt
+  awk -v report=report.txt '
+    FILENAME == "noise_on.txt" { frequencies = frequencies sprintf(" %.6g", $1); on = on sprintf(" %.6g", $2) }
+    FILENAME == "noise_idle.txt" { off[FNR] = $2 }
+    FILENAME == "noise_source.txt" { source[FNR] = $2 }
+    FILENAME == "noise_sink.txt" {
+      larger = $2 > source[FNR] ? $2 : source[FNR]
+      idle = idle sprintf(" %.6g", larger)
+      if ($1 == 1e6) printf "pump_noise_idle_1mhz_a2hz = %.4g\npump_noise_idle_dac_off_1mhz_a2hz = %.4g\n", larger, off[FNR] >> report
+    }
+    END { print "pump_noise_frequency" frequencies; print "pump_noise" on; print "pump_noise_idle" idle }
+  ' noise_on.txt noise_idle.txt noise_source.txt noise_sink.txt >> fit.txt
   awk -v admittance_file=regulator_ac.txt -v psrr_file=regulator_psrr.txt -v fit_low=1e3 -v fit_high=2e7 \
     -v psrr_list="$psrr" -v report=report.txt -f "$decks/regulator.awk" regulator_ac.txt regulator_psrr.txt >> fit.txt
   awk -v vector=onoise_spectrum -v frequency_name=regulator_noise_frequency -v value_name=regulator_noise \
     -f "$decks/spectrum.awk" regulator_noise.raw >> fit.txt
+
+  # the tap node takes the whole current into the ladder, and the current through R
+  # at dc is the current through the c1 switch
+  awk -v report=report.txt '
+    FILENAME == "fit.txt" && $1 == "filter_r" { resistance = $2 }
+    FILENAME == "run.log" && $1 == "preset" {
+      current[$2, $3] = $4; vctrl[$2, $3] = $5; c1[$2, $3] = $6; node[$2, $3] = $2 == 0 ? $7 : $8
+    }
+    END {
+      if (resistance == "" || !((1, 1) in current) || !((0, -1) in current)) { print "preset points missing" > "/dev/stderr"; exit 1 }
+      for (tap = 0; tap < 2; tap++) {
+        total = current[tap, -1] - current[tap, 1]
+        swing = vctrl[tap, 1] - vctrl[tap, -1]
+        inside = c1[tap, 1] - c1[tap, -1]
+        at_tap = node[tap, 1] - node[tap, -1]
+        through = (swing - inside) / resistance
+        ladder[tap] = at_tap / total
+        to_c1[tap] = (inside - at_tap) / through
+        to_vctrl[tap] = (swing - at_tap) / (total - through)
+        open_circuit = (node[tap, 1] + node[tap, -1]) / 2 + ladder[tap] * (current[tap, 1] + current[tap, -1]) / 2
+        printf "preset_tap_%s_v = %.6g\npreset_source_%s_ohm = %.5g\n", tap ? "vhi" : "vmid", open_circuit, tap ? "vhi" : "vmid", swing / total >> report
+      }
+      printf "preset_ladder %.6g %.6g\n", ladder[0], ladder[1]
+      printf "preset_switch_vctrl %.6g %.6g\n", to_vctrl[0], to_vctrl[1]
+      printf "preset_switch_c1 %.6g %.6g\n", to_c1[0], to_c1[1]
+    }' fit.txt run.log >> fit.txt
   finish
 }
 
-# pulse charge and pole at three trim codes, the net charge of the others
-# interpolated against log(8 + trim); pfd reset and delay, and the phase
-# sampler's thresholds, at trim 0
+# net charge a cycle against the ref-to-div offset at the trim codes of the curve,
+# each code one transient; the net charge of the other codes is interpolated
+# against log(8 + trim); pfd reset and delay, and the phase sampler's thresholds,
+# at trim 0
 pulse() {
   part pulse pulse.spice
+  ln -sf "$decks/charge.awk" .
+  awk -v offsets="$charge_offsets" -v period=10e-9 -v start=2e-9 -v warm=3 -v vdd="$vdd" -v ramp=60e-12 'BEGIN {
+    n = split(offsets, list, " ")
+    cycles = 0
+    for (k = 0; k < warm; k++) { role[cycles] = "warm"; delay[cycles++] = 0 }
+    for (j = 1; j <= n; j++) {
+      role[cycles] = "offset"; delay[cycles++] = list[j]
+      role[cycles] = "quiet"; delay[cycles++] = 0
+    }
+    print "vdivsource divsource 0 pwl(0 0"
+    for (k = 0; k < cycles; k++) {
+      t = start + k * period + delay[k]
+      printf "+ %.6g 0 %.6g %.6g %.6g %.6g %.6g 0\n", t, t + ramp, vdd, t + period / 2 - ramp, vdd, t + period / 2
+      printf "%d %s %.6g\n", k, role[k], delay[k] > "schedule.txt"
+    }
+    print "+ )"
+    printf "%.6g\n", cycles * period > "stop.txt"
+  }' > divider_stimulus.spice
   {
     echo ".param tap_vmid=$tap_vmid"
     echo ".control"
     echo "setplot const"
     echo "let supply = $vdd"
-    echo "compose codes values 0 10 31"
+    echo "let stop = $(cat stop.txt)"
+    echo "set codes = ( $charge_codes )"
     echo ".endc"
   } > parameters.spice
   simulate pulse.spice
-  awk -v report=report.txt -v fref="$fref" '
+  for code in $charge_codes; do
+    awk -v code="$code" -v vdd="$vdd" -v period=10e-9 -v schedule=schedule.txt -f charge.awk "charge_$code.txt"
+  done > charge.txt
+  awk -v report=report.txt -v codes="$charge_codes" -v offsets="$charge_offsets" '
     function between(trim,    k, a, b) {
       for (k = 1; k < count - 1 && code_at[k + 1] < trim; k++) ;
       a = log(8 + code_at[k]); b = log(8 + code_at[k + 1])
       return net[code_at[k]] + (log(8 + trim) - a) / (b - a) * (net[code_at[k + 1]] - net[code_at[k]])
     }
-    $1 == "cycle" {
-      code = $2; code_at[++count] = code
-      zero = $5 - $4; late = $6 - $5
-      net[code] = zero - $3 / fref
-      delay = ((($9 - $8) - ($8 - $7)) / (late - zero) - (($15 - $14) - ($14 - $13)) / (($12 - $11) - ($11 - $10))) / fref
-      pole = 1 / (2 * 3.14159265358979 * delay)
-      if (slowest == "" || pole < slowest) slowest = pole
-      printf "pump_pole_%d_hz = %.4g\npump_step_current_%d_a = %.4g\n", code, pole, code, (late - zero) / 50e-12 >> report
+    FILENAME == "charge.txt" && $1 == "charge" {
+      points[$2]++; measured[$2, points[$2]] = $5; offset_at[$2, points[$2]] = $4
+      if ($3 == 0) net[$2] = $5
     }
-    $1 == "edges" { reset = 0.5 * ($4 - $3 + $7 - $6); pfd_delay = $3 - $2; down_delay = $6 - $5 }
-    $1 == "threshold" { low[$2] = $3; high[$2] = $4 }
+    # a pole too fast for the moments to resolve can come out negative, and is passed over
+    FILENAME == "charge.txt" && $1 == "pole" {
+      printf "pump_pole_%d_%s_hz = %.4g\n", $2, ($3 > 0 ? "up" : "down"), $4 >> report
+      if ($4 > 0 && (slowest == "" || $4 < slowest)) slowest = $4
+    }
+    FILENAME == "charge.txt" && $1 == "idle" { printf "pump_pulse_idle_%d_a = %.4g\n", $2, $3 >> report }
+    FILENAME == "charge.txt" && $1 == "tail" { printf "pump_tail_fraction_%d = %.4g\n", $2, $3 >> report }
+    FILENAME == "charge.txt" && $1 == "edges" && $2 == 0 { reset = $3; pfd_delay = $4; down_delay = $5 }
+    FILENAME == "run.log" && $1 == "threshold" { low_threshold[$2] = $3; high_threshold[$2] = $4 }
     END {
-      if (count != 3 || reset == "" || !(1 in low) || !(0 in low)) { print "pulse runs missing" > "/dev/stderr"; exit 1 }
-      if (high[1] > 299e-12 || low[0] < -299e-12) { print "a sampler threshold lies outside 300 ps" > "/dev/stderr"; exit 1 }
+      count = split(codes, code_at, " ")
+      length_offsets = split(offsets, nominal, " ")
+      for (k = 1; k <= count; k++)
+        if (points[code_at[k]] != length_offsets || !(code_at[k] in net)) { print "charge points of trim " code_at[k] " missing" > "/dev/stderr"; exit 1 }
+      if (slowest == "" || reset == "" || !(1 in low_threshold) || !(0 in low_threshold)) { print "pulse runs missing" > "/dev/stderr"; exit 1 }
+      for (k = 0; k < 2; k++)
+        if (high_threshold[k] > 149e-12 || low_threshold[k] < -149e-12) { print "a sampler threshold lies outside 150 ps" > "/dev/stderr"; exit 1 }
+
+      # ref and div pass through equal buffers, so the offset at the pfd is the stimulus
+      # own; the edges read from the run stray from it by the time step alone
+      line = "pump_charge_offset"
+      largest = 0
+      for (j = 1; j <= length_offsets; j++) {
+        line = line sprintf(" %.6g", nominal[j])
+        for (k = 1; k <= count; k++) {
+          stray = offset_at[code_at[k], j] - nominal[j]
+          if (stray ^ 2 > largest ^ 2) largest = stray
+        }
+      }
+      if (largest ^ 2 > (5e-12) ^ 2) { print "an offset at the pfd strays " largest " s from its stimulus" > "/dev/stderr"; exit 1 }
+      printf "pump_charge_offset_stray_s = %.3g\n", largest >> report
+      print line
+      print "pump_charge_trim " codes
+      for (k = 1; k <= count; k++) {
+        line = "pump_charge_" code_at[k]
+        for (j = 1; j <= length_offsets; j++) line = line sprintf(" %.6g", measured[code_at[k], j])
+        print line
+      }
       line = "pump_net_charge"
       for (trim = 0; trim < 32; trim++) line = line sprintf(" %.6g", trim in net ? net[trim] : between(trim))
       print line
       printf "pump_pole %.6g\npfd_reset %.6g\npfd_delay %.6g\n", slowest, reset, pfd_delay
-      printf "sampler_offset %.6g\n", (low[1] + high[1] + low[0] + high[0]) / 4
+      printf "sampler_offset %.6g\n", (low_threshold[1] + high_threshold[1] + low_threshold[0] + high_threshold[0]) / 4
+      printf "sampler_window %.6g\n", (low_threshold[1] + high_threshold[1] - low_threshold[0] - high_threshold[0]) / 2
       printf "pfd_down_delay_s = %.6g\n", down_delay >> report
-      printf "sampler_refleads_threshold_s = %.6g\nsampler_divleads_threshold_s = %.6g\n", (low[1] + high[1]) / 2, (low[0] + high[0]) / 2 >> report
-    }' run.log > fit.txt
+      printf "sampler_refleads_threshold_s = %.6g\nsampler_divleads_threshold_s = %.6g\n", (low_threshold[1] + high_threshold[1]) / 2, (low_threshold[0] + high_threshold[0]) / 2 >> report
+    }' charge.txt run.log > fit.txt
   finish
 }
 
@@ -307,17 +397,20 @@ both blocks pulse
 names="corner vdd temp fref window_low tap_vmid tap_vhi window_high ring_vddr"
 band=0
 while [ $band -lt 16 ]; do names="$names ring_frequency_$band ring_current_$band"; band=$((band + 1)); done
-names="$names pump_up pump_down pump_net_charge pump_idle_vctrl pump_idle pump_offset_step pump_pole
-  pump_noise pump_noise_idle pfd_reset pfd_delay sampler_offset filter_r filter_c1 filter_c2
-  regulator_gain regulator_offset regulator_bandwidth regulator_damping regulator_psrr_frequency
-  regulator_psrr_magnitude regulator_psrr_phase regulator_noise_frequency regulator_noise
-  ring_noise_frequency ring_noise divider_delay delay_supply_sensitivity"
+names="$names pump_up pump_down pump_net_charge pump_charge_offset pump_charge_trim"
+for code in $charge_codes; do names="$names pump_charge_$code"; done
+names="$names pump_idle_vctrl pump_idle pump_offset_step pump_pole pump_noise_frequency pump_noise
+  pump_noise_idle pfd_reset pfd_delay sampler_offset sampler_window filter_r filter_c1 filter_c2 preset_ladder
+  preset_switch_vctrl preset_switch_c1 regulator_gain regulator_offset regulator_bandwidth
+  regulator_damping regulator_psrr_frequency regulator_psrr_magnitude regulator_psrr_phase
+  regulator_noise_frequency regulator_noise ring_noise_frequency ring_noise divider_delay
+  delay_supply_sensitivity_ph0 delay_supply_sensitivity_div"
 {
   echo "# comring loop model parameters at corner $SIGNOFF_CORNER, from transistor runs of the blocks"
   echo "# by benches/fit.sh. pump_up and pump_down are simulated at trim 0, 1, 2, 4, 8, 16 and 31,"
-  echo "# pump_net_charge at 0, 10 and 31, and the codes between follow the forms given there."
-  echo "# ring_noise is an estimate from the impulse sensitivity and device noise at the cycle's"
-  echo "# bias points, because ngspice has no periodic noise analysis."
+  echo "# the charge curves and pump_net_charge at trim $(echo $charge_codes | sed 's/ / and /'), and the codes between follow"
+  echo "# the forms given there. ring_noise is an estimate from the impulse sensitivity and device noise"
+  echo "# at the cycle's bias points, because ngspice has no periodic noise analysis."
   for name in $names; do
     [ "$(grep -c "^$name " "$work/pool.txt")" -eq 1 ] || fail "$name is missing or given twice"
     grep "^$name " "$work/pool.txt"

@@ -27,8 +27,16 @@ rtrim4 trim4source trim4 1k
 ren ensource en 1k
 rpreset preset 0 1k
 rpresethi presethi 0 1k
+roffset6 offset6 0 1k
+roffset5 offset5 0 1k
+roffset4 offset4 0 1k
+roffset3 offset3 0 1k
+roffset2 offset2 0 1k
+roffset1 offset1 0 1k
+roffset0 offset0 0 1k
 
-xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en vctrl vdd 0 comring_pump
+xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4 offset3 offset2
++ offset1 offset0 en vctrl vdd 0 comring_pump
 xfilter vctrl preset presethi en vdd 0 comring_filter
 
 * vctrl held at the window's edges and at vmid; positive current raises vctrl

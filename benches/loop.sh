@@ -77,7 +77,7 @@ if [ -f benches/fit.sh ] && sh benches/fit.sh "$dir/fit.txt" > "$dir/fit.log" 2>
   offset=$(awk '$1 == "regulator_offset" { print $2 }' "$fit")
   [ -n "$band" ] && [ -n "$vddrlock" ] && [ -n "$k" ] && [ -n "$gain" ] && [ -n "$offset" ] ||
     { echo "the fit gave no lock point or regulator gain" >&2; exit 1; }
-  vlock=$(calc "$vmid+($vddrlock-$vmid-$offset)/$gain")
+  vlock=$(calc "$vmid-($vmid-$vddrlock+$offset)/$gain")
   kvddr=$(calc "$k*$target")
   kv=$(calc "$kvddr*$gain")
   measure_cpu
@@ -132,8 +132,8 @@ else
   echo "open_cpu_minutes = $(minutes_since "$start")"
 fi
 
-# trim for a 3 MHz crossover, fc = icp r k fref / 2 pi, with a 1 uA unit
-trim=$(awk "BEGIN { t = 2*3.14159265*3e6/(7.5e3*$k*$fref)/1e-6 - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
+# trim for a 3 MHz crossover, fc = icp r kv / (2 pi n), where icp r = (8 + trim) vdd / 368 and kv is per volt of vctrl
+trim=$(awk "BEGIN { t = 2*3.14159265*3e6*368*$target/($fref*$vdd*$kv) - 8; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }")
 echo "band $band, lock near vctrl $vlock V and vddr $vddrlock V, k $k per volt, trim $trim"
 
 # settling run: transistor pfd, pump and filter, the regulator, ring and divider behavioural with the gain
@@ -200,14 +200,24 @@ cd "$dir"
 measure_cpu
 closed_cpu=$(minutes_since "$start")
 
-# model from the transistor run's start
+# model from the transistor run's start: the same codes, preset and released frequency, the lead at the pfd, and
+# the ring cycles of the divider's first interval, which can be N + 1 when sync falls close to a clock edge
 if [ -n "$fit" ]; then
   [ -x "$model" ] || { echo "comring_model is not built" >&2; exit 1; }
   start=$cpu
   steps=$(wc -l < closed/trajectory.txt)
-  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --lead "$lead" --cycles "$steps" \
-    > closed/model.txt
+  initial=$(awk 'NR == 1 { printf "%.6g", $3 * 1e-12 }' closed/trajectory.txt)
+  interval=$(awk -v frequency="$released" 'NR <= 2 { divider[NR] = $2 + $3 * 1e-12 }
+    END { printf "%d", (divider[2] - divider[1]) * frequency + 0.5 }' closed/trajectory.txt)
+  [ "$interval" -eq "$n" ] || [ "$interval" -eq $((n + 1)) ] ||
+    { echo "the divider's first interval holds $interval ring cycles" >&2; exit 1; }
+  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --lead "$initial" --cycles "$steps" \
+    --held "$released" --first-interval "$interval" > closed/model.txt
   "$measure" agreement closed/trajectory.txt --model closed/model.txt
+  echo "model_first_interval_cycles = $interval"
+  echo "# phase error a reference cycle, transistors against the model (ps)"
+  awk 'NR == FNR { transistor[FNR - 1] = $3; next } FNR > 1 { printf "# %d %.1f %.1f\n", $1, transistor[$1], $2 * 1e12 }' \
+    closed/trajectory.txt closed/model.txt
   measure_cpu
   echo "model_cpu_minutes = $(minutes_since "$start")"
 else

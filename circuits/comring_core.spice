@@ -1,9 +1,11 @@
 .subckt comring_core ref ibias trim4 trim3 trim2 trim1 trim0 band3 band2 band1 band0 nsel1 nsel0
-+ en preset presethi sync gate ph0 ph90 ph180 ph270 div count8 count7 count6 count5 count4 count3
-+ count2 count1 count0 vctrl vddr vdd vss
++ en preset presethi sync gate offset6 offset5 offset4 offset3 offset2 offset1 offset0
++ ph0 ph90 ph180 ph270 div count8 count7 count6 count5 count4 count3 count2 count1 count0
++ refleads divleads vctrl vddr vdd vss
 
-xpfd ref div up upb dn dnb vdd vss comring_pfd
-xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en vctrl vdd vss comring_pump
+xpfd ref div sync up upb dn dnb refleads divleads vdd vss comring_pfd
+xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4 offset3 offset2
++ offset1 offset0 en vctrl vdd vss comring_pump
 xfilter vctrl preset presethi en vdd vss comring_filter
 xreg vctrl vddr nbias en vdd vss comring_reg
 xring vddr band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3 vss comring_ring
@@ -24,6 +26,8 @@ cup up vss 20f
 cupb upb vss 20f
 cdn dn vss 20f
 cdnb dnb vss 20f
+crefleads refleads vss 20f
+cdivleads divleads vss 20f
 cvddr vddr vss 100f
 cph0 ph0 vss 50f
 cph90 ph90 vss 50f

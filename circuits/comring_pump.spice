@@ -1,6 +1,7 @@
-.subckt comring_pump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en out vdd vss
+.subckt comring_pump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4
++ offset3 offset2 offset1 offset0 en out vdd vss
 
-* enable and trim complements
+* enable, trim and sign complements
 xdisable_p disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
 xdisable_n disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrimbar0_p trimbar0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -13,12 +14,33 @@ xtrimbar3_p trimbar3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xtrimbar3_n trimbar3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrimbar4_p trimbar4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtrimbar4_n trimbar4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsink_p sink offset6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsink_n sink offset6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar0_p offsetbar0 offset0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar0_n offsetbar0 offset0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar1_p offsetbar1 offset1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar1_n offsetbar1 offset1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar2_p offsetbar2 offset2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar2_n offsetbar2 offset2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar3_p offsetbar3 offset3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar3_n offsetbar3 offset3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar4_p offsetbar4 offset4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar4_n offsetbar4 offset4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffsetbar5_p offsetbar5 offset5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoffsetbar5_n offsetbar5 offset5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cdisable disable vss 10f
 ctrimbar0 trimbar0 vss 10f
 ctrimbar1 trimbar1 vss 10f
 ctrimbar2 trimbar2 vss 10f
 ctrimbar3 trimbar3 vss 10f
 ctrimbar4 trimbar4 vss 10f
+csink sink vss 10f
+coffsetbar0 offsetbar0 vss 10f
+coffsetbar1 offsetbar1 vss 10f
+coffsetbar2 offsetbar2 vss 10f
+coffsetbar3 offsetbar3 vss 10f
+coffsetbar4 offsetbar4 vss 10f
+coffsetbar5 offsetbar5 vss 10f
 
 * bias input
 xbiasswitch ibias en nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 10 mv at 10 ua
@@ -54,29 +76,29 @@ xampload followgate ampload vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0
 xampcompensation followgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, follower loop compensation
 xampoff followgate disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the follower off
 xfollower unit followgate replicatop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreplica0 replicatop replica1 vss sky130_fd_pr__res_high_po_0p69 l=14.785 $ copy of the filter resistor, 23 in series
-xreplica1 replica1 replica2 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica2 replica2 replica3 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica3 replica3 replica4 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica4 replica4 replica5 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica5 replica5 replica6 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica6 replica6 replica7 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica7 replica7 replica8 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica8 replica8 replica9 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica9 replica9 replica10 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica10 replica10 replica11 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica11 replica11 replica12 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica12 replica12 replica13 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica13 replica13 replica14 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica14 replica14 replica15 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica15 replica15 replica16 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica16 replica16 replica17 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica17 replica17 replica18 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica18 replica18 replica19 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica19 replica19 replica20 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica20 replica20 replica21 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica21 replica21 replica22 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xreplica22 replica22 vss vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xreplica0 replicatop replica1 vss sky130_fd_pr__res_high_po_0p69 l=8.863 $ copy of the 4.7 kohm filter resistor, 23 in series
+xreplica1 replica1 replica2 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica2 replica2 replica3 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica3 replica3 replica4 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica4 replica4 replica5 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica5 replica5 replica6 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica6 replica6 replica7 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica7 replica7 replica8 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica8 replica8 replica9 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica9 replica9 replica10 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica10 replica10 replica11 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica11 replica11 replica12 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica12 replica12 replica13 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica13 replica13 replica14 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica14 replica14 replica15 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica15 replica15 replica16 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica16 replica16 replica17 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica17 replica17 replica18 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica18 replica18 replica19 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica19 replica19 replica20 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica20 replica20 replica21 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica21 replica21 replica22 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xreplica22 replica22 vss vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xunit unit unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ two half units
 
 * trim legs of half a unit each
@@ -92,91 +114,122 @@ xleg3 leg3 unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xlegswitch3 nmostail trimbar3 leg3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleg4 leg4 unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
 xlegswitch4 nmostail trimbar4 leg4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnmostail nmostail nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 2.6 to 12.7 ua at tt
+xnmostail nmostail nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 4.2 to 20.3 ua at tt, doubled by the tails
 xpmostail_copy pmostail nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ copy for the pmos tails
 xpmostail pmostail pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 xpmostail_off pmostail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pmostail high when off
 
 * cascode gate bias
 * The pmos cascode gate sits one replica vsg below a drop of four units through 15 copies
-* of the filter resistor, which is 0.163 vdd at every resistor corner. The pmos mirrors
-* idle at that vsd, and the output cascode keeps 0.037 vdd at the window top.
+* of the filter resistor, which is 0.163 vdd at every resistor corner.
 xdropleg dropfeed unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ four units
 xdropdiode dropfeed dropfeed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcascode_sink pcascode dropfeed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrop0 vdd drop1 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop1 drop1 drop2 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop2 drop2 drop3 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop3 drop3 drop4 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop4 drop4 drop5 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop5 drop5 drop6 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop6 drop6 drop7 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop7 drop7 drop8 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop8 drop8 drop9 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop9 drop9 drop10 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop10 drop10 drop11 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop11 drop11 drop12 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop12 drop12 drop13 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop13 drop13 drop14 vss sky130_fd_pr__res_high_po_0p69 l=14.785
-xdrop14 drop14 pcascode_drop vss sky130_fd_pr__res_high_po_0p69 l=14.785
+xdrop0 vdd drop1 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop1 drop1 drop2 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop2 drop2 drop3 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop3 drop3 drop4 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop4 drop4 drop5 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop5 drop5 drop6 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop6 drop6 drop7 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop7 drop7 drop8 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop8 drop8 drop9 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop9 drop9 drop10 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop10 drop10 drop11 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop11 drop11 drop12 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop12 drop12 drop13 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop13 drop13 drop14 vss sky130_fd_pr__res_high_po_0p69 l=8.863
+xdrop14 drop14 pcascode_drop vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xpcascode_hold pcascode vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, holds the gate line against pulse kicks
-xpcascode_replica pcascode pcascode pcascode_drop vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ at the standing-current density of the output cascodes
-xncascode_feed ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua
-xncascode_replica ncascode ncascode ncascode_drop vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the nmos cascodes
-xncascode_drop ncascode_drop ncascode vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the nmos mirrors near 0.3 v of vds at idle
+xpcascode_replica pcascode pcascode pcascode_drop vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16 $ at the standing-current density of the output cascodes
+xncascode_feed ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 ua
+xncascode_replica ncascode ncascode ncascode_drop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the nmos cascodes
+xncascode_drop ncascode_drop ncascode vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets the nmos mirrors near 0.3 v of vds at idle
+xncascode_hold ncascode vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * steering pairs
-xtailup_n sourceup_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ copy of nmostail
-xsteerup_n upgate up sourceup_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast switch
-xdumpup_n dumpup_n upb sourceup_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dump side
-xdumploadup_n dumpup_n dumpup_n vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ half the up mirror, so the tail sees one level on either side
-xtailup_p sourceup_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2 $ copy of pmostail
-xsteerup_p firstup upb sourceup_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumpup_p dumpup_p up sourceup_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumploadup_p dumpup_p dumpup_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the first up mirror
-xtaildown_n sourcedown_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xsteerdown_n firstdown dn sourcedown_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdumpdown_n dumpdown_n dnb sourcedown_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdumploaddown_n dumpdown_n dumpdown_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as the first down mirror
-xtaildown_p sourcedown_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
-xsteerdown_p downgate dnb sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumpdown_p dumpdown_p dn sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumploaddown_p dumpdown_p dumpdown_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ half the down mirror
+xtailup_n sourceup_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ twice nmostail
+xsteerup_n upgate up sourceup_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast switch
+xdumpup_n dumpup_n upb sourceup_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump side
+xdumploadup_n dumpup_n dumpup_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half the up mirror input, so the tail sees one level on either side
+xtailup_p sourceup_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+xsteerup_p firstup upb sourceup_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdumpup_p dumpup_p up sourceup_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdumploadup_p dumpup_p dumpup_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the first up mirror
+xtaildown_n sourcedown_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xsteerdown_n firstdown dn sourcedown_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdumpdown_n dumpdown_n dnb sourcedown_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdumploaddown_n dumpdown_n dumpdown_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as the first down mirror
+xtaildown_p sourcedown_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+xsteerdown_p downgate dnb sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdumpdown_p dumpdown_p dn sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdumploaddown_p dumpdown_p dumpdown_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the down mirror input
 
 * standing currents
-* Every mirror idles near 2.3 ua so that the pulse response keeps its pole above 40 mhz.
-* Both sides copy nbias through equal cascoded nfets, so their corner drift cancels at out.
-xstanding_sink standingsink nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long and strongly inverted for matching
-xstanding_sinkcascode standing ncascode standingsink vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ l 1 keeps the drain difference of the two copies out
-xstanding_diode standingdiode standing vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ small gate, a slow pole here would stretch the pulse tail
-xstanding_diodecascode standing pcascode standingdiode vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstanding_up standingup standing vdd vdd sky130_fd_pr__pfet_01v8 w=6.015 l=2 ad=1.7444 as=1.7444 pd=12.61 ps=12.61 $ 0.25% wider, centres the systematic idle current over the window
-xstanding_upcascode firstup pcascode standingup vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstanding_down standingdown nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xstanding_sink
+* Every mirror idles near 3 ua so that the pulse response keeps its pole above 50 mhz.
+* Both sides copy one long nfet diode fed from pbias, so their corner drift cancels at out.
+xstandingfeed standingbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xstandingbias standingbias standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstanding_sink standingsink standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long and strongly inverted for matching
+xstanding_sinkcascode standing ncascode standingsink vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstanding_diode standingdiode standing vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate, a slow pole here would stretch the pulse tail
+xstanding_diodecascode standing pcascode standingdiode vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstanding_up standingup standing vdd vdd sky130_fd_pr__pfet_01v8 w=10.053 l=2 ad=2.9154 as=2.9154 pd=20.686 ps=20.686 $ 0.5% wider, centres the systematic idle current over the window
+xstanding_upcascode firstup pcascode standingup vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xstanding_down standingdown standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xstanding_downcascode firstdown ncascode standingdown vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xstanding_off standing en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 0.5 keeps its leakage under 0.1 na at ff, 125 c
+xstandingbias_off standingbias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output mirrors
-xmirrorup_in upinner_in upgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ l 0.35 keeps the gate node fast, moderate inversion at 27 ua
-xcascodeup_in upgate pcascode upinner_in vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w 20, a wider one stores more charge on its source and rings back after a pulse
-xmirrorup_out upinner_out upgate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcascodeup_out out pcascode upinner_out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmirrordown_in downinner_in downgate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcascodedown_in downgate ncascode downinner_in vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmirrordown_out downinner_out downgate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcascodedown_out out ncascode downinner_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* output mirrors, 2 to 1
+xmirrorup_in upinner_in upgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=3 as=6.96 pd=24.25 ps=48.58 m=2 mult=2 $ l 0.25 keeps the gate node fast
+xcascodeup_in upgate pcascode upinner_in vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=3 pd=48.58 ps=24.25 m=2 mult=2
+xmirrorup_out upinner_out upgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=3 as=6.96 pd=24.25 ps=48.58
+xcascodeup_out out pcascode upinner_out vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=3 pd=48.58 ps=24.25
+xmirrordown_in downinner_in downgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58 m=2 mult=2
+xcascodedown_in downgate ncascode downinner_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25 m=2 mult=2
+xmirrordown_out downinner_out downgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
+xcascodedown_out out ncascode downinner_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
 
 * first mirrors of the twice-mirrored halves
-* Each runs at the peak density of the output mirror of its own type, so one cascode
-* bias serves both and the tails see equal drains on the up and down sides.
-xfirstup_in firstupinner_in firstup vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfirstcascodeup_in firstup ncascode firstupinner_in vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfirstup_out firstupinner_out firstup vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfirstcascodeup_out upgate ncascode firstupinner_out vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xfirstdown_in firstdowninner_in firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ l 0.75, larger area where the pole has room
-xfirstcascodedown_in firstdown pcascode firstdowninner_in vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfirstdown_out firstdowninner_out firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xfirstcascodedown_out downgate pcascode firstdowninner_out vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfirstup_in firstupinner_in firstup vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
+xfirstcascodeup_in firstup ncascode firstupinner_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
+xfirstup_out firstupinner_out firstup vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
+xfirstcascodeup_out upgate ncascode firstupinner_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
+xfirstdown_in firstdowninner_in firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=1.875 as=4.35 pd=15.25 ps=30.58
+xfirstcascodedown_in firstdown pcascode firstdowninner_in vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=1.875 pd=30.58 ps=15.25
+xfirstdown_out firstdowninner_out firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=1.875 as=4.35 pd=15.25 ps=30.58
+xfirstcascodedown_out downgate pcascode firstdowninner_out vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=1.875 pd=30.58 ps=15.25
+
+* offset dac
+* Every unit conducts at every code, into dacsum when its bit is set and into vdd when it
+* is not, so dacbias never moves with the code. dacsum feeds the input of the up or the
+* down output mirror, whose 2 to 1 ratio halves the 40 na unit into out.
+xdacfeed dacbias unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit
+xdacbias dacbias dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=13 mult=13 $ 13 units of 40 na
+xdacbias_off dacbias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit0 dacbit0 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit k is 2^k units, l 20 for matching at 40 na
+xdacon0 dacsum offset0 dacbit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff0 vdd offsetbar0 dacbit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit1 dacbit1 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xdacon1 dacsum offset1 dacbit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff1 vdd offsetbar1 dacbit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit2 dacbit2 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xdacon2 dacsum offset2 dacbit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff2 vdd offsetbar2 dacbit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit3 dacbit3 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+xdacon3 dacsum offset3 dacbit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff3 vdd offsetbar3 dacbit3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit4 dacbit4 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+xdacon4 dacsum offset4 dacbit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff4 vdd offsetbar4 dacbit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacbit5 dacbit5 dacbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+xdacon5 dacsum offset5 dacbit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacoff5 vdd offsetbar5 dacbit5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacsource upgate offset6 dacsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacsink dacmirror sink dacsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdacmirror_in dacmirror dacmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns a sink into a source for the down mirror
+xdacmirror_out downgate dacmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror gates off
 xupgate_off upgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off in use

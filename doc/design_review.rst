@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before design against the specification alone. Each finding below is a failing case worked by hand through the plan, with the fix that the plan took and the test or run that covers it now or will cover it. A second review of the plan added cases 11 to 13. Figures come from the runs named beside them, on the schematic at the typical corner unless stated.
 
+The figures for the servo's circuits come from these runs. The model bench was run with ``signoff sim signoff/comring.toml model --corner CORNER`` on the final PFD, and the logic bench ran with parameter sets made from the typical fit of that run. The pfd_pump bench was run with ``signoff sim signoff/comring.toml pfd_pump --corner CORNER -j 2`` on the first stretched PFD, in which a MIM capacitor on the reset node gave a 355 ps reset pulse at tt. That capacitor slowed the release from sync, so it was replaced by a weak pull-up in the reset NOR (347, 428 and 281 ps at tt, ss and ff in the design run pfd_reset). The pfd_pump bench is run again on the final PFD in the signoff run of ``make check``, and its figures below are marked as taken with the first stretched PFD. The pump and idle benches were run with ``signoff sim signoff/comring.toml BENCH --corner CORNER`` on the servo's pump. The planted faults are those of the faults check in the signoff run of ``make check``, and their figures come from the same benches run on a patched copy. The loop bench has not yet been run with the final PFD.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 26 32
@@ -16,12 +18,12 @@ The plan was reviewed before design against the specification alone. Each findin
      - Steering at the mirror inputs leaves the twice-mirrored half idle between pulses. At ff, −40 °C and the lowest trim its mirror idles near 60 nA, the pole falls to 3 to 11 MHz and phase margin drops to 45 to 56°.
      - serious
      - Every pump mirror carries a standing current, so the pulse response has no pole under 40 MHz.
-     - pfd_pump bench (exists). Lowest pole 52.5 MHz at tt, 42.1 MHz at ss and 61.3 MHz at ff on the schematic, nominal; 47 to 60 MHz over eight mismatch samples at tt. Design run pump_pulse at tt, trim 0: up path 48 MHz, down path 66 MHz.
+     - Design run pump_pulse (``sh benches/run_design.sh benches/design/pump_pulse.spice CORNER``) on the servo's pump, lower of the up and down paths at trim 0: 78.5, 57.3 and 120 MHz at tt, ss and ff. The pfd_pump bench gives lowest poles of 124.1, 93.2 and 161.4 MHz over eight samples (first stretched PFD).
    * - 2
      - The trim measured only the ring gain k, while the crossover follows Icp·R·k. res_high_po moves by ±15% and its temperature drift, one count was 16% of k, and the first trim steps were 25%, so bandwidth reached 4.19 MHz at ss and fell to 1.94 MHz at ff.
      - serious
      - The unit current is a voltage over a res_high_po replica of R, the ring is counted by a 9-bit gated counter, and the trim has 5 bits with steps under 12.5%.
-     - Design run pump_static at tt gives Icp of 8.2, 16.2, 24.0 and 37.9 µA at trim 0, 8, 16 and 31, with Icp·R = vdd·(8 + trim)/230 by construction. The model sweep of bandwidth over corners, N, k and count errors comes with the model.
+     - Pump bench on the servo's pump: the up current is 8.43, 23.73 and 39.55 µA at trim 0, 15 and 31 at tt, with Icp·R = vdd·(8 + trim)/368 by construction, and trim 31 delivers 3.8, 5.0 and 3.1% less than 39 times the trim-0 current at tt, ss and ff. Model bench over N = 5 to 8 with the counts one off either way: crossover 2.80 to 3.44 MHz at tt, 3.24 to 3.80 MHz at ss and 2.64 to 3.12 MHz at ff. Logic bench cases trim_counts_vmid_high and trim_counts_vmid_low pass. The planted fault replica_units (16 units in the pump's replica of R instead of 23) raises the highest crossover to 4.74, 5.05 and 4.45 MHz and fails the bandwidth_high row.
    * - 3
      - Coverage was set at the window's edges while the band search runs at vmid. At ss, N = 8, the fastest band gave 429 to 637 MHz at vmid, so calibration failed or locked at the top of the window.
      - serious
@@ -31,17 +33,17 @@ The plan was reviewed before design against the specification alone. Each findin
      - The lock rows measure the raw ref-to-div time. At ss, 125 °C, leakage, skew and mismatch gave 57.5 ps, and a net charge of 2 fC a cycle gave 250 ps at 8 µA.
      - serious
      - The static error is designed to 25 ps at every code: net charge 0.2 fC a cycle, leakage into vctrl 10 nA at 125 °C with the preset switches, skew 5 ps.
-     - pfd_pump bench (exists), nominal: net charge 0.18, 0.06 and 0.38 fC a cycle at trim 0 and leakage 18, 43 and 44 nA at the window's edges, at tt, ss and ff. Both miss the budget at the window's edges, and the static error row misses under mismatch (up to 1439 ps over eight samples at ff); see the pending list. The lock error at ss with the lowest trim forced comes with the corner runs of the loop.
+     - Without the servo the static error row missed under mismatch (up to 1439 ps over eight samples at ff), see finding 11 below. With the servo the pfd_pump bench gives 7.9 to 24.2, 14.9 to 24.9 and 7.9 to 24.1 ps over eight samples at tt, ss and ff (first stretched PFD). Idle bench at −40 and 125 °C: at most 7.74 nA. The model bench's largest nominal static error was 2.2, 3.2 and 2.0 ps with the 195 ps PFD. The lock error at ss with the lowest trim is not yet run, because it needs the loop bench with the final PFD.
    * - 5
      - The preset stayed at vhi after TRIM, so the loop was released far from lock and locked 4.9 to 5.65 µs after reset at ff.
      - serious
      - The preset returns to vmid before CLOSE, and the sequence totals 4.0 µs.
-     - Comes with the controller and the model: lock time at ss and ff, N = 5 and 8, and the logic bench's check of the tap at release.
+     - Model bench, lock time at the worst N from 5 to 8: 4.40, 4.67 and 3.85 µs at tt, ss and ff. Logic bench cases calibration_n5 to calibration_n8 and second_tap pass.
    * - 6
      - With the target 2% above the fastest band the loop slips 0.64 cycle a window, yet every window reads 31 or 32, so LOCKED asserts and LOST never does.
      - serious
      - The lock detector keeps a running sum of count less window length from CLOSE.
-     - Comes with the controller: logic bench cases pinned at +1.5% and −2% and 1000 locked windows.
+     - Logic bench cases pinned_fast (+1.5%), pinned_slow (−2%) and locked_windows (1000 windows) pass. The planted fault lock_threshold (a window counted bad only at a sum of ±3 instead of ±2) lets pinned_fast reach LOCKED on a ring 1.5% fast and raises the logic bench from 0 to 1 failure.
    * - 7
      - The pfet_01v8 threshold is about 0.80 V at tt, −40 °C, so at the old vmid of 0.94 V the pull-ups had almost no overdrive and 800 MHz could be out of reach.
      - serious
@@ -51,12 +53,12 @@ The plan was reviewed before design against the specification alone. Each findin
      - With C1/C2 = 32 the margin at 4 MHz was 51 to 54.9° once the regulator, the wiring on vctrl, the loop latency and the ss R·C were counted.
      - serious
      - R = 7.5 kΩ, C1 = 42 pF, C2 = 0.6 pF drawn.
-     - Filter as given, preset settling 190 ns in the design run pump_preset. The margin at every corner, N and trim comes with the model.
+     - The filter is now R = 4.7 kΩ and C1 = 67 pF (case 4 of the changed plan). In the design run pump_preset an empty C1 settles to within 2 mV of vmid in 81 ns at tt and 163 ns at ss, −40 °C. Model bench, lowest margin over N and trim: 64.1, 60.5 and 64.5° at tt, ss and ff.
    * - 9
      - At a 2.9 MHz crossover the closed-loop −3 dB bandwidth is 5.1 MHz, so the bandwidth row passes or fails by definition.
      - serious
      - Bandwidth means the open-loop unity-gain crossover, and every report says so.
-     - Comes with the model, which prints both.
+     - The model bench prints both, and its bandwidth rows read the crossover (2.64 to 3.80 MHz over the corners).
    * - 10
      - Edges force 5 to 10 ps steps and the four clkbuf_16 loads add 160 transistors, so the transistor loop had no margin in CPU time.
      - minor
@@ -104,7 +106,167 @@ Each block was run once at the typical corner for the findings above, on the sch
      - At 1750, 1300 and 2300 MHz at tt, ss and ff, above the fastest band at the window's top (1673, 1268 and 2230 MHz), every ratio from N = 5 to 8 was right and two consecutive gated counts both read 64. The design run divider_fmax at tt found N = 8 and the counter still right up to 1900 MHz.
    * - benches/design/pfd_reset.spice
      - 4
-     - Reset pulse 195 ps at tt, 249 ps at ss and 152 ps at ff, inside 150 to 250 ps. Skew between up and upb 2.1 ps at tt and 3.8 ps at ff, and 12.1 ps at ss against the 5 ps budget.
+     - Reset pulse 195 ps at tt, 249 ps at ss and 152 ps at ff, inside 150 to 250 ps. Skew between up and upb 2.1 ps at tt and 3.8 ps at ff, and 12.1 ps at ss against the 5 ps budget. The final PFD's weak NOR pull-up stretches the pulse to 347, 428 and 281 ps in the same run (see Static phase error with mismatch, Attempt 3).
    * - Transistor loop (loop bench)
      - 10
      - From a reference lead of 0.80 to 0.86 ns the loop settles to 13.8, 32.5 and 24.3 ps over its last 32 reference cycles at tt, ss and ff, with the ring count exact, 4.38 mW at tt and a reference spur of −57.2 dBc at worst. One corner takes 22 to 28 minutes of CPU (loop_cpu_minutes in the log).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it was built. Its netlists were read device by device, the signoff run of a clean clone was read at every corner, and short operating-point, AC and DC Monte Carlo runs of the pump, filter, regulator, ring and restorer were made at ss, ff and the crossings. Four planted errors were applied to a copy of the measurement code. The findings keep the review's own numbers, 11 to 25, which are not those of the plan review's cases above. Each fix is given with the run that shows it, on the schematic. Where that run has not been made yet, the run that will cover the finding is named and marked as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it fixed
+   * - 11
+     - Mismatch of the pump's standing currents gave a static error of up to 1439 ps, with 21 of 24 samples over 100 ps. The 2.2 µA standing currents cross six mirror pairs into vctrl, and σ of the idle current grows as √(idle × pole), so area alone cannot fix it.
+     - serious
+     - An offset servo. A phase sampler in the PFD reports whether up or dn rose first, comring_ctrl steps a signed code in LOCKED, and a 7-bit sign-magnitude DAC in the pump sources or sinks 20 nA a step into vctrl. The pump alone still gives σ of 221 to 357 nA at vmid.
+     - Without the servo the pfd_pump bench gives 148 to 813 ps at tt, 105 to 659 ps at ss and 144 to 811 ps at ff over eight samples, so the row rests on the servo. With the servo the bench gives 7.9 to 24.2 ps at tt, 14.9 to 24.9 ps at ss and 7.9 to 24.1 ps at ff over eight samples, at final codes of −21 to 18 (first stretched PFD).
+   * - 12
+     - The idle current moved 20 to 44 nA across the window and the up and down currents differed by 5 to 8% at trim 31, because the L = 0.15 PMOS cascodes had gm/gds of 3 to 10 and several cascodes were in triode at ss.
+     - serious
+     - Cascodes at L = 0.5 or longer, biased by replicas that track Vgs + Vdsat. The PMOS cascode bias sits a vdd-tracking resistor drop below the supply.
+     - Pump bench (up against down over the window at every code, at most 3%): 2.54, 2.60 and 2.97% at tt, ss and ff on the servo's pump. Idle bench at −40 and 125 °C: at most 7.74 nA. Each pfd_pump sample's idle current moves by less than 6 nA across the window. The pump is not drawn yet, so the row meant for the extracted pump runs on the schematic.
+   * - 13
+     - Regulator PSRR at 1 MHz was 42.8 to 43.3 dB at the window's top at ss and ff against 46 dB, noise 14.6 nV/√Hz against 8, and bandwidth 26 MHz at ss at light load, so supply and random jitter had no margin.
+     - serious
+     - Wider input pair (120/1.7), pfet_01v8_lvt loads at L = 1, a 3200 µm pass device at L = 0.2 and a 400 µA tail. The model takes the measured figures.
+     - Design runs reg_psrr, reg_noise and reg_loop (``sh benches/run_design.sh DECK CORNER``) with the ring as load: PSRR at the window's top 50.3, 48.7 and 43.2 dB at tt, ss and ff, noise at vmid 7.83, 9.42 and 6.79 nV/√Hz at 1 MHz, closed-loop bandwidth at least 86.2, 63.8 and 131.2 MHz. PSRR at ff and noise at ss still miss their budgets. Model bench: supply-induced jitter 4.31, 5.55 and 3.59 ps peak to peak and random jitter 6.28, 6.34 and 5.63 ps rms (an estimate) at tt, ss and ff.
+   * - 14
+     - The lock rows were read while the error still drifted (14 ps over the last 0.3 µs at ss), and the ff corner took 30.8 CPU minutes.
+     - serious
+     - The specification's two-run form, with a drift figure. The settling run is repeated at twice the length when it drifts by 2 ps or more, and fails if it still drifts.
+     - Loop bench at tt, ss and ff: drift 0.52, 0.58 and 0.03 ps, and 17.2, 18.0 and 20.5 CPU minutes a corner.
+   * - 15
+     - Several README figures came from runs that cannot be repeated.
+     - serious
+     - Each figure names the bench or design run that made it, and scratch-run figures are removed.
+     - Reading the README.
+   * - 16
+     - The measurement tests let three of four planted window errors pass.
+     - serious
+     - Test signals that differ inside and outside each window, with the worst value on the window's edges.
+     - The measurement tests in ``make test``: 48 pass. Each planted error (power, ripple and ring count over the whole record, windows shifted or shortened, drift halves swapped, sign errors) failed a test. The errors were applied to a scratch copy and are not kept.
+   * - 17
+     - The crossings were neither run nor listed.
+     - serious
+     - ``make crossings`` runs each block's shortest bench at four crossings. The results are listed in Crossings.
+     - Oscillator, startup, quadrature, coldtap and divider benches at all four crossings, before the ring's band keepers were added. Not yet run: pfd_pump, idle, pump, the regulator's design decks and the model bench. No pending key lists the crossings yet.
+   * - 18
+     - CI spent about four hours of one core.
+     - serious
+     - CPU minutes printed by the loop bench, the crossings script and ``make check``, and costs cut without weakening what a run shows.
+     - Loop bench 17.2 to 20.5 minutes a corner before the servo. pfd_pump bench with the servo 12.6 to 14.1 minutes for eight samples (first stretched PFD). Not yet run: the loop bench with the final PFD and the CPU total of a whole ``make check``.
+   * - 19
+     - Pump and divider names were abbreviations, and one reason was repeated on rows of devices.
+     - minor
+     - Whole-word names, with a reason given once where it is first needed.
+     - Reading the pump, divider, filter and PFD netlists and the pfd_reset and pump_pulse design decks.
+   * - 20
+     - The fast preset ladder was switched only at its bottom, so between presets its taps sat near vdd and the off preset switches leaked 238 nA at tt, 125 °C and up to 1.3 µA at ff, 125 °C into vctrl (142 and 790 ps of static error, nominal). No corner was hot with a typical or fast process.
+     - critical
+     - The fast ladder is cut at both ends between presets. A 5 µA slow ladder, on whenever en is high, holds both taps at 0.69·vdd inside the window, so every off switch keeps a negative gate drive. The switches are fingered with their drains on vctrl or C1. A project row holds the idle current at −40 and 125 °C.
+     - Idle bench, pump and filter together: 4.51 and 5.99 nA at tt, 3.31 and 4.78 nA at ss, 7.12 and 7.74 nA at ff, at −40 and 125 °C. Design run pump_preset: an empty C1 settles to within 2 mV of vmid in 81 ns at tt and 163 ns at ss, −40 °C. The planted fault ladder_top_gate (the fast ladder's top switch gated by preset instead of fastoff) gives 1361, 196 and 7383 nA at 125 °C at tt, ss and ff and fails the idle_current row. Not yet run: the idle bench at the crossings.
+   * - 21
+     - At ss, 1.71 V, −40 °C the fastest band reached only 618 MHz at vmid (k 4.7 to 5.4 per volt), so a band search at vmid failed for N = 8.
+     - serious
+     - A second search tap. When band 0 is short of the target at vmid, the search runs at vhi and CLOSE releases the preset there. Project rows hold the fastest band at vhi and k at vhi cold and at low supply.
+     - Coldtap bench at −40 °C and 1.71 V: fastest band at vhi 1147.0, 892.3 and 1488.9 MHz and k 2.77, 3.33 and 2.24 per volt at tt, ss and ff. Logic bench cases second_tap and slow_ring pass.
+   * - 22
+     - The band capacitors' bottom-plate nodes carried no load. Loads of 1.1 to 3.6 fF took the fastest band at vmid at ss from 954 to 845 MHz.
+     - serious
+     - Estimated loads on all 32 plates, square capacitors, fingered switches, folded pull-ups and re-centred bands. Keepers hold the plates of switched-off capacitors to their nodes.
+     - Oscillator bench: fastest band at vmid 1177.2, 919.9 and 1567.2 MHz at tt, ss and ff.
+   * - 23
+     - The divider bench's clock followed vdd alone, so at ff, 1.71 V, 125 °C it tested 1.3 GHz with the ring reaching 1774 MHz.
+     - serious
+     - The bench clocks the divider 5% above the ring's fastest band at the window's top, found from the ring in a first pass at the same corner.
+     - Divider bench before the keepers: clocks of 1763.5, 1352.2 and 2329 MHz at tt, ss and ff and 1876.6 MHz at the fast-hot crossing, with no wrong ratio or count.
+   * - 24
+     - The kit takes mismatch from mult, not m, so m=N devices got one unit's σ, fully correlated.
+     - minor
+     - mult=N beside m=N wherever copies must mismatch independently.
+     - Reading the pump netlist, where every m=N carries mult=N. The pfd_pump samples use it, and the pump bench with four samples at tt gives a DAC DNL of 0.19 to 0.31 LSB and a step of 18.8 to 19.9 nA.
+   * - 25
+     - Phase margin by hand at ss with the 26 MHz regulator and a 42 MHz pump pole was 57° at 3 MHz and 50° at 4 MHz.
+     - risk
+     - The regulator's bandwidth is raised (finding 13), and the model's margin uses the fitted regulator and pump poles.
+     - Regulator bandwidth with the ring at least 63.8 MHz at ss. Lowest pump pole 78.5, 57.3 and 120 MHz at tt, ss and ff (design run pump_pulse). Model bench, lowest margin: 64.1, 60.5 and 64.5° at tt, ss and ff.
+
+Review of the changed plan
+--------------------------
+
+After the first loop the plan changed in four places: an offset servo against the pump's standing-current mismatch, a lower pump unit current, a second search tap at vhi, and a preset ladder cut at both ends. The changed plan was reviewed by a reviewer who was given only the specification and the changed plan. Its cases were worked with short scripts (a linear loop model, an event-driven acquisition run, a window-level run of the servo rule and noise integrals) and with DC runs of single devices, and no circuit of the plan was simulated. The fix taken below sometimes differs from the one the review proposed, and the table says so. Rows marked not yet run will be filled from the named run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 30 31
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 1
+     - A pfd_pump bench that searches for the servo's code with transients cannot fit in the CI budget. Eight samples at three corners already cost 103 minutes, and a search over 2304 points adds 242 to 480 minutes.
+     - critical
+     - The servo's search runs on DC quantities of the transistors: the idle current into the held vctrl at each trim code and hold voltage, the DAC transfer for each sign, and the up and down currents at each code, with the comring_ctrl rule applied to them. Transients then run only at the final code, at trim 0, 15 and 31 and each hold voltage, and calibrate the pulse terms used at the other codes. The sweep of every code on transients is a make target whose results are recorded.
+     - pfd_pump bench with the servo (first stretched PFD), eight samples: 7.9 to 24.2, 14.9 to 24.9 and 7.9 to 24.1 ps in 13.1, 12.6 and 14.1 CPU minutes at tt, ss and ff. The sweep of every trim code at tt, nominal, with the 195 ps PFD (``make pfd-pump-sweep PFD_PUMP_FLAGS="--samples 0"``) gave at most 7.80 ps over 96 transients in about 11 CPU minutes, and the interpolated trims were within 0.82 ps of it.
+   * - 2
+     - With the pump's mismatch the loop does not lock under 50 ps within 5 µs. The servo starts from code 0 after reset and needs 0.17 to 0.65 ms to converge.
+     - serious
+     - The code is cleared only by rst_n and is kept through LOST and recalibration. A write to OFFSET sets it, so a driver can restore a stored code before calibrating. The lock_time row is the nominal part, and the model also prints the first lock after power-on with a one-sigma standing offset (0.05 to 0.7 ms from code 0). The datasheet states both.
+     - Logic bench case offset_restore passes, and it locked in 3.76 µs with the fit of the 195 ps PFD. Model bench lock time 4.40, 4.67 and 3.85 µs at tt, ss and ff. The first lock after power-on (first_lock_time_us, 16 steps of offset) was 39.2, 35.3 and 46.9 µs in the model bench with the 195 ps PFD.
+   * - 3
+     - The hold rule did not say what happens to the stored direction when a new seek starts, and every reading of it fails: the code hops at every check, alternates between two codes, or follows drift one way only.
+     - serious
+     - Explicit SEEK, HOLD and PROBE states, entered in SEEK on every entry to LOCKED. SEEK judges 256-cycle windows against ±128 and HOLD judges 1024-cycle windows against ±512. Every 512th hold window is a probe at the neighbouring code on the held side. The 128 cycles after every change of code are not summed. The 20 nA step was kept, and the review's 5 nA step was not taken.
+     - Logic bench cases servo_offset, servo_probe, servo_drift_sinking and servo_drift_sourcing pass. In servo_offset the error was 109 ps before the servo and −1.3 ps after it, with the fit of the 195 ps PFD.
+   * - 4
+     - Random jitter was budgeted only at k = 3 per volt. At k = 5 per volt, where the trim is sized for ss, 1.71 V, −40 °C, it is 11.4 ps, and supply-induced jitter is 26.6 ps.
+     - serious
+     - R = 4.7 kΩ, C1 = 67 pF and about 1.2 pF on vctrl in all, with the zero and pole ratio kept. The unit current is vdd/(368·R), about 1.04 µA, so Icp spans 8.3 to 40.6 µA and Icp·R is as before. The regulator's noise (7.83 nV/√Hz at tt) and PSRR (43.2 dB at ff at the window's top) do not reach the review's 5 nV/√Hz and 48 dB.
+     - Model bench: random jitter 6.28, 6.34 and 5.63 ps rms (an estimate) and supply-induced jitter 4.31, 5.55 and 3.59 ps peak to peak at tt, ss and ff. The divider and PFD noise in the estimate is an assumed floor of −150 dBc/Hz (0.23 to 0.28 ps), not a fitted figure. Not yet run: the model bench at the slow-cold crossing.
+   * - 5
+     - A ladder cut at both ends floats toward vdd at ff, 125 °C, and the tap switches then leak 61 to 426 nA into vctrl.
+     - serious
+     - The review's fix (top end open, ladder tied to vss, PMOS-only switches) was not taken. A 5 µA slow ladder, on whenever en is high, holds both taps at 0.69·vdd between presets, so no tap floats and every off switch keeps a negative gate drive.
+     - Idle bench at −40 and 125 °C, pump and filter together: at most 7.74 nA (ff, 125 °C). Not yet run: the idle bench at the crossings.
+   * - 6
+     - The CALFAIL threshold of 12% was below its own derivation, so a correct calibration at 500 MHz could read 12.9% and fail.
+     - serious
+     - 13%: half the largest adjacent band step at vmid (19.5%), one count of the 8-cycle search at N = 5 (2.5%) and one of the 32-cycle count (0.6%), rounded up. The oscillator bench prints the largest step.
+     - Oscillator bench: largest step 16.15, 15.80 and 16.68% at tt, ss and ff. At the slow-cold crossing it was 22.5% before the keepers, above the 19.5% that the threshold allows for, which is open. Logic bench case calfail_threshold passes: counts 12% off calibrate and counts 14% off give CALFAIL.
+   * - 7
+     - A single cycle slip raised LOST with no way back to LOCKED, so the servo stopped for good.
+     - minor
+     - On LOST the lost bit stays set, the sum restarts, and ten good windows give LOCKED again, where the servo re-enters SEEK.
+     - Logic bench case lost_returns passes.
+   * - 8
+     - A binary DAC's worst step, between codes 31 and 32, can exceed one step and leave 60 to 100 ps.
+     - minor
+     - The DAC is built from unit elements (bit k is 2^k units, each mismatched independently), so DNL stays within ±0.5 step.
+     - Pump bench, offset_dnl row: 0.025, 0.025 and 0.021 LSB at tt, ss and ff, and 0.19 to 0.31 LSB over four mismatch samples at tt. The pfd_pump bench measures each sample's step: 16.2 to 22.2 nA at tt, 13.4 to 17.6 nA at ss and 19.4 to 27.9 nA at ff.
+   * - 9
+     - The margin budget left out the pump's pole, which the plan allowed as low as 40 MHz (54.5° at 4 MHz).
+     - minor
+     - The pump was not changed to put its pole above 80 MHz. The model carries the fitted pump pole, so the phase_margin row includes it.
+     - Lowest pump pole 78.5, 57.3 and 120 MHz at tt, ss and ff (design run pump_pulse). Model bench with the fitted pump pole, lowest margin: 64.1, 60.5 and 64.5° at tt, ss and ff.
+   * - 10
+     - A flip-flop sampler reads neither output between −Δ and +Δ of its capture offset, so the servo can stop anywhere in that band.
+     - risk
+     - A symmetric arbiter (cross-coupled NAND gates with a metastability filter) decides whether up or dn rose first. Its grant is captured at the end of the pulse and held as refleads and divleads until the next cycle. Its capture offset is counted in the static error.
+     - pfd_pump bench, capture offset (ref minus div) over eight samples: −11.5 to 11.5 ps at tt, −20 to 20 ps at ss and −11.5 to 20 ps at ff (first stretched PFD).
+   * - 11
+     - Two figures were wrong. The random-jitter terms of 6, 4, 3, 2 and 2 ps add to 8.3 ps, not 8.1 ps, and the first trim step (8 to 9 units) is exactly 12.5%, not under it.
+     - minor
+     - Both figures are corrected. No bench or row depends on them.
+     - Reading.

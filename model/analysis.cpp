@@ -10,7 +10,7 @@ constexpr double divider_floor_dbc = -150;
 OpenLoop::OpenLoop(const Fit& fit, const LockPoint& point)
     : fit(fit), point(point), ring(fit), pump(fit), filter(fit), regulator(fit)
 {
-    icp = pump.average(point.trim);
+    icp = pump.gain(point.trim);
     kv = ring.gain(point.band, regulator.target(point.vctrl));
     latency = 0.5 / fit.fref + fit.pfd_delay + fit.divider_delay;
 }
@@ -98,7 +98,6 @@ std::vector<NoiseSource> OpenLoop::noise(const std::vector<double>& frequencies)
     std::vector<NoiseSource> sources = {{"ring", {}}, {"resistor", {}}, {"regulator", {}}, {"pump", {}},
                                         {"divider", {}}};
     double duty = std::min(1.0, (fit.pfd_reset + std::abs(point.static_error)) * fit.fref);
-    double pump_density = pump.noise(point.trim, duty);
     for (double f : frequencies) {
         Complex s(0, 2 * pi * f);
         Complex loop = 1.0 + gain(f);
@@ -107,7 +106,7 @@ std::vector<NoiseSource> OpenLoop::noise(const std::vector<double>& frequencies)
         sources[0].density.push_back(ring.noise(f) / std::norm(loop));
         sources[1].density.push_back(filter.resistor_noise() * std::norm(filter.resistor_to_vctrl(s) * vctrl_phase));
         sources[2].density.push_back(std::pow(regulator.noise(f), 2) * std::norm(ring_phase));
-        sources[3].density.push_back(pump_density * std::norm(filter.impedance(s) * vctrl_phase));
+        sources[3].density.push_back(pump.noise(point.trim, duty, f) * std::norm(filter.impedance(s) * vctrl_phase));
         sources[4].density.push_back(divider_floor() * std::norm(double(point.n) * gain(f) / loop));
     }
     return sources;

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 
 namespace comring {
 
@@ -24,21 +25,62 @@ Pump::Pump(const Fit& fit)
     : up_current(fit.pump_up),
       down_current(fit.pump_down),
       net_charge(fit.pump_net_charge),
+      charge_offset(fit.pump_charge_offset),
+      charge_trim(fit.pump_charge_trim),
       idle_current(fit.pump_idle_vctrl, fit.pump_idle),
       step(fit.pump_offset_step),
       pole_frequency(fit.pump_pole),
-      reset(fit.pfd_reset),
-      noise_on(fit.pump_noise),
-      noise_idle(fit.pump_noise_idle)
+      noise_on(fit.pump_noise_frequency, fit.pump_noise),
+      noise_idle(fit.pump_noise_frequency, fit.pump_noise_idle)
 {
+    for (const auto& charges : fit.pump_charge)
+        charge_curve.emplace_back(charge_offset, charges);
 }
 
 double Pump::up(int trim) const { return up_current.at(trim); }
 
 double Pump::down(int trim) const { return down_current.at(trim); }
 
-// both switched on for the reset pulse, set so that coincident edges give the fitted net charge
-double Pump::overlap(int trim) const { return net_charge.at(trim) / reset; }
+// The measured charge at one code, as the time its DC current would need beyond the offset itself. Beyond
+// the measured offsets the pump is taken to run at its DC current, so the stretch stays where it ends.
+double Pump::stretch(std::size_t measured, double offset) const
+{
+    double within = std::clamp(offset, charge_offset.front(), charge_offset.back());
+    if (within == 0)
+        return 0;
+    const Curve& curve = charge_curve[measured];
+    int trim = charge_trim[measured];
+    double current = within > 0 ? up(trim) : down(trim);
+    return (curve.value(within) - curve.value(0)) / current - within;
+}
+
+// the stretch of the codes between the measured ones is interpolated against log(8 + trim), as the
+// unit currents add
+double Pump::charge(int trim, double offset) const
+{
+    double current = offset >= 0 ? up(trim) : down(trim);
+    std::size_t upper = std::upper_bound(charge_trim.begin(), charge_trim.end(), trim) - charge_trim.begin();
+    double extra;
+    if (upper == 0)
+        extra = stretch(0, offset);
+    else if (upper == charge_trim.size())
+        extra = stretch(upper - 1, offset);
+    else {
+        double low = std::log(8.0 + charge_trim[upper - 1]);
+        double high = std::log(8.0 + charge_trim[upper]);
+        double share = (std::log(8.0 + trim) - low) / (high - low);
+        extra = (1 - share) * stretch(upper - 1, offset) + share * stretch(upper, offset);
+    }
+    return net_charge.at(trim) + current * (offset + extra);
+}
+
+double Pump::gain(int trim) const
+{
+    auto positive = std::upper_bound(charge_offset.begin(), charge_offset.end(), 0.0);
+    double late = *positive;
+    double early = *std::prev(std::lower_bound(charge_offset.begin(), charge_offset.end(), 0.0));
+    return (charge(trim, late) - charge(trim, early)) / (late - early);
+}
 
 double Pump::idle(double vctrl) const { return idle_current.value(vctrl); }
 
@@ -52,9 +94,9 @@ double Pump::offset(int code) const
 }
 
 // the output noise scales with the number of unit currents switched in
-double Pump::noise(int trim, double duty) const
+double Pump::noise(int trim, double duty, double frequency) const
 {
-    return noise_on * (8.0 + trim) / 8.0 * duty + noise_idle * (1 - duty);
+    return noise_on.value(frequency) * (8.0 + trim) / 8.0 * duty + noise_idle.value(frequency) * (1 - duty);
 }
 
 Filter::Filter(const Fit& fit) : r(fit.filter_r), c1(fit.filter_c1), c2(fit.filter_c2), temp(fit.temp) {}

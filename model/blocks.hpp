@@ -27,31 +27,38 @@ private:
     PowerCurve phase_noise;
 };
 
-// i = Iup(trim) up - Idn(trim) dn through one pole, plus the idle current and the servo's DAC
+// i = Iup(trim) up - Idn(trim) dn through one pole, plus the idle current and the servo's DAC; each cycle
+// delivers the net charge fitted against the offset between its ref and div edges
 class Pump {
 public:
     explicit Pump(const Fit& fit);
 
     double up(int trim) const;
     double down(int trim) const;
-    double average(int trim) const { return (up(trim) + down(trim)) / 2; }
-    double overlap(int trim) const;
+    // net charge of one cycle, idle current apart, for div minus ref = offset at the PFD
+    double charge(int trim, double offset) const;
+    // small-signal gain, the slope of charge() across the measured offsets next to zero
+    double gain(int trim) const;
     double idle(double vctrl) const;
     double idle_slope(double vctrl) const;
     double offset(int code) const;
     double pole() const { return 2 * pi * pole_frequency; }
-    double noise(int trim, double duty) const;
+    double noise(int trim, double duty, double frequency) const;
 
 private:
     std::vector<double> up_current;
     std::vector<double> down_current;
     std::vector<double> net_charge;
+    std::vector<double> charge_offset;
+    std::vector<int> charge_trim;
+    std::vector<Curve> charge_curve;
     Curve idle_current;
     double step;
     double pole_frequency;
-    double reset;
-    double noise_on;
-    double noise_idle;
+    PowerCurve noise_on;
+    PowerCurve noise_idle;
+
+    double stretch(std::size_t measured, double offset) const;
 };
 
 // R in series with C1, both across C2

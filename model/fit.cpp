@@ -178,20 +178,45 @@ Fit parse_fit(std::istream& input, const std::string& source)
     require_positive(fit.pump_up, "pump_up", source);
     require_positive(fit.pump_down, "pump_down", source);
     fit.pump_net_charge = entries.list("pump_net_charge", trim_count);
+    fit.pump_charge_offset = entries.grid("pump_charge_offset", 2);
+    if (!(fit.pump_charge_offset.front() < 0 && fit.pump_charge_offset.back() > 0))
+        throw FitError(source + ": pump_charge_offset must reach both sides of zero");
+    for (double code : entries.grid("pump_charge_trim", 1)) {
+        if (code != std::floor(code) || code < 0 || code >= trim_count)
+            throw FitError(source + ": pump_charge_trim holds a code that is not a trim code");
+        fit.pump_charge_trim.push_back(static_cast<int>(code));
+        std::string name = "pump_charge_" + std::to_string(fit.pump_charge_trim.back());
+        fit.pump_charge.push_back(entries.list(name, fit.pump_charge_offset.size()));
+        for (std::size_t i = 1; i < fit.pump_charge.back().size(); ++i)
+            if (!(fit.pump_charge.back()[i] > fit.pump_charge.back()[i - 1]))
+                throw FitError(source + ": " + name + " must rise with the offset");
+    }
     fit.pump_idle_vctrl = entries.grid("pump_idle_vctrl", 2);
     fit.pump_idle = entries.list("pump_idle", fit.pump_idle_vctrl.size());
     fit.pump_offset_step = entries.positive("pump_offset_step");
     fit.pump_pole = entries.positive("pump_pole");
-    fit.pump_noise = entries.positive("pump_noise");
-    fit.pump_noise_idle = entries.positive("pump_noise_idle");
+    fit.pump_noise_frequency = entries.grid("pump_noise_frequency", 2);
+    fit.pump_noise = entries.list("pump_noise", fit.pump_noise_frequency.size());
+    fit.pump_noise_idle = entries.list("pump_noise_idle", fit.pump_noise_frequency.size());
+    require_positive(fit.pump_noise_frequency, "pump_noise_frequency", source);
+    require_positive(fit.pump_noise, "pump_noise", source);
+    require_positive(fit.pump_noise_idle, "pump_noise_idle", source);
 
     fit.pfd_reset = entries.positive("pfd_reset");
     fit.pfd_delay = entries.positive("pfd_delay");
     fit.sampler_offset = entries.scalar("sampler_offset");
+    fit.sampler_window = entries.scalar("sampler_window");
 
     fit.filter_r = entries.positive("filter_r");
     fit.filter_c1 = entries.positive("filter_c1");
     fit.filter_c2 = entries.positive("filter_c2");
+
+    fit.preset_ladder = entries.list("preset_ladder", 2);
+    fit.preset_switch_vctrl = entries.list("preset_switch_vctrl", 2);
+    fit.preset_switch_c1 = entries.list("preset_switch_c1", 2);
+    require_positive(fit.preset_ladder, "preset_ladder", source);
+    require_positive(fit.preset_switch_vctrl, "preset_switch_vctrl", source);
+    require_positive(fit.preset_switch_c1, "preset_switch_c1", source);
 
     fit.regulator_gain = entries.positive("regulator_gain");
     fit.regulator_offset = entries.scalar("regulator_offset");
@@ -213,7 +238,8 @@ Fit parse_fit(std::istream& input, const std::string& source)
     require_positive(fit.ring_noise, "ring_noise", source);
 
     fit.divider_delay = entries.positive("divider_delay");
-    fit.delay_supply_sensitivity = entries.scalar("delay_supply_sensitivity");
+    fit.delay_supply_sensitivity_ph0 = entries.scalar("delay_supply_sensitivity_ph0");
+    fit.delay_supply_sensitivity_div = entries.scalar("delay_supply_sensitivity_div");
 
     entries.finish();
     return fit;

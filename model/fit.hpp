@@ -33,20 +33,31 @@ struct Fit {
     std::vector<double> pump_up;
     std::vector<double> pump_down;
     std::vector<double> pump_net_charge;
+    std::vector<double> pump_charge_offset;
+    std::vector<int> pump_charge_trim;
+    std::vector<std::vector<double>> pump_charge;
     std::vector<double> pump_idle_vctrl;
     std::vector<double> pump_idle;
     double pump_offset_step = 0;
     double pump_pole = 0;
-    double pump_noise = 0;
-    double pump_noise_idle = 0;
+    std::vector<double> pump_noise_frequency;
+    std::vector<double> pump_noise;
+    std::vector<double> pump_noise_idle;
 
     double pfd_reset = 0;
     double pfd_delay = 0;
     double sampler_offset = 0;
+    // width of the band around the offset in which neither output is set, negative where both are
+    double sampler_window = 0;
 
     double filter_r = 0;
     double filter_c1 = 0;
     double filter_c2 = 0;
+
+    // index 0 at vmid, 1 at vhi
+    std::vector<double> preset_ladder;
+    std::vector<double> preset_switch_vctrl;
+    std::vector<double> preset_switch_c1;
 
     double regulator_gain = 0;
     double regulator_offset = 0;
@@ -62,7 +73,8 @@ struct Fit {
     std::vector<double> ring_noise;
 
     double divider_delay = 0;
-    double delay_supply_sensitivity = 0;
+    double delay_supply_sensitivity_ph0 = 0;
+    double delay_supply_sensitivity_div = 0;
 };
 
 Fit parse_fit(std::istream& input, const std::string& source);

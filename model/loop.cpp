@@ -177,7 +177,7 @@ double Loop::pump_drive() const
     if (!applied.en)
         return 0;
     if (up && down)
-        return pump.overlap(applied.trim);
+        return overlap;
     if (up)
         return pump.up(applied.trim);
     if (down)
@@ -185,8 +185,22 @@ double Loop::pump_drive() const
     return 0;
 }
 
-// C2 dvctrl/dt = ipump + iidle + idac - (vctrl - v1)/R + preset (vtap - vctrl)/Rs
-// C1 dv1/dt = (vctrl - v1)/R + preset (vtap - v1)/Rs
+// the tap node of the preset joins the ladder, the vctrl switch and the C1 switch, and is folded into
+// conductances to the tap's open-circuit voltage and between vctrl and C1
+void Loop::preset_network(double& vctrl_conductance, double& c1_conductance, double& cross_conductance) const
+{
+    int tap = applied.presethi ? 1 : 0;
+    double ladder = 1 / fit.preset_ladder[tap];
+    double to_vctrl = 1 / fit.preset_switch_vctrl[tap];
+    double to_c1 = 1 / fit.preset_switch_c1[tap];
+    double total = ladder + to_vctrl + to_c1;
+    vctrl_conductance = to_vctrl * ladder / total;
+    c1_conductance = to_c1 * ladder / total;
+    cross_conductance = to_vctrl * to_c1 / total;
+}
+
+// C2 dvctrl/dt = ipump + iidle + idac - (vctrl - v1)/R + preset (Gv (vtap - vctrl) + Gx (v1 - vctrl))
+// C1 dv1/dt = (vctrl - v1)/R + preset (Gc (vtap - v1) + Gx (vctrl - v1))
 // dipump/dt = wp (idrive - ipump)
 // vddr'' + 2 zeta w vddr' + w^2 vddr = w^2 (vmid + offset + gain (vctrl - vmid)), zero with en low
 // dphase/dt = f0 + kv (vddr + psrr vsupply - v0), in ring cycles
@@ -196,7 +210,11 @@ System Loop::system(int clamp_mode) const
     bool on = applied.en;
     bool presetting = on && applied.preset;
     double tap = applied.presethi ? fit.tap_vhi : fit.tap_vmid;
-    double rs = settings.preset_resistance;
+    double gv = 0;
+    double gc = 0;
+    double gx = 0;
+    if (presetting)
+        preset_network(gv, gc, gx);
     double r = filter.r;
     double c1 = filter.c1;
     double c2 = filter.c2;
@@ -208,21 +226,23 @@ System Loop::system(int clamp_mode) const
         m(vctrl_state, c1_state) = 1 / (r * c2);
         if (on) {
             double slope = pump.idle_slope(v0);
-            double idle = pump.idle(v0) + drift_rate * (time - drift_start);
+            double idle = pump.idle(v0) + settings.idle_offset + drift_rate * (time - drift_start);
             m(vctrl_state, vctrl_state) += slope / c2;
             m(vctrl_state, one_state) += (idle - slope * v0 + pump.offset(applied.offset)) / c2;
         }
         if (presetting) {
-            m(vctrl_state, vctrl_state) -= 1 / (rs * c2);
-            m(vctrl_state, one_state) += tap / (rs * c2);
+            m(vctrl_state, vctrl_state) -= (gv + gx) / c2;
+            m(vctrl_state, c1_state) += gx / c2;
+            m(vctrl_state, one_state) += gv * tap / c2;
         }
     }
 
     m(c1_state, vctrl_state) = 1 / (r * c1);
     m(c1_state, c1_state) = -1 / (r * c1);
     if (presetting) {
-        m(c1_state, c1_state) -= 1 / (rs * c1);
-        m(c1_state, one_state) += tap / (rs * c1);
+        m(c1_state, c1_state) -= (gc + gx) / c1;
+        m(c1_state, vctrl_state) += gx / c1;
+        m(c1_state, one_state) += gc * tap / c1;
     }
 
     double wp = pump.pole();
@@ -294,8 +314,13 @@ void Loop::apply(const Codes& codes)
         count = std::max(count, 0);
     }
 
-    // the TSPC divider gives an edge at the first ring edge after sync falls and its second one N + 1
-    // ring edges later, as the transistor loop shows
+    // sync holds the PFD in reset as well as the divider
+    if (codes.sync && !old.sync) {
+        up = false;
+        down = false;
+    }
+
+    // the divider gives an edge at the first ring edge after sync falls
     if (!codes.sync && old.sync) {
         divider_running = true;
         divider_target = std::floor(ring_phase()) + 1;
@@ -443,8 +468,8 @@ void Loop::handle(Event event)
     switch (event) {
     case Event::up_rise:
     case Event::down_rise: {
-        // an edge that arrives during the reset pulse is lost, as in the flip-flops
-        if (time < reset_end)
+        // an edge that arrives during the reset pulse or while sync holds the PFD is lost
+        if (time < reset_end || applied.sync)
             break;
         bool& own = event == Event::up_rise ? up : down;
         if (own)
@@ -454,6 +479,13 @@ void Loop::handle(Event event)
         if (up && down) {
             sample_phase();
             reset_end = time + fit.pfd_reset;
+
+            // the reset pulse carries whatever the fitted charge of this offset holds beyond the DC
+            // current of the single pulse before it
+            double lead = down_time - up_time;
+            int trim = applied.trim;
+            double single = (lead >= 0 ? pump.up(trim) : pump.down(trim)) * lead;
+            overlap = (pump.charge(trim, lead) - single) / fit.pfd_reset;
             events.emplace(reset_end, Event::pfd_reset);
         }
         break;
@@ -483,20 +515,19 @@ void Loop::handle(Event event)
     update_clamp();
 }
 
-// refleads is up sampled by dn's rising edge and divleads dn sampled by up's, both deciding at the
-// fitted offset
+// the arbiter decides which of up and dn rose first, with its fitted offset and window
 void Loop::sample_phase()
 {
     double lead = down_time - up_time;
-    refleads = lead > fit.sampler_offset;
-    divleads = lead < fit.sampler_offset;
+    refleads = lead > fit.sampler_offset + fit.sampler_window / 2;
+    divleads = lead < fit.sampler_offset - fit.sampler_window / 2;
 }
 
 void Loop::divider_edge(double crossing, const State& at)
 {
-    double delay = fit.divider_delay + fit.delay_supply_sensitivity * tone_voltage(at);
+    double delay = fit.divider_delay + fit.delay_supply_sensitivity_div * tone_voltage(at);
     events.emplace(crossing + delay, Event::divider_output);
-    divider_target += modulus() + (divider_released ? 1 : 0);
+    divider_target += modulus() + (divider_released ? settings.first_interval_extra : 0);
     divider_released = false;
 }
 

@@ -31,8 +31,11 @@ struct CycleRecord {
 
 struct LoopSettings {
     bool with_controller = true;
-    // the fit does not carry it: a 250 ohm transmission gate and about 430 ohm of fast ladder at the tap
-    double preset_resistance = 700;
+    // ring cycles the divider adds to its first interval after sync falls; the transistor divider adds one
+    // when sync falls close to a clock edge, which is the slower start, so it is the default
+    int first_interval_extra = 1;
+    // standing current into vctrl beside the fitted idle current, as a part's mismatch would add
+    double idle_offset = 0;
     // 32-cycle counts read wrong by this many, at vmid and at vhi
     int count_error_vmid = 0;
     int count_error_vhi = 0;
@@ -105,6 +108,7 @@ private:
 
     bool up = false;
     bool down = false;
+    double overlap = 0;
     double up_time = 0;
     double down_time = 0;
     double reset_end = -1;
@@ -136,6 +140,7 @@ private:
 
     double next_reference() const { return reference_start + next_cycle * period; }
     double pump_drive() const;
+    void preset_network(double& vctrl_conductance, double& c1_conductance, double& cross_conductance) const;
     System system(int clamp_mode) const;
     double unclamped_slope() const;
     void update_clamp();

@@ -3,6 +3,7 @@
 #include "loop.hpp"
 #include "run.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -21,7 +22,8 @@ const char* usage =
     "usage:\n"
     "  comring_model rows FIT\n"
     "  comring_model noise FIT\n"
-    "  comring_model step FIT --n N --band B --trim T --vctrl V --lead S --cycles C [--held HZ]\n";
+    "  comring_model step FIT --n N --band B --trim T --vctrl V --lead S --cycles C [--held HZ]\n"
+    "                     [--first-interval K]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -34,6 +36,10 @@ constexpr double tone_amplitude = 5e-3;
 constexpr double tone_frequency = 1e6;
 constexpr double jitter_low = 10e3;
 constexpr double jitter_high = 50e6;
+// one sigma of the pump's standing mismatch, in servo DAC steps, from the pfd_pump bench's samples
+constexpr double standing_steps = 16;
+constexpr double first_lock_bound = 2e-3;
+constexpr double first_lock_hold = 20e-6;
 
 // the two trim counts read one count off in opposite directions
 struct Variant {
@@ -97,6 +103,43 @@ double supply_jitter(Loop& loop)
     return ph0_peak_to_peak(loop, 3 / tone_frequency);
 }
 
+// time from reset to a phase error that stays under the limit, with a standing offset current on the pump
+// and the servo starting from code 0
+struct FirstLock {
+    double time = -1;
+    int code = 0;
+};
+
+FirstLock first_lock(const Fit& fit, double standing)
+{
+    LoopSettings settings;
+    settings.idle_offset = standing;
+    Loop loop(fit, settings);
+    double release = power_up(loop, 8);
+    double settled = -1;
+    long checked = 0;
+    FirstLock result;
+    while (loop.now() < release + first_lock_bound) {
+        loop.run_cycles(256);
+        const auto& records = loop.cycles();
+        for (; checked < loop.finished_cycles(); ++checked) {
+            const auto& cycle = records[checked];
+            bool good = cycle.time >= release && cycle.divider_edges == 1 && std::abs(cycle.error) < lock_limit;
+            if (!good)
+                settled = -1;
+            else if (settled < 0)
+                settled = cycle.time;
+        }
+        if (settled >= 0 && loop.now() - settled > first_lock_hold) {
+            result.time = settled - release;
+            break;
+        }
+    }
+    unsigned code = field(loop.read(offset_register), 8, 7);
+    result.code = (code & 64) ? static_cast<int>(code & 63) : -static_cast<int>(code & 63);
+    return result;
+}
+
 int rows(const Fit& fit)
 {
     std::clock_t started = std::clock();
@@ -134,6 +177,12 @@ int rows(const Fit& fit)
     print("phase_margin_deg", summary.margin_min);
     print("lock_time_us", lock_time * 1e6);
 
+    double static_error = 0;
+    for (const auto& run : runs)
+        static_error = std::max(static_error, std::abs(run.point.static_error));
+    std::printf("# static phase error: mean over the last 32 cycles of each run, nominal pump, servo running\n");
+    print("static_error_max_ps", static_error * 1e12);
+
     std::printf("# supply tone 10 mV peak-to-peak at 1 MHz on vdd, at N %d, band %d, trim %d (lowest crossover)\n",
                 slowest->n, slowest->point.band, slowest->point.trim);
     print("supply_jitter_ps", supply_jitter(*slowest->loop) * 1e12);
@@ -156,6 +205,33 @@ int rows(const Fit& fit)
     print("rms_jitter_ps", std::sqrt(total) / (2 * pi * output) * 1e12);
     for (const auto& [name, jitter] : parts)
         print(("rms_jitter_" + name + "_ps").c_str(), jitter * 1e12);
+
+    double standing = standing_steps * fit.pump_offset_step;
+    std::printf("# first lock after power-on at N 8 with a standing pump offset of %.0f nA (%.0f DAC steps) either way "
+                "and the servo from code 0, not a row\n", standing * 1e9, standing_steps);
+    double first = 0;
+    for (double sign : {-1.0, 1.0}) {
+        FirstLock lock = first_lock(fit, sign * standing);
+        if (lock.time < 0)
+            std::printf("# %s: no lock within the bound, servo code %d at the end\n", sign < 0 ? "sinking" : "sourcing",
+                        lock.code);
+        else
+            std::printf("# %s: %.2f us, servo code %d at the end\n", sign < 0 ? "sinking" : "sourcing",
+                        lock.time * 1e6, lock.code);
+        first = lock.time < 0 || first < 0 ? -1 : std::max(first, lock.time);
+    }
+    if (first < 0) {
+        std::printf("# a first lock did not settle within %.0f us, so the bound is given\n", first_lock_bound * 1e6);
+        first = first_lock_bound;
+    }
+    print("first_lock_time_us", first * 1e6);
+
+    const Calibration& nominal = runs[3 * 3];
+    Pump pump(fit);
+    std::printf("# pump charge slope next to zero offset against the mean dc current, at trim %d (N 8)\n",
+                nominal.point.trim);
+    print("pump_gain_ua", pump.gain(nominal.point.trim) * 1e6);
+    print("pump_dc_ua", (pump.up(nominal.point.trim) + pump.down(nominal.point.trim)) / 2 * 1e6);
 
     for (int n = 5; n <= 8; ++n) {
         const Calibration& run = runs[(n - 5) * 3];
@@ -245,6 +321,11 @@ int step(const Fit& fit, const std::map<std::string, std::string>& options)
     int cycles = option_whole(options, "cycles", 1, 1000000);
     constexpr double hold = 100e-9;
 
+    LoopSettings settings;
+    settings.with_controller = false;
+    if (options.count("first-interval"))
+        settings.first_interval_extra = option_whole(options, "first-interval", n, n + 1) - n;
+
     // the reference may start before the divider is released, as it can in the transistor run
     auto start = [&](Loop& loop, double reference) {
         codes.sync = true;
@@ -257,8 +338,6 @@ int step(const Fit& fit, const std::map<std::string, std::string>& options)
         loop.hold_codes(codes);
     };
 
-    LoopSettings settings;
-    settings.with_controller = false;
     Loop trial(fit, settings);
     start(trial, -1);
     while (trial.divider_outputs().empty() && trial.now() < hold + 1e-6)
@@ -295,7 +374,7 @@ std::map<std::string, std::string> parse_options(int count, char** arguments)
     }
     for (const auto& [key, value] : options)
         if (key != "n" && key != "band" && key != "trim" && key != "vctrl" && key != "lead" && key != "cycles" &&
-            key != "held")
+            key != "held" && key != "first-interval")
             throw UsageError("unknown option --" + key);
     return options;
 }

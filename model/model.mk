@@ -9,7 +9,7 @@ model_sources := fit curve blocks controller loop analysis run
 model_objects := $(model_sources:%=$(model_build)/%.o)
 model_libraries := $(model_verilated)/libVcomring_ctrl.a $(model_verilated)/libverilated.a -pthread
 
-.PHONY: model test-model logic-cases
+.PHONY: model test-model logic-cases phase-noise
 
 model: $(model_build)/comring_model $(model_build)/comring_logic_bench
 
@@ -49,3 +49,8 @@ test-model: model $(model_build)/model_test
 # the logic bench's off-nominal parameter sets, derived from the typical fit
 logic-cases: tests/cases/fit_tt.txt
 	python3 tests/cases/generate.py
+
+# the loop model's phase noise by source at the typical corner, an estimate
+phase-noise: model tests/cases/fit_tt.txt
+	$(model_build)/comring_model noise tests/cases/fit_tt.txt > $(model_build)/noise_tt.txt
+	python3 doc/plots/phase_noise.py $(model_build)/noise_tt.txt tt

@@ -82,7 +82,7 @@ std::vector<TimeError> ph0_time_errors(Loop& loop, double record)
     std::vector<TimeError> errors;
     loop.probe_every(0.125 / fit.fref, [&](double time, const State& state) {
         double drift = loop.ring_phase(state) - output * (time - origin);
-        errors.push_back({time, -drift / output + fit.delay_supply_sensitivity * loop.tone_voltage(state)});
+        errors.push_back({time, -drift / output + fit.delay_supply_sensitivity_ph0 * loop.tone_voltage(state)});
     });
     loop.run_until(loop.now() + record);
     loop.stop_probe();

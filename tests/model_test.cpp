@@ -37,7 +37,11 @@ struct TestFit {
     double divider_delay = 300e-12;
     double pfd_delay = 150e-12;
     double supply_sensitivity = 0;
+    double divider_sensitivity = NAN;
     double sampler_offset = 0;
+    double sampler_window = 0;
+    // slope of the charge curve next to zero over the DC current, falling back to 1 beyond 100 ps
+    double charge_gain = 1;
     std::map<std::string, std::string> replaced;
     std::vector<std::string> dropped;
     std::vector<std::string> added;
@@ -49,6 +53,25 @@ constexpr double lock_vddr = 1.25;
 double ring_frequency(int band, double vddr)
 {
     return std::max(0.0, 800e6 * std::pow(1.1, 2 - band) + ring_gain * (vddr - lock_vddr));
+}
+
+constexpr double preset_ladder = 450;
+constexpr double preset_switch_vctrl = 200;
+constexpr double preset_switch_c1 = 50;
+
+// the pump's DC current plus the charge_gain excess up to 100 ps, carried on to the curve's ends
+double test_charge(const TestFit& test, double offset)
+{
+    double excess = std::clamp(offset, -100e-12, 100e-12) * (test.charge_gain - 1);
+    return test.net_charge + test.pump_current * (offset + excess);
+}
+
+std::vector<double> test_charges(const TestFit& test, const std::vector<double>& offsets)
+{
+    std::vector<double> charges;
+    for (double offset : offsets)
+        charges.push_back(test_charge(test, offset));
+    return charges;
 }
 
 std::string numbers(const std::vector<double>& values)
@@ -90,18 +113,28 @@ std::string fit_text(const TestFit& test)
     put("pump_up", repeated(test.pump_current, trim_count));
     put("pump_down", repeated(test.pump_current, trim_count));
     put("pump_net_charge", repeated(test.net_charge, trim_count));
+    std::vector<double> offsets = {-500e-12, -100e-12, -20e-12, 0, 20e-12, 100e-12, 500e-12};
+    put("pump_charge_offset", offsets);
+    put("pump_charge_trim", {0, 31});
+    for (int code : {0, 31})
+        put("pump_charge_" + std::to_string(code), test_charges(test, offsets));
     put("pump_idle_vctrl", {1.0, 1.2, 1.5});
     put("pump_idle", repeated(test.idle, 3));
     put("pump_offset_step", {20e-9});
     put("pump_pole", {test.pump_pole});
-    put("pump_noise", {1e-23});
-    put("pump_noise_idle", {1e-24});
+    put("pump_noise_frequency", {1e3, 1e6, 1e8});
+    put("pump_noise", {1e-20, 1e-23, 1e-23});
+    put("pump_noise_idle", {1e-21, 1e-24, 1e-24});
     put("pfd_reset", {200e-12});
     put("pfd_delay", {test.pfd_delay});
     put("sampler_offset", {test.sampler_offset});
+    put("sampler_window", {test.sampler_window});
     put("filter_r", {7.5e3});
     put("filter_c1", {42e-12});
     put("filter_c2", {0.76e-12});
+    put("preset_ladder", {preset_ladder, 400});
+    put("preset_switch_vctrl", {preset_switch_vctrl, 150});
+    put("preset_switch_c1", {preset_switch_c1, 40});
     put("regulator_gain", {1});
     put("regulator_offset", {0});
     put("regulator_bandwidth", {test.regulator_bandwidth});
@@ -114,7 +147,9 @@ std::string fit_text(const TestFit& test)
     put("ring_noise_frequency", {1e4, 1e8});
     put("ring_noise", {1e-5, 1e-13});
     put("divider_delay", {test.divider_delay});
-    put("delay_supply_sensitivity", {test.supply_sensitivity});
+    put("delay_supply_sensitivity_ph0", {test.supply_sensitivity});
+    put("delay_supply_sensitivity_div",
+        {std::isnan(test.divider_sensitivity) ? test.supply_sensitivity : test.divider_sensitivity});
 
     std::string text = "# test corner\n";
     for (const auto& [name, values] : lines) {
@@ -234,6 +269,34 @@ std::string fit_given_twice()
     return refused(test, "filter_r given twice");
 }
 
+std::string fit_charge_not_rising()
+{
+    TestFit test;
+    test.replaced["pump_charge_31"] = "-5e-15 -1e-15 -2e-16 0 -1e-16 1e-15 5e-15";
+    return refused(test, "pump_charge_31 must rise with the offset");
+}
+
+std::string fit_charge_one_side()
+{
+    TestFit test;
+    test.replaced["pump_charge_offset"] = "0 1e-11 2e-11 5e-11 1e-10 2e-10 5e-10";
+    return refused(test, "pump_charge_offset must reach both sides of zero");
+}
+
+std::string fit_charge_trim_code()
+{
+    TestFit test;
+    test.replaced["pump_charge_trim"] = "0 32";
+    return refused(test, "pump_charge_trim holds a code that is not a trim code");
+}
+
+std::string fit_old_sensitivity()
+{
+    TestFit test;
+    test.added = {"delay_supply_sensitivity -2e-10"};
+    return refused(test, "unknown name delay_supply_sensitivity");
+}
+
 std::string fit_missing_file()
 {
     try {
@@ -316,14 +379,134 @@ std::string ring_phase_step()
 
 std::string filter_sink_step() { return filter_step(63, -1); }
 
+// pump
+
+// the fitted points at the measured codes, the stretch between codes against log(8 + trim), and the DC
+// current beyond the measured offsets
+std::string pump_charge_curve()
+{
+    TestFit test;
+    test.net_charge = 0.1e-15;
+    TestFit steep = test;
+    steep.charge_gain = 2;
+    std::vector<double> offsets = {-500e-12, -100e-12, -20e-12, 0, 20e-12, 100e-12, 500e-12};
+    test.replaced["pump_charge_0"] = numbers(test_charges(steep, offsets)).substr(1);
+    Pump pump(make_fit(test));
+
+    double share = (std::log(18.0) - std::log(8.0)) / (std::log(39.0) - std::log(8.0));
+    double current = test.pump_current;
+    std::string problems;
+    for (double offset : {-100e-12, -20e-12, 20e-12, 100e-12, 500e-12, 900e-12, -2e-9}) {
+        double clipped = std::clamp(offset, -100e-12, 100e-12);
+        problems += near("trim 0 at " + std::to_string(offset * 1e12) + " ps, aC", pump.charge(0, offset) * 1e18,
+                         (test.net_charge + current * (offset + clipped)) * 1e18, 1e-3);
+        problems += near("trim 31 at " + std::to_string(offset * 1e12) + " ps, aC", pump.charge(31, offset) * 1e18,
+                         (test.net_charge + current * offset) * 1e18, 1e-3);
+        problems += near("trim 10 at " + std::to_string(offset * 1e12) + " ps, aC", pump.charge(10, offset) * 1e18,
+                         (test.net_charge + current * (offset + (1 - share) * clipped)) * 1e18, 1e-3);
+    }
+    problems += near("gain at trim 0, uA", pump.gain(0) * 1e6, 2 * current * 1e6, 1e-6) +
+                near("gain at trim 31, uA", pump.gain(31) * 1e6, current * 1e6, 1e-6);
+    return problems;
+}
+
+// one cycle at a set offset leaves exactly the fitted charge on C1 and C2, with the pump pole far away so
+// that it has all arrived a few ns after the pulse
+std::string pump_charge_per_cycle()
+{
+    TestFit test;
+    test.net_charge = 0.2e-15;
+    test.charge_gain = 1.6;
+    test.pump_pole = 1e12;
+    Fit fit = make_fit(test);
+    LoopSettings settings;
+    settings.with_controller = false;
+    Codes codes;
+    codes.en = true;
+    codes.band = 2;
+    codes.trim = 4;
+    Pump pump(fit);
+
+    auto released = [&](Loop& loop) {
+        loop.hold_codes(codes);
+        loop.preset_state(lock_vddr);
+        loop.run_until(100e-9);
+        codes.sync = false;
+        loop.hold_codes(codes);
+        codes.sync = true;
+    };
+    Loop trial(fit, settings);
+    released(trial);
+    trial.run_until(105e-9);
+    if (trial.divider_outputs().empty())
+        return "no divider edge ";
+    double first = trial.divider_outputs().front();
+
+    std::string problems;
+    for (double offset : {15e-12, -60e-12, 300e-12, 900e-12, -1500e-12}) {
+        Loop loop(fit, settings);
+        released(loop);
+        loop.start_reference(first - offset);
+        loop.run_until(first + 3e-9);
+        double charge = fit.filter_c2 * (loop.vctrl() - lock_vddr) +
+                        fit.filter_c1 * (loop.state()[c1_state] - lock_vddr);
+        double expected = pump.charge(codes.trim, offset);
+        problems += near("charge at " + std::to_string(offset * 1e12) + " ps, aC", charge * 1e18, expected * 1e18,
+                         1e-4 * std::abs(expected) * 1e18);
+    }
+    return problems;
+}
+
+// PFD and filter
+
+// while sync holds the divider, the PFD is held in reset too, so the reference alone moves nothing
+std::string pfd_held_in_sync()
+{
+    Fit fit = make_fit({});
+    LoopSettings settings;
+    settings.with_controller = false;
+    Loop loop(fit, settings);
+    Codes codes;
+    codes.en = true;
+    codes.band = 2;
+    loop.hold_codes(codes);
+    loop.preset_state(lock_vddr);
+    loop.start_reference(1e-9);
+    loop.run_cycles(50);
+    return near("vctrl after 50 reference cycles in sync, mV", (loop.vctrl() - lock_vddr) * 1e3, 0, 1e-9);
+}
+
+// the DAC's current settles vctrl off the tap by the ladder and, beside it, the vctrl switch against R and the
+// C1 switch, as C1 carries no current at dc
+std::string preset_source()
+{
+    Fit fit = make_fit({});
+    LoopSettings settings;
+    settings.with_controller = false;
+    Loop loop(fit, settings);
+    Codes codes;
+    codes.en = true;
+    codes.preset = true;
+    codes.offset = 64 + 63;
+    loop.hold_codes(codes);
+    loop.preset_state(fit.tap_vmid);
+    loop.run_until(20e-6);
+    double current = 63 * fit.pump_offset_step;
+    double side = preset_switch_vctrl * (fit.filter_r + preset_switch_c1) /
+                  (preset_switch_vctrl + fit.filter_r + preset_switch_c1);
+    double expected = current * (preset_ladder + side);
+    return near("vctrl above the tap, mV", (loop.vctrl() - fit.tap_vmid) * 1e3, expected * 1e3, 1e-4 * expected * 1e3);
+}
+
 // open loop
 
 // with the pump pole and the regulator far away, fc = Icp R k fref / 2 pi and the margin is
 // atan(fc / fzero) - atan(fc / fpole) less the delay's phase
-std::string open_loop_formula(int trim_scale)
+std::string open_loop_formula(int trim_scale, double charge_gain = 1)
 {
     TestFit test;
     test.pump_current = 10e-6 * trim_scale;
+    test.charge_gain = charge_gain;
     test.pump_pole = 1e13;
     test.regulator_bandwidth = 1e13;
     Fit fit = make_fit(test);
@@ -335,7 +518,7 @@ std::string open_loop_formula(int trim_scale)
     OpenLoop open(fit, point);
 
     double k = ring_gain / (8 * fit.fref);
-    double formula = test.pump_current * fit.filter_r * k * fit.fref / (2 * pi);
+    double formula = charge_gain * test.pump_current * fit.filter_r * k * fit.fref / (2 * pi);
     double fc = open.crossover();
     double series = fit.filter_c1 * fit.filter_c2 / (fit.filter_c1 + fit.filter_c2);
     double latency = 0.5 / fit.fref + fit.pfd_delay + fit.divider_delay;
@@ -355,6 +538,9 @@ std::string open_loop_formula(int trim_scale)
 std::string open_loop_hand() { return open_loop_formula(1); }
 
 std::string open_loop_double_current() { return open_loop_formula(2); }
+
+// the crossover follows the charge curve's slope next to zero, not the DC current
+std::string open_loop_small_signal() { return open_loop_formula(1, 1.5); }
 
 // the fitted poles only take margin away, and the regulator's at 40 MHz costs several degrees
 std::string open_loop_poles()
@@ -451,6 +637,19 @@ std::string sampler_reference_leads() { return sampler(0, true); }
 
 std::string sampler_offset_beyond() { return sampler(30e-12, false); }
 
+// +20 ps inside a 50 ps window sets neither output
+std::string sampler_inside_window()
+{
+    TestFit test;
+    test.idle = -20e-9;
+    test.sampler_window = 50e-12;
+    Settled result = settle(test);
+    if (result.reference_leads || result.divider_leads)
+        result.problems += std::string("refleads ") + (result.reference_leads ? "1" : "0") + ", divleads " +
+                           (result.divider_leads ? "1 " : "0 ");
+    return result.problems;
+}
+
 std::string static_error_sinking() { return static_error(-20e-9); }
 
 std::string static_error_sourcing() { return static_error(20e-9); }
@@ -459,10 +658,12 @@ std::string static_error_sourcing() { return static_error(20e-9); }
 
 // with the delay modulation off, ph0 moves by 2 pi Kv Psrr Vtone / s / (1 + G(s)), so its time error has the
 // peak-to-peak value 2 |that| / (2 pi N fref)
-std::string supply_tone(double frequency, double sensitivity, double tolerance)
+std::string supply_tone(double frequency, double sensitivity, double tolerance, double divider_sensitivity = NAN)
 {
     TestFit test;
     test.supply_sensitivity = sensitivity;
+    test.divider_sensitivity = divider_sensitivity;
+    double divider = std::isnan(divider_sensitivity) ? sensitivity : divider_sensitivity;
     // a PSRR at 60 degrees keeps both of its parts against the delay modulation, so that their signs count
     Complex psrr = sensitivity > 0 ? std::polar(0.005, pi / 3) : Complex(0.005, 0);
     test.replaced["regulator_psrr_phase"] = numbers(repeated(std::arg(psrr), 3)).substr(1);
@@ -510,7 +711,8 @@ std::string supply_tone(double frequency, double sensitivity, double tolerance)
     OpenLoop open(fit, point);
     Complex s(0, w);
     Complex loop_gain = 1.0 + open.gain(frequency);
-    Complex transfer = (-ring_gain * psrr / s / (8 * fit.fref) + sensitivity) / loop_gain;
+    Complex gain = open.gain(frequency);
+    Complex transfer = (-ring_gain * psrr / s / (8 * fit.fref) + sensitivity + gain * (sensitivity - divider)) / loop_gain;
     double expected = 2 * amplitude * std::abs(transfer);
     Complex measured(in_phase / amplitude, quadrature / amplitude);
     return near("supply jitter, ps", peak_to_peak(values) * 1e12, expected * 1e12, tolerance * expected * 1e12) +
@@ -526,6 +728,9 @@ std::string supply_tone_5mhz() { return supply_tone(5e6, 0, 0.12); }
 // the divider's share of the delay modulation is tracked by the loop, which leaves the ph0 edges moving
 // by the sensitivity's amplitude over 1 + G, against the regulator's share
 std::string supply_delay_1mhz() { return supply_tone(1e6, 1e-9, 0.03); }
+
+// with the divider's path more sensitive than ph0's, the loop moves ph0 by the difference as well
+std::string supply_delay_split_1mhz() { return supply_tone(1e6, 1e-9, 0.03, 2e-9); }
 
 // worst picks
 
@@ -665,6 +870,36 @@ std::string refused_run(const std::string& arguments, int status)
     return "";
 }
 
+// given as N, the first interval adds no ring cycle, so the error moves only by the first pulse's correction
+std::string step_first_interval(int interval, double growth)
+{
+    auto path = write_fit("interval.txt", {});
+    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 0.3e-9 --cycles 3 " +
+                     "--held 800e6 --first-interval " + std::to_string(interval));
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + " ";
+    std::istringstream lines(result.output);
+    std::string header;
+    std::getline(lines, header);
+    int cycle;
+    double first, second;
+    if (!(lines >> cycle >> first >> cycle >> second))
+        return "no trajectory ";
+    return near("growth over the first interval, ps", (second - first) * 1e12, growth, 30);
+}
+
+std::string step_first_interval_n() { return step_first_interval(8, -25); }
+
+std::string step_first_interval_n1() { return step_first_interval(9, 1250 - 25); }
+
+std::string step_bad_first_interval()
+{
+    auto path = write_fit("bad_interval.txt", {});
+    return refused_run("step '" + path.string() +
+                           "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 1e-9 --cycles 3 --first-interval 7",
+                       2);
+}
+
 std::string rows_missing_fit() { return refused_run("rows '" + (folder / "absent.txt").string() + "'", 1); }
 
 std::string rows_garbled_fit()
@@ -707,21 +942,32 @@ int main(int count, char** arguments)
         {"fit_short_list", fit_short_list},
         {"fit_short_ring_table", fit_short_ring_table},
         {"fit_given_twice", fit_given_twice},
+        {"fit_charge_not_rising", fit_charge_not_rising},
+        {"fit_charge_one_side", fit_charge_one_side},
+        {"fit_charge_trim_code", fit_charge_trim_code},
+        {"fit_old_sensitivity", fit_old_sensitivity},
         {"fit_missing_file", fit_missing_file},
+        {"pump_charge_curve", pump_charge_curve},
+        {"pump_charge_per_cycle", pump_charge_per_cycle},
+        {"pfd_held_in_sync", pfd_held_in_sync},
+        {"preset_source", preset_source},
         {"filter_source_step", filter_source_step},
         {"filter_sink_step", filter_sink_step},
         {"ring_phase_step", ring_phase_step},
         {"open_loop_hand", open_loop_hand},
         {"open_loop_double_current", open_loop_double_current},
+        {"open_loop_small_signal", open_loop_small_signal},
         {"open_loop_poles", open_loop_poles},
         {"static_error_sinking", static_error_sinking},
         {"static_error_sourcing", static_error_sourcing},
         {"static_error_net_charge", static_error_net_charge},
         {"sampler_reference_leads", sampler_reference_leads},
         {"sampler_offset_beyond", sampler_offset_beyond},
+        {"sampler_inside_window", sampler_inside_window},
         {"supply_tone_1mhz", supply_tone_1mhz},
         {"supply_tone_5mhz", supply_tone_5mhz},
         {"supply_delay_1mhz", supply_delay_1mhz},
+        {"supply_delay_split_1mhz", supply_delay_split_1mhz},
         {"worst_first", worst_first},
         {"worst_last", worst_last},
         {"unsettled_first", unsettled_first},
@@ -732,6 +978,9 @@ int main(int count, char** arguments)
         {"peak_to_peak_orders", peak_to_peak_orders},
         {"step_trajectory", step_trajectory},
         {"step_held", step_held},
+        {"step_first_interval_n", step_first_interval_n},
+        {"step_first_interval_n1", step_first_interval_n1},
+        {"step_bad_first_interval", step_bad_first_interval},
         {"rows_missing_fit", rows_missing_fit},
         {"rows_garbled_fit", rows_garbled_fit},
         {"step_bad_n", step_bad_n},

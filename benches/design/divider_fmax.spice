@@ -20,7 +20,9 @@ xgatebuf gatesrc 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_1
 
 xdut clk nsel1 nsel0 sync gate div count8 count7 count6 count5 count4 count3 count2 count1 count0 vdd 0 comring_divider
 cdiv div 0 20f
-xpfd 0 div up upb dn dnb vdd 0 comring_pfd
+xpfd 0 div sync up upb dn dnb refleads divleads vdd 0 comring_pfd
+crefleads refleads 0 20f
+cdivleads divleads 0 20f
 ccount0 count0 0 10f
 ccount1 count1 0 10f
 ccount2 count2 0 10f

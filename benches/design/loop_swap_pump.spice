@@ -28,8 +28,8 @@ aout [divd] [divsource] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 xdivbuffer divsource 0 0 vbench vbench div sky130_fd_sc_hd__clkbuf_4
 
-xpfd ref div up upb dn dnb vdd 0 comring_pfd
-xpump ibias nbias up upb dn dnb low low low trim1 low en vctrl vdd 0 comring_pump
+xpfd ref div low up upb dn dnb refleads divleads vdd 0 comring_pfd
+xpump ibias nbias up upb dn dnb low low low trim1 low low low low low low low low en vctrl vdd 0 comring_pump
 xfilter vctrl low low en vdd 0 comring_filter
 cref ref 0 20f
 cdiv div 0 20f
@@ -37,6 +37,8 @@ cup up 0 20f
 cupb upb 0 20f
 cdn dn 0 20f
 cdnb dnb 0 20f
+crefleads refleads 0 20f
+cdivleads divleads 0 20f
 * regulator input
 cload vctrl 0 0.1p
 .ic v(vctrl)={vlock} v(xfilter.c1)={vlock}

@@ -10,13 +10,16 @@ xdivbuf divsrc 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
 cref ref 0 20f
 cdiv div 0 20f
 
-xdut ref div up upb dn dnb vdd 0 comring_pfd
+vsync sync 0 0
+xdut ref div sync up upb dn dnb refleads divleads vdd 0 comring_pfd
+crefleads refleads 0 20f
+cdivleads divleads 0 20f
 
 * steering-pair gates and wire
-xgup 0 up 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgupb 0 upb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdnb 0 dnb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadup 0 up 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadupb 0 upb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloaddn 0 dn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloaddnb 0 dnb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cup up 0 10f
 cupb upb 0 10f
 cdn dn 0 10f

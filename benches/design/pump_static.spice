@@ -20,7 +20,7 @@ vtrim3 trim3 0 0
 vtrim4 trim4 0 0
 ven en 0 {vdd}
 vout out 0 {0.69*vdd}
-xdut ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en out vdd 0 comring_pump
+xdut ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 0 0 0 0 0 0 0 en out vdd 0 comring_pump
 
 .control
 set num_threads=1

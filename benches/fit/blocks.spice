@@ -57,8 +57,10 @@ roffset1 offsetsource1 offset1 1k
 roffset0 offsetsource0 offset0 1k
 ven ensource 0 {vdd}
 ren ensource en 1k
-rpreset preset 0 1k
-rpresethi presethi 0 1k
+vpresetsource presetsource 0 0
+vpresethisource presethisource 0 0
+rpreset presetsource preset 1k
+rpresethi presethisource presethi 1k
 
 xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4 offset3 offset2
 + offset1 offset0 en vctrl vdd 0 comring_pump
@@ -146,6 +148,29 @@ alter voffset2 dc = 0
 alter voffset1 dc = 0
 alter voffset0 dc = 0
 
+* preset source resistance: vctrl 10 mV either side of each tap with the preset
+* on, the tap node and c1 read inside the filter
+alter vpresetsource dc = $&const.high
+foreach tap 0 1
+  let level = high*$tap
+  alter vpresethisource dc = $&level
+  foreach side -1 1
+    let level = taps[$tap] + 0.01*$side
+    alter vhold dc = $&level
+    op
+    let current = i(vhold)
+    let vctrl_level = v(vctrl)
+    let c1_level = v(xfilter.c1)
+    let middle_level = v(xfilter.vmid)
+    let high_level = v(xfilter.vhi)
+    echo "preset $tap $side $&current $&vctrl_level $&c1_level $&middle_level $&high_level"
+    setplot const
+  end
+end
+alter vpresetsource dc = 0
+alter vpresethisource dc = 0
+alter vhold dc = $&const.tap
+
 * vctrl admittance and the regulator's closed-loop transfer, 10 points a decade
 alter vhold ac = 1
 ac dec 10 1k 1g
@@ -168,15 +193,30 @@ setplot previous
 write regulator_noise.raw
 setplot const
 alter iinject ac = 1
-noise v(vctrl) iinject dec 1 1k 100meg 1
+noise v(vctrl) iinject dec 2 1k 100meg 1
 setplot previous
 write noise_idle.raw
 setplot const
+
+* the dac conducts all the time, so idle noise is taken again at 16 steps
+* (about one sigma of the standing mismatch) of either sign
+alter voffset4 dc = $&const.high
+alter voffset6 dc = $&const.high
+noise v(vctrl) iinject dec 2 1k 100meg 1
+setplot previous
+write noise_source.raw
+setplot const
+alter voffset6 dc = 0
+noise v(vctrl) iinject dec 2 1k 100meg 1
+setplot previous
+write noise_sink.raw
+setplot const
+alter voffset4 dc = 0
 alter vupsource dc = $&const.high
 alter vupbsource dc = $&const.none
 alter vdnsource dc = $&const.high
 alter vdnbsource dc = $&const.none
-noise v(vctrl) iinject dec 1 1k 100meg 1
+noise v(vctrl) iinject dec 2 1k 100meg 1
 setplot previous
 write noise_on.raw
 .endc

@@ -50,9 +50,9 @@ END {
   ph0_low = ph0_sum["low"] / ph0_count["low"]; ph0_high = ph0_sum["high"] / ph0_count["high"]
   div_low = div_sum["low"] / div_count["low"]; div_high = div_sum["high"] / div_count["high"]
   printf "divider_delay %.6g\n", 0.5 * (div_low + div_high)
-  printf "delay_supply_sensitivity %.6g\n", (ph0_high - ph0_low) / step
+  printf "delay_supply_sensitivity_ph0 %.6g\n", (ph0_high - ph0_low) / step
+  printf "delay_supply_sensitivity_div %.6g\n", (div_high - div_low) / step
   printf "restorer_delay_s = %.6g\ndivider_delay_from_clock_s = %.6g\n", 0.5 * (ph0_low + ph0_high), 0.5 * (divider_part["low"] + divider_part["high"]) >> report
-  printf "ph0_supply_sensitivity_s_per_v = %.6g\ndiv_supply_sensitivity_s_per_v = %.6g\n", (ph0_high - ph0_low) / step, (div_high - div_low) / step >> report
   frequency = (ring_count["low"] - 1) / (last_edge["low"] - first_edge["low"])
   printf "ring_table_check_pct = %.4g\n", 100 * (frequency / target - 1) >> report
 }

@@ -1,15 +1,15 @@
-comring fit pfd and pump pulses
+comring fit pfd and pump charge against the offset
 .include corner.spice
 .include circuit.spice
 .include standard_cells.spice
 .include parameters.spice
+.include divider_stimulus.spice
 
-* ref and div through clock buffers: coincident at 1 and 11 ns, div 50 ps late at 21 ns
+* ref and div through clock buffers, ref every 10 ns from 2 ns, div after it by
+* the offset of each cycle
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vrefsource refsource 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)
-vdivsource divsource 0 pwl(0 0 1n 0 1.06n {vdd} 6n {vdd} 6.06n 0 11n 0 11.06n {vdd} 16n {vdd} 16.06n 0
-+ 21.05n 0 21.11n {vdd} 26.05n {vdd} 26.11n 0)
+vrefsource refsource 0 pulse(0 {vdd} 2n 60p 60p 4.94n 10n)
 xrefbuffer refsource 0 0 vbench vbench ref sky130_fd_sc_hd__clkbuf_2
 xdivbuffer divsource 0 0 vbench vbench div sky130_fd_sc_hd__clkbuf_2
 ibias vbench ibias 10u
@@ -33,8 +33,9 @@ roffset1 offset1 0 1k
 roffset0 offset0 0 1k
 ven ensource 0 {vdd}
 ren ensource en 1k
+rsync sync 0 1k
 
-xpfd ref div up upb dn dnb refleads divleads vdd 0 comring_pfd
+xpfd ref div sync up upb dn dnb refleads divleads vdd 0 comring_pfd
 xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4 offset3 offset2
 + offset1 offset0 en vctrl vdd 0 comring_pump
 cref ref 0 20f
@@ -50,32 +51,16 @@ cdivleads divleads 0 10f
 * is left out, since its leakage adds only to the idle current, which is removed
 vhold vctrl 0 {tap_vmid}
 
-* charge, its first moment in each 10 ns cycle, and the same for up - dn, as
-* running integrals on 1 F, so that nothing searched can fail
-bwindow window 0 v=time*1e8-floor(time*1e8-0.05)
-bcharge 0 charge i=i(vhold)*(time>0)
-bchargemoment 0 chargemoment i=v(window)*i(vhold)*(time>0)
-binput 0 input i=(v(up)-v(dn))*(time>0)
-binputmoment 0 inputmoment i=v(window)*(v(up)-v(dn))*(time>0)
-ccharge charge 0 1
-cchargemoment chargemoment 0 1
-cinput input 0 1
-cinputmoment inputmoment 0 1
-rcharge charge 0 1e15
-rchargemoment chargemoment 0 1e15
-rinput input 0 1e15
-rinputmoment inputmoment 0 1e15
-
 .options trtol=1
 .control
+set wr_singlescale
 setplot const
 let high = supply
 let half = supply/2
 
-* trim codes: idle current at the operating point, charges at the window edges
-let index = 0
-while index < length(codes)
-  let code = codes[index]
+* one run a trim code through every offset of the stimulus
+foreach code $codes
+  let code = $code
   let level = high*(code - 2*floor(code/2))
   alter vtrim0 dc = $&level
   let level = high*(floor(code/2) - 2*floor(code/4))
@@ -86,64 +71,41 @@ while index < length(codes)
   alter vtrim3 dc = $&level
   let level = high*floor(code/16)
   alter vtrim4 dc = $&level
-  tran 100p 30.5n
-  let idle = i(vhold)[0]
-  meas tran q0 find v(charge) at=10.5n
-  meas tran q1 find v(charge) at=20.5n
-  meas tran q2 find v(charge) at=30.5n
-  meas tran m0 find v(chargemoment) at=10.5n
-  meas tran m1 find v(chargemoment) at=20.5n
-  meas tran m2 find v(chargemoment) at=30.5n
-  meas tran a0 find v(input) at=10.5n
-  meas tran a1 find v(input) at=20.5n
-  meas tran a2 find v(input) at=30.5n
-  meas tran u0 find v(inputmoment) at=10.5n
-  meas tran u1 find v(inputmoment) at=20.5n
-  meas tran u2 find v(inputmoment) at=30.5n
-  echo "cycle $&const.code $&idle $&q0 $&q1 $&q2 $&m0 $&m1 $&m2 $&a0 $&a1 $&a2 $&u0 $&u1 $&u2"
-  if const.code = 0
-    meas tran refedge when v(ref)=const.half rise=2
-    meas tran uprise when v(up)=const.half rise=2
-    meas tran upfall when v(up)=const.half fall=2
-    meas tran divedge when v(div)=const.half rise=2
-    meas tran dnrise when v(dn)=const.half rise=2
-    meas tran dnfall when v(dn)=const.half fall=2
-    echo "edges $&refedge $&uprise $&upfall $&divedge $&dnrise $&dnfall"
-  end
+  tran 100p $&const.stop
+  wrdata charge_{$code}.txt v(ref) v(div) v(up) v(dn) i(vhold)
   setplot const
-  let index = index + 1
 end
 
-* phase sampler at trim 0: a coincident cycle at 1 ns, then div at one offset from
-* ref at 4 ns for refleads and at another at 7 ns for divleads, each read 2.5 ns
-* later; both thresholds by bisection between -300 and 300 ps, refleads turning
-* on above its threshold and divleads off
+* phase sampler at trim 0, at the reference rate: ref every 10 ns from 2 ns, div
+* with it for one cycle, then one cycle at one offset for refleads, read just
+* before the third ref edge, and one at another for divleads, read before the
+* fourth; both thresholds by bisection between -150 and 150 ps to 5 ps,
+* refleads turning on above its threshold and divleads off
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
 alter vtrim2 dc = 0
 alter vtrim3 dc = 0
 alter vtrim4 dc = 0
-alter @vrefsource[pulse] = [ 0 $&high 1n 60p 60p 1.44n 3n ]
-let ref_low = -300e-12
-let ref_high = 300e-12
-let div_low = -300e-12
-let div_high = 300e-12
+let ref_low = -150e-12
+let ref_high = 150e-12
+let div_low = -150e-12
+let div_high = 150e-12
 let step = 0
-while step < 9
+while step < 6
   let ref_offset = (ref_low + ref_high)/2
   let div_offset = (div_low + div_high)/2
-  let first = 4e-9 + ref_offset
-  let first_top = first + 60e-12
-  let first_drop = first + 1.5e-9
-  let first_bottom = first + 1.56e-9
-  let second = 7e-9 + div_offset
-  let second_top = second + 60e-12
-  let second_drop = second + 1.5e-9
-  let second_bottom = second + 1.56e-9
-  alter @vdivsource[pwl] = [ 0 0 1n 0 1.06n $&high 2.5n $&high 2.56n 0 $&first 0 $&first_top $&high $&first_drop $&high $&first_bottom 0 $&second 0 $&second_top $&high $&second_drop $&high $&second_bottom 0 ]
-  tran 100p 9.5n
-  meas tran refleads_level find v(refleads) at=6.5n
-  meas tran divleads_level find v(divleads) at=9.5n
+  let e1 = 12e-9 + ref_offset
+  let e2 = 22e-9 + div_offset
+  let t1 = e1 + 60e-12
+  let f1 = e1 + 4.94e-9
+  let g1 = f1 + 60e-12
+  let t2 = e2 + 60e-12
+  let f2 = e2 + 4.94e-9
+  let g2 = f2 + 60e-12
+  alter @vdivsource[pwl] = [ 0 0 2n 0 2.06n $&high 6.94n $&high 7n 0 $&e1 0 $&t1 $&high $&f1 $&high $&g1 0 $&e2 0 $&t2 $&high $&f2 $&high $&g2 0 ]
+  tran 100p 31.5n
+  meas tran refleads_level find v(refleads) at=21.5n
+  meas tran divleads_level find v(divleads) at=31.5n
   set ref_answer = "$&refleads_level"
   set div_answer = "$&divleads_level"
   setplot const

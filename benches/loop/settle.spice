@@ -5,8 +5,9 @@ comring settling loop, oscillator and divider behavioural
 .include params.spice
 .include stimulus.spice
 
-xpfd ref div up upb dn dnb vdd 0 comring_pfd
-xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 en vctrl vdd 0 comring_pump
+xpfd ref div pfdsync up upb dn dnb refleads divleads vdd 0 comring_pfd
+xpump ibias nbias up upb dn dnb trim4 trim3 trim2 trim1 trim0 offset6 offset5 offset4 offset3 offset2
++ offset1 offset0 en vctrl vdd 0 comring_pump
 xfilter vctrl preset presethi en vdd 0 comring_filter
 
 * wiring as in comring_core, and the regulator's tail gate on nbias
@@ -17,6 +18,11 @@ cupb upb 0 20f
 cdn dn 0 20f
 cdnb dnb 0 20f
 cnbias nbias 0 10f
+crefleads refleads 0 20f
+cdivleads divleads 0 20f
+
+* the behavioural divider is never held, so the pfd is released from the start
+xpfdsync pfdsync code level=0
 
 * regulator and ring as a gain from vctrl, fitted at this corner. The ring's time
 * advance is integrated in ns on 1 nF, because in seconds it would sit below the

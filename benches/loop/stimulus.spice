@@ -27,6 +27,13 @@ xen en code level={vdd}
 xpreset preset code level=0
 xpresethi presethi code level=0
 xgate gate code level=0
+xoffset6 offset6 code level=0
+xoffset5 offset5 code level=0
+xoffset4 offset4 code level=0
+xoffset3 offset3 code level=0
+xoffset2 offset2 code level=0
+xoffset1 offset1 code level=0
+xoffset0 offset0 code level=0
 vsyncsource syncsource 0 pwl(0 {vdd} {tsync} {vdd} {tsync+100p} 0)
 rsync syncsource sync 1k
 

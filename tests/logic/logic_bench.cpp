@@ -369,8 +369,9 @@ std::string servo_offset()
         }
     }
     double after = mean_error(*loop, 32);
-    double step = loop->fit.pump_offset_step / loop->fit.fref / loop->pump.average(loop->codes().trim);
-    if (!(std::abs(after) < step + std::abs(loop->fit.sampler_offset) + 2e-12))
+    double step = loop->fit.pump_offset_step / loop->fit.fref / loop->pump.gain(loop->codes().trim);
+    double band = std::abs(loop->fit.sampler_offset) + std::max(0.0, loop->fit.sampler_window / 2);
+    if (!(std::abs(after) < step + band + 2e-12))
         miss += "static error " + text(after * 1e12) + " ps after the servo; ";
     auto final_status = loop->read(status);
     if (!(final_status & status_locked) || (final_status & status_lost))
@@ -380,15 +381,16 @@ std::string servo_offset()
     return miss;
 }
 
-// after the servo has settled on the standing offset, the idle current keeps sinking more, by one DAC
-// step in 200 windows, for longer than the servo's probing interval; the code must follow and the phase
-// error stay under the static error limit
-std::string servo_drift()
+// after the servo has settled on the standing offset, the idle current drifts by one DAC step in 100
+// windows, for longer than the servo's probing interval; the code must follow either way, and the phase
+// error stay under the static error limit. A drift toward the held side shows only in a probe, so the
+// code can lag by up to one probing interval.
+std::string servo_drift(double sign)
 {
     const Fit& fit = fits.at("pump_offset");
-    constexpr int windows = 600;
+    constexpr int windows = 800;
     double window_time = servo_window / fit.fref;
-    double rate = fit.pump_offset_step / (200 * window_time);
+    double rate = sign * fit.pump_offset_step / (100 * window_time);
     auto loop = start("pump_offset", lock_n);
     if (!watch(*loop, calibration_bound, state_locked).reached)
         return "no LOCKED to start from";
@@ -396,7 +398,7 @@ std::string servo_drift()
         return "no convergence before the drift";
 
     double drift_start = loop->now();
-    loop->set_idle_drift(-rate, drift_start);
+    loop->set_idle_drift(rate, drift_start);
     int first = signed_offset(loop->codes().offset);
     double worst = 0;
     for (int window = 0; window < windows; ++window) {
@@ -404,9 +406,9 @@ std::string servo_drift()
         worst = std::max(worst, recent_error(*loop, servo_window));
     }
     int last = signed_offset(loop->codes().offset);
-    int wanted = cancelling_code(*loop, -rate * (loop->now() - drift_start));
+    int wanted = cancelling_code(*loop, rate * (loop->now() - drift_start));
     std::string miss;
-    if (last <= first)
+    if (sign < 0 ? last < first + 2 : last > first - 2)
         miss += "code " + std::to_string(last) + " after " + std::to_string(windows) + " windows, from " +
                 std::to_string(first) + ", " + std::to_string(wanted) + " cancels; ";
     if (!(worst < 100e-12))
@@ -414,8 +416,132 @@ std::string servo_drift()
     auto final_status = loop->read(status);
     if (!(final_status & status_locked) || (final_status & status_lost))
         miss += "STATUS " + hex(final_status) + "; ";
-    std::printf("  drift of %.3f nA a window: code %d to %d, %d cancels at the end, largest error %.1f ps\n",
+    std::printf("  drift of %+.3f nA a window: code %d to %d, %d cancels at the end, largest error %.1f ps\n",
                 rate * window_time * 1e9, first, last, wanted, worst * 1e12);
+    return miss;
+}
+
+// with no drift the held code leaves at most for a probe window, once in 512 hold windows, and returns
+std::string servo_probe()
+{
+    constexpr int windows = 600;
+    auto loop = start("pump_offset", lock_n);
+    if (!watch(*loop, calibration_bound, state_locked).reached)
+        return "no LOCKED to start from";
+    int settled = converge(*loop);
+    loop->run_cycles(4 * servo_window);
+    settled = signed_offset(loop->codes().offset);
+
+    int away = 0;
+    int changes = 0;
+    int previous = settled;
+    double worst = 0;
+    for (int window = 0; window < windows; ++window) {
+        for (int part = 0; part < 8; ++part) {
+            loop->run_cycles(servo_window / 8);
+            int code = signed_offset(loop->codes().offset);
+            changes += code != previous;
+            previous = code;
+        }
+        away += previous != settled;
+        worst = std::max(worst, recent_error(*loop, servo_window));
+    }
+    std::string miss;
+    if (changes > 2 || away > 1)
+        miss += std::to_string(changes) + " code changes and " + std::to_string(away) + " windows away in " +
+                std::to_string(windows) + " windows, at most one probe expected; ";
+    if (signed_offset(loop->codes().offset) != settled)
+        miss += "code " + std::to_string(signed_offset(loop->codes().offset)) + " at the end, held at " +
+                std::to_string(settled) + "; ";
+    if (!(worst < 100e-12))
+        miss += "phase error reached " + text(worst * 1e12) + " ps; ";
+    std::printf("  held at code %d: %d changes, %d windows away, largest error %.1f ps\n", settled, changes, away,
+                worst * 1e12);
+    return miss;
+}
+
+// a current pulse into the filter slips cycles: LOST, then LOCKED again with the lost bit kept
+std::string lost_returns()
+{
+    auto loop = start("fit_tt", lock_n);
+    if (!watch(*loop, calibration_bound, state_locked).reached)
+        return "no LOCKED to start from";
+    loop->run_cycles(100);
+
+    // 50 uA reached in 200 ns, then removed
+    loop->set_idle_drift(50e-6 / 200e-9, loop->now());
+    loop->run_until(loop->now() + 200e-9);
+    loop->set_idle_drift(0, loop->now());
+    long pulse_end = loop->finished_cycles();
+    Watch lost = watch(*loop, 200, state_lost);
+    if (!lost.reached)
+        return "no LOST after the pulse (STATUS " + hex(lost.last) + ")";
+    long lost_at = loop->finished_cycles();
+    Watch again = watch(*loop, 400, state_locked);
+    std::string miss;
+    if (!again.reached)
+        return "no LOCKED within 400 cycles of LOST (STATUS " + hex(again.last) + ")";
+    std::printf("  LOST %ld cycles after the pulse, LOCKED again %ld cycles later\n", lost_at - pulse_end,
+                loop->finished_cycles() - lost_at);
+    loop->run_cycles(200);
+    unsigned final_status = loop->read(status);
+    if (!(final_status & status_lost))
+        miss += "lost bit cleared (STATUS " + hex(final_status) + "); ";
+    if (!(final_status & status_locked))
+        miss += "not LOCKED at the end (STATUS " + hex(final_status) + "); ";
+    double error = recent_error(*loop, 32);
+    if (!(error < lock_limit))
+        miss += "phase error " + text(error * 1e12) + " ps over the last 32 cycles; ";
+    return miss;
+}
+
+// a code stored from an earlier lock and written to OFFSET before calibration gives a first lock as fast
+// as one without the standing offset
+std::string offset_restore()
+{
+    auto earlier = start("pump_offset", lock_n);
+    if (!watch(*earlier, calibration_bound, state_locked).reached)
+        return "no LOCKED to start from";
+    int stored = converge(*earlier);
+    unsigned code = stored >= 0 ? 64u | static_cast<unsigned>(stored) : static_cast<unsigned>(-stored);
+
+    auto loop = start("pump_offset", lock_n, ctrl_auto | ctrl_servo, {}, {{offset_register, code}});
+    double release = loop->now() - 3 * loop->reference_period();
+    loop->run_until(release + 6e-6);
+    double settled = settling_time(*loop, release, lock_limit);
+    std::string miss;
+    if (!(settled >= 0 && settled <= 5e-6))
+        miss += "phase error not under 50 ps within 5 us of reset (" + text(settled * 1e6) + " us); ";
+    int in_use = signed_offset(field(loop->read(offset_register), 8, 7));
+    if (std::abs(in_use - stored) > 1)
+        miss += "code in use " + std::to_string(in_use) + ", stored " + std::to_string(stored) + "; ";
+    std::printf("  stored code %d: under 50 ps %.2f us after reset\n", stored, settled * 1e6);
+    return miss;
+}
+
+// counts 12% and 14% over the target at both taps: the first calibrates, the second ends in CALFAIL
+std::string calfail_threshold()
+{
+    auto nominal = start("fit_tt", lock_n);
+    if (!watch(*nominal, calibration_bound, state_locked).reached)
+        return "the nominal calibration does not lock";
+    int read = static_cast<int>(nominal->read(count_vmid));
+    int target = 32 * lock_n;
+
+    std::string miss;
+    for (double share : {0.12, 0.14}) {
+        LoopSettings settings;
+        int error = static_cast<int>(std::lround(target * (1 + share))) - read;
+        settings.count_error_vmid = error;
+        settings.count_error_vhi = error;
+        auto loop = start("fit_tt", lock_n, ctrl_auto | ctrl_servo, settings);
+        Watch result = watch(*loop, calibration_bound);
+        bool failed = result.seen & status_calfail;
+        bool done = result.seen & status_caldone;
+        if (share < 0.13 ? failed || !done : !failed)
+            miss += "count " + std::to_string(read + error) + " against " + std::to_string(target) + ": STATUS " +
+                    hex(result.last) + "; ";
+    }
     return miss;
 }
 
@@ -489,7 +615,12 @@ int main(int count, char** arguments)
         {"trim_counts_vmid_high", [] { return trim_counts(1, -1); }},
         {"trim_counts_vmid_low", [] { return trim_counts(-1, 1); }},
         {"servo_offset", servo_offset},
-        {"servo_drift", servo_drift},
+        {"servo_drift_sinking", [] { return servo_drift(-1); }},
+        {"servo_drift_sourcing", [] { return servo_drift(1); }},
+        {"servo_probe", servo_probe},
+        {"lost_returns", lost_returns},
+        {"offset_restore", offset_restore},
+        {"calfail_threshold", calfail_threshold},
         {"read_only_write", read_only_write},
     };
 

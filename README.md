@@ -4,69 +4,194 @@ comring is an integer-N charge-pump PLL for the PHY of a wide stacked-memory int
 
 ```
  ref ──► PFD ──up,upb,dn,dnb──► pump ──► filter ──vctrl──► regulator ──vddr──► ring (band[3:0])
-          ▲                      ▲ trim[4:0] ▲ preset        (OTA + PMOS pass)    │ 8 nodes
-          │                      │ ibias                                         ▼
-          └──── div ◄── divider (N = 5..8) ◄── restorers ──► ph0 ph90 ph180 ph270
-                    └── gated ring-cycle counter, count[8:0]
+          ▲    │                 ▲ trim[4:0]  ▲ preset      (OTA + PMOS pass)   │ 8 nodes
+          │    │ refleads        │ offset[6:0]│ presethi                        ▼
+          │    │ divleads        │ ibias                                    restorers ──► ph0 ph90 ph180 ph270
+          │    ▼                                                                │
+          ├──► comring_ctrl ◄── count[8:0] ◄──┐                                 │
+          │                                   │                                 │
+          └──── div ◄── divider (N = 5..8), gated ring-cycle counter ◄──────────┘
 ```
+
+comring_ctrl runs on the reference clock. It drives en, preset, presethi, sync, gate, band, trim, nsel and offset, and holds the registers behind its register port.
 
 ## Status
 
-The whole loop is built from transistors at the schematic level and locks at the typical, slow and fast corners from preset codes and a phase error of about 1 ns. The controller, the loop model, the pump layout and the driver are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors at the schematic level and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. The loop bench has not yet been run with the final PFD. The flow for comring_ctrl, the pump layout, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). Each names the signoff bench that made it, in the `signoff run` of `make check` unless stated. The transistor loop runs comring_core at N = 8 from a preset band and trim, with vctrl preset near the lock point and the reference leading by 0.80 to 0.86 ns at the PFD. It settles within 1 µs and holds for the last 32 reference cycles, over which its figures are taken. One corner takes 22 to 28 minutes of CPU.
+Every figure below comes from the schematic (no block is drawn yet) or from the loop model, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). The figures shown were taken with `signoff sim signoff/comring.toml BENCH --corner CORNER` (with `-j 2` for the pfd_pump bench), one bench at a time, and not yet in a whole `signoff run`. The loop and divider figures and the quadrature samples were taken before the keepers were added to the ring's band capacitors. The loop bench figures were taken before the offset servo was installed. The model and logic figures were taken with the final PFD, in which a weak pull-up in the reset NOR stretches the reset pulse. The pfd_pump figures were taken with the first stretched PFD, which had a MIM capacitor on its reset node and was replaced because the capacitor slowed the release from sync. That bench is run again on the final PFD in the signoff run of `make check`.
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| Output range, lowest | at most 500 MHz | 156, 123, 219 MHz at tt, ss, ff | oscillator bench | met |
-| Output range, highest | at least 800 MHz | 1673, 1268, 2230 MHz | oscillator bench | met |
-| Band overlap | at least 10% | 87.0, 82.5, 89.5% | oscillator bench | met |
-| Reference spur | at most −32 dBc | −57.2, −64.0, −60.6 dBc at tt, ss, ff | loop bench | met with the schematic pump; the extracted pump is pending |
-| Static phase error with mismatch | at most 100 ps | 9.6, 3.2, 23.9 ps nominal (pfd_pump deck in scratch runs with the same models); 18.6 to 880, 15.7 to 531 and 44 to 1439 ps over eight samples at tt, ss, ff | pfd_pump bench | missed |
-| Power at 800 MHz | at most 9 mW | 4.38 mW at tt | loop bench | met |
-| Lock at the typical corner | at most 50 ps | 13.8 ps | loop bench, tt | met |
-| Lock at every corner | at most 50 ps | 13.8, 32.5, 24.3 ps at tt, ss, ff | loop bench | met |
-| Ring cycles against 32·N | 0 | 0 at tt, ss and ff | loop bench | met |
-| Quadrature spacing (stretch) | at most 3° | 0.15° nominal at 743 MHz (a scratch run of an earlier version of the quadrature deck); 0.71 to 12.41° over eight samples at tt | quadrature bench | missed |
-| Supply-induced jitter, random jitter, bandwidth, phase margin, lock time | see the specification | not measured | loop model, not built | pending |
-| Model agreement | at most 20% | not measured | loop model, not built | pending |
+| Row | Limit | Corner | Result | Run | Origin | Status |
+|---|---|---|---|---|---|---|
+| Output range, lowest | at most 500 MHz | tt | 166.8 MHz | oscillator bench | schematic | met |
+| | | ss | 134.2 MHz | oscillator bench | schematic | met |
+| | | ff | 229.8 MHz | oscillator bench | schematic | met |
+| Output range, highest | at least 800 MHz | tt | 1610.5 MHz | oscillator bench | schematic | met |
+| | | ss | 1232.5 MHz | oscillator bench | schematic | met |
+| | | ff | 2137.6 MHz | oscillator bench | schematic | met |
+| Band overlap | at least 10% | tt | 89.3% | oscillator bench | schematic | met |
+| | | ss | 86.3% | oscillator bench | schematic | met |
+| | | ff | 89.9% | oscillator bench | schematic | met |
+| Reference spur | at most −32 dBc (−35 stretch) | tt | −52.5 dBc | loop bench, transistor run | schematic | met with the schematic pump, the extracted pump pending, to be updated from the loop bench with the final PFD |
+| | | ss | −59.5 dBc | loop bench, transistor run | schematic | met with the schematic pump, to be updated from the loop bench with the final PFD |
+| | | ff | −50.1 dBc | loop bench, transistor run | schematic | met with the schematic pump, to be updated from the loop bench with the final PFD |
+| Static phase error with mismatch | at most 100 ps | tt | 7.9 to 24.2 ps over eight samples, 20.1 ps nominal | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
+| | | ss | 14.9 to 24.9 ps over eight samples | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
+| | | ff | 7.9 to 24.1 ps over eight samples | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
+| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.31 ps | model bench | model | met |
+| | | ss | 5.55 ps | model bench | model | met |
+| | | ff | 3.59 ps | model bench | model | met |
+| Random jitter, estimated | at most 10 ps rms | tt | 6.28 ps, an estimate | model bench | model | met |
+| | | ss | 6.34 ps, an estimate | model bench | model | met |
+| | | ff | 5.63 ps, an estimate | model bench | model | met |
+| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.80 to 3.44 MHz | model bench | model | met |
+| | | ss | 3.24 to 3.80 MHz | model bench | model | met |
+| | | ff | 2.64 to 3.12 MHz | model bench | model | met |
+| Phase margin, every N | at least 55° | tt | 64.1° | model bench | model | met |
+| | | ss | 60.5° | model bench | model | met |
+| | | ff | 64.5° | model bench | model | met |
+| Lock time, worst N | at most 5 µs | tt | 4.40 µs | model bench | model | met |
+| | | ss | 4.67 µs | model bench | model | met |
+| | | ff | 3.85 µs | model bench | model | met |
+| Power at 800 MHz | at most 9 mW | tt | 4.87 mW | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
+| Lock at the typical corner | at most 50 ps | tt | 21.3 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
+| Lock at every corner | at most 50 ps | tt | 21.3 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
+| | | ss | 18.1 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
+| | | ff | 20.5 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
+| Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
+| | | ss | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
+| | | ff | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
+| Model agreement | at most 20% | tt, ss, ff | not measured, because the fit failed inside the loop bench | loop bench, model against the transistor run | model and schematic | pending, to be updated from the loop bench with the final PFD |
+| Quadrature spacing (stretch) | at most 3° | tt | 1.62 to 12.38° over eight samples, 0.101° nominal at 804.8 MHz | quadrature bench | schematic | missed |
+| | | ss, ff | not yet run | quadrature bench | schematic | not yet run |
+| Logic bench | no failure | none | 0 failures | logic bench | model | met |
+| Reset test | no unknown output | none | 0 unknown outputs | logic bench (Icarus) | RTL | met |
+| Flow | no violation, no negative slack | slow and fast Liberty corners | not yet run | flow | routed logic | pending |
 
-The project adds rows of its own: the fastest band at vmid is at least 840 MHz and the slowest at most 475 MHz at every corner (1220, 941, 1640 MHz and 286, 205, 424 MHz), k at vmid lies within 1.0 to 3.0 per volt (1.92 to 2.23), the ring starts from the common-mode state 11, 00, 11, 00 and from a discharged start in both end bands (startup bench), and the divider divides by 5 to 8 and counts two consecutive gates right at the ring's highest frequency (divider bench at 1750, 1300 and 2300 MHz).
+The project adds rows of its own, all on the schematic.
 
-Random jitter will be an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Fastest band at vmid | at least 840 MHz | 1177.2 MHz | 919.9 MHz | 1567.2 MHz | oscillator bench |
+| Slowest band at vmid | at most 475 MHz | 309.5 MHz | 227.2 MHz | 451.9 MHz | oscillator bench |
+| k at vmid over the bands | 1.0 to 3.0 per volt | 2.01 to 2.39 | 1.90 to 2.42 | 1.98 to 2.27 | oscillator bench |
+| Fastest band at vhi, −40 °C, 1.71 V | at least 840 MHz | 1147.0 MHz | 892.3 MHz | 1488.9 MHz | coldtap bench |
+| k at vhi between the taps, −40 °C, 1.71 V | at most 5.0 per volt | 2.77 | 3.33 | 2.24 | coldtap bench |
+| Start from 11, 00, 11, 00 and from a discharged start, both end bands | both start | both start | both start | both start | startup bench |
+| Wrong division ratios (N = 5 to 8) and gated counts, clocked 5% above the ring's fastest band | 0 | 0 at 1763.5 MHz | 0 at 1352.2 MHz | 0 at 2329 MHz | divider bench |
+| Idle current into vctrl, pump and filter, at −40 and 125 °C | at most 10 nA | 4.51, 5.99 nA | 3.31, 4.78 nA | 7.12, 7.74 nA | idle bench |
+| Up against down current over the window, every trim code | at most 3% | 2.54% | 2.60% | 2.97% | pump bench (the drawn pump's configuration, on the schematic until the pump is drawn) |
+| Offset DAC nonlinearity over the codes −63 to 63 (offset_dnl) | at most 0.5 LSB | 0.025 LSB | 0.025 LSB | 0.021 LSB | pump bench |
+| Mean offset DAC step (offset_step) | 15 to 26 nA | 19.87 nA | 16.04 nA | 24.64 nA | pump bench |
+| Share of the initial phase error removed | at least 0.5 | 0.964 | 0.943 | 0.948 | loop bench, transistor run, to be updated from the loop bench with the final PFD |
+
+Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.23 to 0.28 ps, and is not fitted.
 
 ![ring tuning at tt](doc/plots/tuning_tt.png) ![lock at tt](doc/plots/lock_tt.png)
 
 The plots are generated files, drawn by doc/plots/plot.py from the oscillator and loop benches at tt of the `signoff run` in `make check`.
 
+## Transistor loop
+
+A closed run of the whole loop on transistors would take more than 30 CPU minutes a corner before its error settles. In its one-run form the loop bench took 30.8 CPU minutes at ff in the `signoff run` of `make check`, and its error at ss still moved by 14 ps over the last 0.3 µs. The loop bench therefore uses the specification's two-run form, and every figure it prints belongs to one of the two runs.
+
+| Run | Circuit | Start | Length | Figures |
+|---|---|---|---|---|
+| settling run | comring_pfd, comring_pump and comring_filter on transistors, with the regulator, ring and divider as one behavioural gain from vctrl to the ring's phase, fitted at the corner | vctrl at the lock point, reference leading by 0.5 ns | 1.5 µs, or 3 µs when it still drifts | lock_error_ps and drift_ps over the last 32 reference cycles |
+| transistor run | comring_core with the four clkbuf_16 loads, every analog block on transistors | in lock, divider and reference held for 100 ns as CLOSE holds them, then the reference leading by 0.5 ns | 16 reference cycles after release | count_error, power_mw, spur_dbc and correction_fraction over the last ten reference cycles |
+
+The settling run takes the lock band, vddr at lock, k and the regulator's gain and offset from the model bench's fit at the same corner. When the fit fails, a 150 ns open-loop run on transistors gives them instead, and the model comparison is left unmeasured. A settling run whose error drifts by 2 ps or more between the halves of its last 32 cycles is run again for 3 µs, and the bench fails if it still drifts.
+
+The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 100 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
+
+The figures below were taken before the offset servo was installed and will be updated from the loop bench with the final PFD.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band and trim code | 3, 2 | 1, 4 | 6, 2 |
+| initial phase error, settling run | 368 ps | 321 ps | 392 ps |
+| drift over the last 32 cycles, settling run | 0.52 ps | 0.58 ps | 0.03 ps |
+| initial phase error, transistor run | 342 ps | 296 ps | 364 ps |
+| preset error at release, transistor run | −0.010 mV | about −0.01 mV | about −0.01 mV |
+| CPU minutes, settling run and transistor run | 2.69, 9.29 | 3.14, 9.30 | 2.80, 11.14 |
+| CPU minutes, whole bench | 17.2 | 18.0 | 20.5 |
+
 ## Blocks
 
 | Cell | Function | Ports |
 |---|---|---|
-| comring_pfd | static CMOS phase-frequency detector with a reset delay | ref div up upb dn dnb vdd vss |
-| comring_pump | complementary current-steering pump, its bias, the V/R unit current and the 5-bit trim | ibias nbias up upb dn dnb trim4..trim0 en out vdd vss |
-| comring_filter | R = 7.5 kΩ, C1 = 42 pF, C2 = 0.6 pF, the preset ladder and switches | vctrl preset presethi en vdd vss |
+| comring_pfd | static CMOS phase-frequency detector with a stretched reset pulse, held in reset while sync is high, and a phase sampler that reports which input led | ref div sync up upb dn dnb refleads divleads vdd vss |
+| comring_pump | complementary current-steering pump, its bias, the V/R unit current, the 5-bit trim and the 7-bit sign-magnitude offset DAC (offset6 set sources into vctrl) | ibias nbias up upb dn dnb trim4..trim0 offset6..offset0 en out vdd vss |
+| comring_filter | R = 4.7 kΩ, C1 = 67 pF, C2 = 0.67 pF (about 1.2 pF on vctrl with the wiring and the regulator), the preset ladders and switches | vctrl preset presethi en vdd vss |
 | comring_reg | five-transistor OTA and PMOS pass device | vctrl vddr nbias en vdd vss |
 | comring_ring | four pseudo-differential stages with latches and a 4-bit capacitor band | vddr band3..band0 p0 n0 p1 n1 p2 n2 p3 n3 vss |
 | comring_outbuf | level restorer from vddr swing to vdd swing and output driver | in inb out outb vdd vss |
 | comring_divider | TSPC programmable counter with retiming, and a 9-bit gated ring-cycle counter | clk nsel1 nsel0 sync gate div count8..count0 vdd vss |
-| comring_core | the analog top that connects the cells above | see circuits/comring_core.spice |
+| comring_core | the analog top that connects the cells above | ref ibias trim4..trim0 band3..band0 nsel1 nsel0 en preset presethi sync gate offset6..offset0 ph0 ph90 ph180 ph270 div count8..count0 refleads divleads vctrl vddr vdd vss |
+| comring_ctrl | synchronous controller in the reference domain: sequencer, band search, trim, lock detector, offset servo and register port | refclk rst_n div count[8:0] refleads divleads en preset presethi sync gate band[3:0] trim[4:0] nsel[1:0] offset[6:0], and psel penable pwrite paddr[2:0] pwdata[15:0] prdata[15:0] pready pslverr |
 
 The IP sinks ibias = 10 µA from the chip's reference. The ring and its band switches run from vddr. Every other block runs from vdd and vss. Stage 0 gives ph0 and ph180, stage 2 gives ph90 and ph270, stage 1 clocks the divider, and stage 3 carries a dummy restorer, so the eight ring nodes are loaded equally.
+
+## Controller
+
+comring_ctrl is clocked by the 100 MHz reference. rst_n is asserted asynchronously and released through a two-flop synchroniser. The divider output is counted in its own domain by an 8-bit Gray counter, and that count, refleads and divleads each reach the reference domain through two flip-flops. The analog controls come from flip-flops, band and trim through the multiplexer that auto selects.
+
+| State | Code | What it does | Reference cycles |
+|---|---|---|---|
+| OFF | 0 | en low, divider held | |
+| START | 1 | ring enabled, preset at vmid | 40 |
+| BAND | 2 | counts band 0 for 8 cycles at vmid, and at vhi if it is short of 8·N, then a 4-step binary search and a comparison with the next slower band | 20 a count, 20 more for the move to vhi |
+| TRIM | 3 | 32-cycle counts on the final band at vmid and at vhi, each after 20 cycles of preset settling | 55 a count |
+| CLOSE | 4 | preset back at the search tap, trim computed, then preset and divider released | 20 |
+| LOCKWAIT | 5 | running sum of (div edges − 16) over 16-cycle windows from the release | |
+| LOCKED | 6 | ten good windows in a row, the offset servo runs | |
+| LOST | 7 | entered on a window with the sum at ±2 or beyond, after which the sum restarts and ten good windows give LOCKED again | |
+| CALFAIL | 8 | a count of zero, band 0 short of the target at vhi as well, or the 32-cycle count at the search tap more than 13% from 32·N | |
+
+The trim is clamp(round(4.16·C_tap / (C_hi − C_mid)) − 8, 0, 31), where C_mid and C_hi are the 32-cycle counts at vmid and vhi and C_tap is the one at the search tap. A count at vhi that is not above the count at vmid gives trim 31. With auto cleared, START goes straight to CLOSE and the BAND and TRIM overrides are used.
+
+In LOCKED, with the servo bit set, the servo sums (refleads − divleads) over windows and steps a signed code s between −63 and +63. In SEEK it judges 256-cycle windows and steps s by one toward the side whose sum is beyond ±128. A sum within ±128 ends SEEK in HOLD with no known side, and a step opposite to the previous one is undone and ends SEEK in HOLD with the side of the step before it. HOLD judges 1024-cycle windows at s against ±512 and returns to SEEK on a sum beyond it away from the known side. Every 512th hold window is a probe at s plus the known side, which is kept if its sum confirms the move. The first 128 cycles after every change of code, and after every entry to LOCKED, are not summed. s is cleared only by rst_n and is kept through LOST and recalibration.
+
+| Register | Index | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| CTRL | 0 | [0] en | rw | 0 | enable, and clearing it returns to OFF |
+| | | [1] start | w, reads 0 | | writing 1 with en set starts a calibration |
+| | | [3:2] nsel | rw | 3 | N − 5, and a new value written with en set starts a calibration |
+| | | [4] auto | rw | 1 | 0 skips the band search and trim and uses BAND and TRIM |
+| | | [5] servo | rw | 1 | 0 freezes the offset code |
+| BAND | 1 | [3:0] override | rw | 0 | band used when auto is 0 |
+| | | [11:8] band | ro | | band in use |
+| TRIM | 2 | [4:0] override | rw | 0 | trim used when auto is 0 |
+| | | [12:8] trim | ro | | trim in use |
+| OFFSET | 3 | [6:0] code | rw | 0 | sign and magnitude with bit 6 set to source into vctrl. A write sets s and restarts SEEK, and a read returns the value last written |
+| | | [14:8] code | ro | | code in use at the DAC, which differs from s during a probe |
+| STATUS | 4 | [0] locked | ro | 0 | state is LOCKED |
+| | | [1] lost | ro | 0 | LOST was entered, sticky until a calibration starts |
+| | | [2] caldone | ro | 0 | the loop was released |
+| | | [3] calfail | ro | 0 | CALFAIL was entered |
+| | | [4] tap | ro | 0 | search tap, 1 for vhi |
+| | | [11:8] state | ro | 0 | state code |
+| COUNT | 5 | [8:0] | ro | 0 | last 32-cycle count at vmid |
+| COUNTHI | 6 | [8:0] | ro | 0 | last 32-cycle count at vhi |
+| reserved | 7 | | ro | 0 | reads 0 |
+
+A calibration also starts when en is written from 0 to 1. A write to STATUS, COUNT, COUNTHI or index 7 asserts pslverr and changes nothing. pready is always 1, and prdata is 0 outside a read.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit for each block |
-| benches/ | signoff benches (oscillator, startup, quadrature, pfd_pump, divider, loop) and design runs in benches/design/ |
+| circuits/ | one hand-written SPICE subcircuit for each analog block |
+| rtl/ | the controller comring_ctrl in SystemVerilog, with its lint and synthesis check |
+| benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, and the model bench's block fits), design runs in benches/design/ and the crossings script |
+| model/ | the event-driven loop model around the Verilated controller |
 | tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
 | measure/ | C++ measurement code of the transistor loop |
-| tests/ | tests of the measurement code |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures and attempt records |
+| tests/ | tests of the measurement code and the model, the logic bench with its parameter sets, and the reset test |
+| signoff/ | the signoff configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, crossings, attempt records and plots |
 
 ## Use
 
@@ -74,9 +199,13 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement code and runs the transistor loop at the typical corner (about 25 minutes on one core) |
-| `make check` | builds and runs the unit tests, runs `signoff run signoff/comring.toml` whole, and prints `signoff/pending` |
+| `make` | builds the measurement code and runs the loop bench at the typical corner (about 17 CPU minutes) |
+| `make check` | builds everything, runs the unit tests, runs `signoff run` whole on signoff/comring_pump.toml and signoff/comring.toml, prints `signoff/pending` and the CPU minutes used |
+| `make test` | the measurement and model tests, and the controller's lint and synthesis check |
+| `make model` | builds the loop model and the logic bench |
+| `make cases` | runs the model bench at the typical corner and writes the typical fit that the logic bench's parameter sets start from |
+| `make crossings` | runs each block's shortest bench once at the four crossings, outside `make check` |
 | `make tables` | regenerates the kit tables |
 | `make design` | runs every design deck in benches/design/ at the typical corner |
 
-The project needs the `signoff` command, ngspice 45, g++ and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.
+The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.

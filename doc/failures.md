@@ -33,10 +33,10 @@ Uncascoded L = 0.5 mirrors gave ratio errors of 4 to 8% from drain voltage diffe
 Standing currents scaled by length ratio from nbias and pbias drifted by ±275 nA between ss and ff. They now come from one reference branch copied 1:1 into both sides, which leaves −7 to −22 nA at vmid.
 
 ## Pump idle mismatch against the pulse pole
-A pulse pole of 40 MHz at ss needs about 2 µA idling in each output mirror, and the mismatch of that idle current (σ about 200 nA into vctrl) gives up to 880 ps of static phase error over eight samples at tt and up to 1439 ps at ff (pfd_pump bench in the signoff run of make check). Lowering the idle current trades the pole for the error, and follower-driven mirrors rang. Not fixed; the row is pending and the attempt is recorded in doc/attempts.
+A pulse pole of 40 MHz at ss needs about 2 µA idling in each output mirror, and the mismatch of that idle current (σ about 200 nA into vctrl) gives up to 880 ps of static phase error over eight samples at tt and up to 1439 ps at ff (pfd_pump bench in the signoff run of make check). Lowering the idle current trades the pole for the error, and follower-driven mirrors rang. The attempts are recorded in Static phase error with mismatch. The replica-biased pump still gives σ of 221 to 357 nA at vmid and 105 to 813 ps over eight samples at each corner, so the fix is an offset servo that cancels the standing current in LOCKED.
 
 ## Pump leakage at the window's edges
-The output cascodes lose headroom at the window's edges, so the idle current into vctrl reaches 18 nA at tt and 43 nA at ss and ff against 10 nA. Not fixed.
+The output cascodes lose headroom at the window's edges, so the idle current into vctrl reached 18 nA at tt and 43 nA at ss and ff against 10 nA. The cascodes are now at L = 0.5 or longer with replica bias, and the idle bench gives at most 5.77 nA at −40 and 125 °C.
 
 ## Preset too slow
 The first preset left C1 60 mV short after 190 ns because pfet_01v8 switches are weak, and a ladder of a few µA has a 5 µs time constant on 42 pF. The switches are wider and a second, 2 kΩ ladder runs only during preset.
@@ -54,10 +54,10 @@ A single `w=1600 nf=80` device gave ngspice's "could not find a valid modelname"
 With gate compensation the margin was 47° at light load, because the output pole falls with the load current. A 75 Ω triode PMOS in series with the compensation capacitor adds a zero worth 10 to 15°.
 
 ## Regulator stand-in load too light
-A plain resistor understates the ring's incremental conductance by 2 to 4 times. The design load is now (1 + k·V)·I/V, with the resistor kept as a stress case.
+A plain resistor understates the ring's incremental conductance by 2 to 4 times. The design load is now (1 + k·V)·I/V, with the resistor kept as a stress case. Even that load differed from the ring, so the regulator's design decks now take the ring's own current and incremental conductance at each corner.
 
 ## Regulator PSRR at the window's top
-A larger pass device or more tail current pushes the input pair nearer triode at the window's top and lowered PSRR to 36 dB at ff. The mirror is held near the pass device's gate voltage at heavy load, which leaves 42.9 dB at the window's top with the fastest band. Not fixed against the 46 dB budget.
+A larger pass device or more tail current pushes the input pair nearer triode at the window's top and lowered PSRR to 36 dB at ff. The mirror is held near the pass device's gate voltage at heavy load, which leaves 42.9 dB at the window's top with the fastest band. In the rebuilt regulator a mirror matched to the pass gate gave only 24.8 dB at tt, a pair at L = 4 gained nothing, a pass device at L = 0.15 has a worse gm/gds, and a 6400 µm pass device left only 43 to 46° of margin, so the 3200 µm device is kept. With the ring as load the window's top gives 43.2 dB at ff. Not fixed against the 46 dB budget.
 
 ## Loop bench overwrote its own netlist
 The loop script first copied the corner header and netlist into the run folder under the names signoff already uses there, so cp refused and the run stopped. The script now writes corner.spice and circuit.spice.
@@ -76,3 +76,147 @@ With 30 ns levels the open-loop estimate at ss still put the preset 5 mV above t
 
 ## Preset correction moved the reference lead
 Moving the preset after the held pass shifted the ring's phase at the divider's release, because the ring runs 100 ns before it, so the reference led by 213 ps at ss and lagged by 259 ps at ff instead of leading by 1 ns. The loop bench now finds the first divider edge in a second held pass from the corrected preset.
+
+## Ring frequency lost to bottom-plate loads
+Estimated wire loads on the 32 band-capacitor bottom plates (1.11 to 2.44 fF) took the fastest band at ss vmid from 933 to 827 MHz. Square capacitors, two-finger switches on bits 2 and 3, folded pull-ups, narrower switches and re-centred weights brought it back to 955 MHz.
+
+## Ring frequency crept after a band change
+The bottom plate of a switched-off band capacitor floated and swung about 0.5 V below vss with the ring, and the switch's drain junction pumped it up. The frequency rose by 0.135% over 2 µs at tt and 0.195% at ss, which the loop bench saw as a lock point that moved during the run. A minimum pfet_01v8 keeper on each plate, gated by its band bit, now holds a switched-off plate to its ring node, and the frequency settles within 0.005% in 20 ns.
+
+## Ring stalled after a large band switched in when cold
+At ss, 1.71 V, −40 °C, switching a large capacitor in at the window's bottom stalled the ring for about 40 ns and lifted vddr by 126 mV. The oscillator bench now steps the bands from 15 down to 0.
+
+## Oscillator windows too short at the slow-cold crossing
+The oscillator bench's fixed windows held too few cycles at the slow-cold crossing, where the slowest band runs near 20 MHz. A short timing run now sets the windows, which are then stretched to fit.
+
+## Band figures taken at different vddr
+vddr differed by up to 12 mV between the bands' windows, so the bands were compared at different supplies. Each band is now fitted with a parabola against vddr and read at the level's mean vddr.
+
+## Ring benches started from an initial condition
+Started from an initial condition, the regulator drove vddr toward vdd before it settled. Each ring bench now lets the regulator settle for 40 ns before it measures.
+
+## Kit tables moved when a device was added
+Adding pfet_01v8_lvt to the shared sweep circuit moved 11 published rows in their last digit, because ngspice converges every device in a circuit together. Each devices file is now swept as a circuit of its own.
+
+## Pump output cascode collapsed at the window's top
+With a triode-drop bias the output cascode kept only 10 mV of margin at the window's top, and the idle current reached −42 nA. The bias is now a vdd-tracking resistor drop with a replica.
+
+## Pump standing copies at the triode edge
+The standing-current copies ran 2 mV from triode and lost 7 to 8 nA. Their cascodes are now longer and wider (w = 8, l = 1).
+
+## Pump off switches leaking when hot
+Off switches at L = 0.15 leaked 5 to 7 nA at ff, 125 °C. They are now at L = 0.5.
+
+## Pump standing currents slow to settle
+A w = 12, l = 4 standing pair on a 130 kΩ bias line gave the standing currents a 28 ns pole. The pair is now w = 6, l = 2 with 2 pF holding the bias.
+
+## Pump cascodes ringing
+PMOS cascodes of w = 40 undershot by 24% at ss, code 31. At w = 20 the undershoot is 14%.
+
+## Static error understated at large offsets
+The earlier pfd_pump bench turned net charge into offset with the slope of its first 50 ps, where the pump delivers 1.6 to 1.8 times its DC current, so large offsets came out near half their size and the earlier mismatch figures were too low. Beyond 50 ps the bench now uses the slope measured from 50 to 500 ps.
+
+## pfd_pump integrators stopped the transient
+The bench's charge integrators, small capacitors with a steep coefficient, stopped the transient on a time step too small. They now integrate onto 1 fF with the idle current subtracted in the integrand.
+
+## Loop gain from the pump's DC current
+Near zero offset the pump delivers 1.3 to 2.0 times more charge per picosecond than its DC current gives (8.0, 17.3 and 34.0 µA against 5.3, 11.8 and 24.9 µA at trim 0, 10 and 31 at tt), because the reset pulse adds charge. The loop model now takes the measured charge curve of each trim code, and its bandwidth and margin use the slope of that curve next to zero.
+
+## Filter taps shorted between presets
+The first slow ladder held vmid and vhi at taps of their own, but the idle fast ladder joins the two taps through a 125 Ω unit and pulled both to about 11/15 of vdd. The slow ladder now taps vmid alone and holds both taps at 0.69·vdd.
+
+## Filter top switch moved the taps
+The new switch at the fast ladder's top shifted both taps. The top unit is now 101 Ω, so that with the switches the taps stay at 0.69 and 0.75·vdd.
+
+## Empty C1 short after a cold preset
+At ss, −40 °C an empty C1 was 55 mV short at the end of the preset. The C1 switches are now a 160 µm pfet and a 20 µm nfet_01v8_lvt, because an lvt pfet leaked 2.2 nA at ff, 125 °C.
+
+## Switch junctions leaking into the filter
+Junction sidewall leakage of the preset switches reached 0.38 nA at 125 °C. The switches are fingered with their drains on vctrl or C1, which keeps it under 0.3 nA.
+
+## Regulator loads out of headroom when cold
+pfet_01v8 loads at L ≥ 1 needed 1.18 V of Vsg at −40 °C. The loads are now pfet_01v8_lvt, 72/1.
+
+## Regulator noise against input capacitance
+An input pair of 144/2 gave 7.3 nV/√Hz but put 0.45 pF on vctrl and left 58° of margin. The pair is now 120/1.7, and C2 is drawn at 0.36 pF.
+
+## Lock detector relocked a pinned loop
+With LOCKED after four good windows, a steady frequency error of 1.25 to 2% locked again after every LOST. LOCKED now needs ten good windows, so any steady error above 1.25% slips twice first.
+
+## Pump pushed into the preset during the counts
+The loop model showed up held high through START, BAND and TRIM while sync held the divider, so the pump pushed Icp into the preset and vctrl sat 4 to 17 mV above the tap during every count. The fix holds the PFD in reset while sync is high.
+
+## Servo step read as supply jitter
+In the model a servo step that fell inside the supply-jitter record was read as jitter. The model now freezes the code (OFFSET written, servo off) before the tone starts.
+
+## Model and transistor step responses disagreed
+The fitted ring ran at 795.5 MHz where the held transistor ring ran at 801.4 MHz, and the model took the divider's first interval as N cycles where the transistor divider can give N + 1, so the two step responses differed by 164% of the step. The model's step now starts from the transistor run's held frequency, initial error and first interval.
+
+## Loop bench in one run too slow
+A one-run bench with a 1.5 µs closed run took 38.2 CPU minutes at tt and 34.0 at ss and still drifted by 2.3 and 3.6 ps. A 50 ps step limit moved the ring's frequency by 0.37% and was rejected. The bench now uses the specification's two-run form.
+
+## Divider's first count of N + 1
+Moving the release with the ring's predicted edges let sync fall near a clock edge, so the divider's first count held 9 ring edges instead of 8 and the initial phase step grew from 0.34 to 1.56 ns. The first divider edge is now found in a separate held pass at the corrected preset.
+
+## Settling run stopped on a small time step
+The settling deck stopped on a time step too small at a reference edge, with trap at tt and gear at ss, both at a 20 ps limit. A failed run is now repeated with limits of 25, 23 and 17 ps before it counts as failed.
+
+## A failed fit voided the loop bench
+When the model fit failed inside the loop bench, the whole corner failed and no transistor figure was kept. The fit's output now goes to its own log, the bench presets from an open-loop run instead, and only the model comparison is left unmeasured.
+
+## Crossover too high with a short reset pulse
+With the 195 ps reset pulse the loop model gave a crossover of 4.1 to 6.3 MHz and a phase margin of 46 to 52° at tt and ss. A short reset leaves runt pump pulses near zero lead, so the charge slope there is 1.5 to 2.4 times the DC current. The reset pulse is now stretched, which brings the slope near Icp.
+
+## Reset capacitor broke the release from sync
+The first stretch was a 4.8 × 4.8 µm MIM capacitor on the PFD's reset node (355, 450 and 260 ps at tt, ss and ff). The capacitor also slowed the fall of reset when sync was released, so a reference edge 0.1 to 0.5 ns after the release was lost and dn stayed on for a whole cycle. In the transistor run at tt vctrl fell by 60 mV, the count was one off, the correction was −0.54 and the model disagreed by 522%. The capacitor is gone and the reset NOR's pull-up pfets are narrowed from 4.4 to 2.2 µm, which slows only the rise of reset. The pulse is 347, 428 and 281 ps at tt, ss and ff (design run pfd_reset) and the release from sync is as fast as before.
+
+## Sampler blind at ss
+At ss the sampler read neither side at any lead, because its capture clock closed about 200 ps after the states fell, before the metastability filter and the master latch had settled. The capture delay has four more inverters, nine gates in all.
+
+## Sampler shortened the pump pulse
+The sampler's gates on the PFD's state nodes slowed the rise of the state buffers and cut the up and dn pulse from 195 to 174 ps at tt. The sampler now reads inverter copies of the slavebars of its own.
+
+## Arbiter undecided at 20 ps
+With minimum-size copies (0.42/0.84) of the slavebars the arbiter was still undecided at leads of 20 ps at every corner, because their edges were too slow. The copies are now w = 1 and 2.
+
+## Loop bench trim rule off by the unit current
+The loop bench's trim rule took 7.5 mV a unit where the pump gives vdd/368, so the transistor loop ran with a crossover near 2 MHz. The rule now follows Icp·R = (8 + trim)·vdd/368 with k per volt of vctrl, which gives trim 12 instead of 4 at ss.
+
+## Offset DAC fed from pbias
+A DAC fed from pbias, tried to hold ±1.26 µA at every corner, gave 41 nA steps and a DNL of 0.78 LSB. Its narrow feed device doubled the current and bit 5's switch left saturation. The change was reverted, so the DAC follows vdd/R.
+
+## Settling run held in reset
+The settling deck holds sync high for the whole run, which keeps the new PFD in reset. The PFD in that deck has a sync of its own tied low.
+
+## pfd_pump operating points slow
+Every operating point of the pump falls back to gmin stepping and takes 1.2 to 1.8 s, which traces to the standing-current section. The bench works round it with only five operating points a sample.
+
+## DAC transfer missed in a transient
+A DAC sweep with 100 ns dwells missed the operating points by up to 20 nA, because the DAC's sink mirror settles in about 130 ns at 20 to 80 nA. The transfer now comes from operating points.
+
+## Capture ladder read no decisions
+In an ngspice control block `let x = a > b` is taken as output redirection, so the capture ladder read no decisions. The comparison is written with `gt`.
+
+## Wrong first capture at ff
+At ff one sample read refleads with div 40 ps early on its first edge pair. The sampler's latches can both start set after power-on until the first clear, so the bench sends a first edge pair that is not read.
+
+## Synchroniser flops slowed the operating points
+Two dfxtp_1 synchroniser cells made each operating point three times slower. 12 fF stands in for the flop's input and its wire.
+
+## Bench time spent outside the pump
+Behavioural bit decoders cost 30% of every time step, so each bit is a DC source. The filter cost 44% although vhold shorts it, and it is left out because its leakage is under 0.4 nA.
+
+## Servo probes thrashed at the window's edges
+Probes of one edge pair at 0.58 and 0.80 of vdd thrashed between codes on about ±0.2 fC of noise. Every hold now runs two pairs.
+
+## Loop bench stopped on a negative regulator offset
+At tt a negative regulator_offset wrote "--" into the lock-voltage expression and awk stopped with a syntax error. The expression is now vmid − (vmid − vddrlock + offset)/gain.
+
+## Negative pump pole voided the fit
+The charge-moment estimate of the fast pole at trim 31 came out at −1.41 GHz and voided the fit. Poles that are not positive are skipped, and trim 0 gives 112 MHz at tt.
+
+## False sampler dead band in the fit
+The fit's bisection placed edges 3 ns apart and read a dead band of ±100 ps, because the sampler's latches clear only once a reference cycle. The bisection runs at 10 ns cycles and reads ±2.3 ps at tt.
+
+## make cases stopped before the fit was copied
+signoff sim exits 1 on a missed row, so `make cases` stopped before it copied the fit. The recipe carries on and then checks that the fit file exists.

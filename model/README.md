@@ -1,0 +1,57 @@
+# Loop model
+
+The loop model runs comring_ctrl, Verilated, inside an event-driven model of the analog loop. Between events the loop is a linear system (filter, pump pole, regulator, ring phase and a supply tone), which is advanced exactly by its matrix exponential. The events are the reference edges, the up and dn edges of the PFD, the end of its reset pulse and the divider's output edges. Every block is described by parameters that the model bench fits to transistor runs of the blocks at the corner, and the model reads them from the fit file below.
+
+Each cycle of the PFD delivers the net charge that the pump's transistors deliver for that cycle's offset between ref and div. The DC current flows while one output alone is high, and the reset pulse carries the remainder of the fitted charge. The loop gain of the bandwidth and phase-margin rows uses the slope of that charge curve across the measured offsets next to zero, which is the pump's small-signal gain.
+
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity and the device noise at the bias points of its cycle, because ngspice has no periodic noise analysis. The pump's noise comes from noise runs with both switches on and between pulses, weighted by the PFD's duty, and the servo DAC is set to 16 steps for the latter because it conducts all the time. The divider and the PFD are given an assumed white floor of −150 dBc/Hz at the PFD, and the reference is taken as noiseless.
+
+## Commands
+
+| Command | Output |
+|---|---|
+| `comring_model rows FIT` | the model's rows, their parts, the static error, the pump's small-signal gain and the first lock after power-on with a standing pump offset |
+| `comring_model noise FIT` | phase noise of each source at N = 8 after calibration, in dBc/Hz |
+| `comring_model step FIT --n N --band B --trim T --vctrl V --lead S --cycles C [--held HZ] [--first-interval K]` | the phase error of each reference cycle from a preset, the controller overridden |
+
+In `step`, the lead is div minus ref at the PFD for the first divider edge, `--held` moves the preset so that the ring starts at that frequency, and `--first-interval` gives the ring cycles between the first two divider edges (N or N + 1, N + 1 if it is left out).
+
+## Fit file
+
+The fit file holds one parameter a line, a name followed by one or more numbers in SI units, and `#` starts a comment. Every name below must be present exactly once. A missing or unknown name, a word that is not a number or a list of the wrong length is an error.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| corner | | corner name, the one word that is not a number |
+| vdd, temp, fref | V, °C, Hz | supply, temperature and reference frequency |
+| window_low, tap_vmid, tap_vhi, window_high | V | pump compliance and preset taps, 0.58, 0.69, 0.75 and 0.80 of vdd |
+| ring_vddr | V | ascending grid of vddr at which the ring was measured |
+| ring_frequency_B | Hz | frequency of ph0 in band B (0 to 15) at each grid point, 0 where it stops |
+| ring_current_B | A | current that the ring and its band switches draw from vddr |
+| pump_up, pump_down | A | DC up and down currents at each trim code, vctrl at tap_vmid |
+| pump_net_charge | C | net charge a cycle with coincident ref and div at each trim code |
+| pump_charge_offset | s | ascending offsets (div minus ref at the PFD) of the charge curves, both signs |
+| pump_charge_trim | | trim codes at which the charge curve was measured |
+| pump_charge_T | C | net charge a cycle at each offset for trim code T, idle current removed |
+| pump_idle_vctrl, pump_idle | V, A | net idle current into vctrl against vctrl, servo code 0 |
+| pump_offset_step | A | DAC current a servo step |
+| pump_pole | Hz | slowest pole of the pump's pulse response that the charge moments at ±50 ps resolve |
+| pump_noise_frequency | Hz | frequencies of the pump noise lists |
+| pump_noise | A²/Hz | output noise current density with up and dn on, trim 0 |
+| pump_noise_idle | A²/Hz | output noise current density between pulses, the larger of the servo DAC at 16 steps sourcing and sinking |
+| pfd_reset, pfd_delay | s | reset pulse width, and ref edge to up edge |
+| sampler_offset | s | div minus ref at which the phase sampler's two outputs are equally likely |
+| sampler_window | s | width of the band about sampler_offset in which neither output is set (negative where both are) |
+| filter_r, filter_c1, filter_c2 | Ω, F | loop filter, C2 with everything else on vctrl |
+| preset_ladder | Ω | source resistance of the ladder at the tap, at vmid and at vhi |
+| preset_switch_vctrl, preset_switch_c1 | Ω | tap switch to vctrl and to C1, at vmid and at vhi |
+| regulator_gain, regulator_offset | | dc vddr against vctrl with the ring as load, and vddr − vctrl at tap_vmid (V) |
+| regulator_bandwidth, regulator_damping | Hz | closed-loop −3 dB frequency, and the damping of the second-order fit |
+| regulator_psrr_frequency, _magnitude, _phase | Hz, vddr/vdd, rad | supply rejection at vddr |
+| regulator_noise_frequency, regulator_noise | Hz, V/√Hz | output noise at vddr |
+| ring_noise_frequency, ring_noise | Hz, rad²/Hz | free-running phase noise of the ring at the lock point, one-sided |
+| divider_delay | s | ring edge at the divider input to div at the PFD |
+| delay_supply_sensitivity_ph0 | s/V | change of the ph0 edge time with vdd (restorer and buffers) |
+| delay_supply_sensitivity_div | s/V | change of the div edge time with vdd (restorer and divider) |
+
+Between the measured trim codes the charge curve is interpolated against log(8 + trim) as the time beyond the offset for which the code's DC current would give the measured charge. Beyond the measured offsets the pump runs at its DC current. The model adds the thermal noise of the loop filter's resistor from filter_r and temp.

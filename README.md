@@ -21,7 +21,7 @@ The whole loop is built from transistors at the schematic level and locks at the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the loop model, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). The figures shown were taken with `signoff sim signoff/comring.toml BENCH --corner CORNER` (with `-j 2` for the pfd_pump bench), one bench at a time, and not yet in a whole `signoff run`. The loop and divider figures and the quadrature samples were taken before the keepers were added to the ring's band capacitors. The loop bench figures were taken before the offset servo was installed. The model and logic figures were taken with the final PFD, in which a weak pull-up in the reset NOR stretches the reset pulse. The pfd_pump figures were taken with the first stretched PFD, which had a MIM capacitor on its reset node and was replaced because the capacitor slowed the release from sync. That bench is run again on the final PFD in the signoff run of `make check`.
+Every figure below comes from the schematic (no block is drawn yet) or from the loop model, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone), which ended SIGNOFF OPEN on both configurations with the three planted faults caught. The whole `make check` used 224.8 CPU minutes, over the 200 that a two-core machine allows, which stands in signoff/pending.
 
 | Row | Limit | Corner | Result | Run | Origin | Status |
 |---|---|---|---|---|---|---|
@@ -34,12 +34,12 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | Band overlap | at least 10% | tt | 89.3% | oscillator bench | schematic | met |
 | | | ss | 86.3% | oscillator bench | schematic | met |
 | | | ff | 89.9% | oscillator bench | schematic | met |
-| Reference spur | at most −32 dBc (−35 stretch) | tt | −52.5 dBc | loop bench, transistor run | schematic | met with the schematic pump, the extracted pump pending, to be updated from the loop bench with the final PFD |
-| | | ss | −59.5 dBc | loop bench, transistor run | schematic | met with the schematic pump, to be updated from the loop bench with the final PFD |
-| | | ff | −50.1 dBc | loop bench, transistor run | schematic | met with the schematic pump, to be updated from the loop bench with the final PFD |
-| Static phase error with mismatch | at most 100 ps | tt | 7.9 to 24.2 ps over eight samples, 20.1 ps nominal | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
-| | | ss | 14.9 to 24.9 ps over eight samples | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
-| | | ff | 7.9 to 24.1 ps over eight samples | pfd_pump bench with the offset servo, first stretched PFD | schematic | met on the first stretched PFD, to be rerun on the final PFD in `make check` |
+| Reference spur | at most −32 dBc (−35 stretch) | tt | −43.2 dBc | loop bench, transistor run | schematic | met with the schematic pump, the extracted pump pending |
+| | | ss | −46.3 dBc | loop bench, transistor run | schematic | met with the schematic pump |
+| | | ff | −43.9 dBc | loop bench, transistor run | schematic | met with the schematic pump |
+| Static phase error with mismatch | at most 100 ps | tt | 7.1 to 24.9 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
+| | | ss | 12.2 to 39.3 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
+| | | ff | 9.9 to 33.6 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
 | Supply-induced jitter | at most 25 ps peak to peak | tt | 4.31 ps | model bench | model | met |
 | | | ss | 5.55 ps | model bench | model | met |
 | | | ff | 3.59 ps | model bench | model | met |
@@ -55,16 +55,16 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | Lock time, worst N | at most 5 µs | tt | 4.40 µs | model bench | model | met |
 | | | ss | 4.67 µs | model bench | model | met |
 | | | ff | 3.85 µs | model bench | model | met |
-| Power at 800 MHz | at most 9 mW | tt | 4.87 mW | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
-| Lock at the typical corner | at most 50 ps | tt | 21.3 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
-| Lock at every corner | at most 50 ps | tt | 21.3 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
-| | | ss | 18.1 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
-| | | ff | 20.5 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met, to be updated from the loop bench with the final PFD |
-| Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
-| | | ss | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
-| | | ff | 0 | loop bench, transistor run | schematic | met, to be updated from the loop bench with the final PFD |
-| Model agreement | at most 20% | tt, ss, ff | not measured, because the fit failed inside the loop bench | loop bench, model against the transistor run | model and schematic | pending, to be updated from the loop bench with the final PFD |
-| Quadrature spacing (stretch) | at most 3° | tt | 1.62 to 12.38° over eight samples, 0.101° nominal at 804.8 MHz | quadrature bench | schematic | missed |
+| Power at 800 MHz | at most 9 mW | tt | 5.28 mW | loop bench, transistor run | schematic | met |
+| Lock at the typical corner | at most 50 ps | tt | 22.0 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
+| Lock at every corner | at most 50 ps | tt | 22.0 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
+| | | ss | 6.6 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
+| | | ff | 18.2 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
+| Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic | met |
+| | | ss | 0 | loop bench, transistor run | schematic | met |
+| | | ff | 0 | loop bench, transistor run | schematic | met |
+| Model agreement | at most 20% | tt, ss, ff | 6.8, 8.8 and 4.0% | loop bench, model against the transistor run | model and schematic | met |
+| Quadrature spacing (stretch) | at most 3° | tt | 3.91 to 10.18° over eight samples | quadrature bench | schematic | missed |
 | | | ss, ff | not yet run | quadrature bench | schematic | not yet run |
 | Logic bench | no failure | none | 0 failures | logic bench | model | met |
 | Reset test | no unknown output | none | 0 unknown outputs | logic bench (Icarus) | RTL | met |
@@ -85,7 +85,7 @@ The project adds rows of its own, all on the schematic.
 | Up against down current over the window, every trim code | at most 3% | 2.54% | 2.60% | 2.97% | pump bench (the drawn pump's configuration, on the schematic until the pump is drawn) |
 | Offset DAC nonlinearity over the codes −63 to 63 (offset_dnl) | at most 0.5 LSB | 0.025 LSB | 0.025 LSB | 0.021 LSB | pump bench |
 | Mean offset DAC step (offset_step) | 15 to 26 nA | 19.87 nA | 16.04 nA | 24.64 nA | pump bench |
-| Share of the initial phase error removed | at least 0.5 | 0.964 | 0.943 | 0.948 | loop bench, transistor run, to be updated from the loop bench with the final PFD |
+| Share of the initial phase error removed | at least 0.5 | 0.990 | 0.942 | 0.994 | loop bench, transistor run |
 
 Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.23 to 0.28 ps, and is not fitted.
 
@@ -110,13 +110,13 @@ The figures below were taken before the offset servo was installed and will be u
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band and trim code | 3, 2 | 1, 4 | 6, 2 |
-| initial phase error, settling run | 368 ps | 321 ps | 392 ps |
-| drift over the last 32 cycles, settling run | 0.52 ps | 0.58 ps | 0.03 ps |
-| initial phase error, transistor run | 342 ps | 296 ps | 364 ps |
-| preset error at release, transistor run | −0.010 mV | about −0.01 mV | about −0.01 mV |
-| CPU minutes, settling run and transistor run | 2.69, 9.29 | 3.14, 9.30 | 2.80, 11.14 |
-| CPU minutes, whole bench | 17.2 | 18.0 | 20.5 |
+| band and trim code | 3, 8 | 1, 12 | 6, 7 |
+| initial phase error, settling run | 368 ps | 321 ps | 391 ps |
+| drift over the last 32 cycles, settling run | 0.54 ps | 0.71 ps | 0.12 ps |
+| initial phase error, transistor run | 341 ps | 296 ps | 364 ps |
+| preset error at release, transistor run | −0.003 mV | −0.001 mV | 0.010 mV |
+| CPU minutes, fit, settling run and transistor run | 6.2, 8.6, 14.6 | 6.0, 8.6, 13.9 | 7.5, 9.5, 16.2 |
+| CPU minutes, whole bench | 29.5 | 28.5 | 33.1 |
 
 ## Blocks
 

@@ -20,14 +20,16 @@ The standing mismatch is cancelled in each part by a background servo. The pump 
 
 The pfd_pump bench follows the servo on the transistors for each sample. Operating points give the idle current into vctrl at offset 0 at each hold (0.58, 0.69 and 0.80 of vdd) and the DAC step for each sign at vmid. Ten edge pairs with leads from −40 to +40 ps, after one pair that is not read, give the band between the largest lead read as divleads and the smallest read as refleads. At trims 0, 15 and 31 and each hold, a transient with two edge pairs (div 30 ps late and 30 ps early) runs at the code that comring_ctrl's rule reaches from code 0, and runs again when its own pulse charges move that code by more than one step. The net charge a cycle is the pulse charge plus the idle current times 10 ns, and the static error is the lead at which the line through the two pairs crosses zero. The other trims take their pulse charges and idle excess from the measured trims, interpolated along the trim. The row's figure is the largest error over holds, trims and samples. `make pfd-pump-sweep` runs the same bench with a transient at every trim code instead (benches/pfd_pump.mk).
 
-Run: `signoff sim signoff/comring.toml pfd_pump --corner tt -j 2` (and ss, ff). The figures below were taken with the first stretched PFD, in which a MIM capacitor on the reset node gave 355 ps at tt. That capacitor also slowed the release of reset from sync, so it was replaced by the weak pull-up, and the bench runs again on the final PFD in the signoff run of `make check`. The nominal error at tt was 20.1 ps.
+Run: `signoff sim signoff/comring.toml pfd_pump --corner tt -j 1` (and ss, ff), on the final PFD, schematic.
 
-| Corner | Static error, 8 samples (ps) | Final codes | Capture offset, ref minus div (ps) | Lowest pole (MHz) | CPU for 8 samples (min) |
+| Corner | Static error, 8 samples (ps) | Final codes | Capture offset, ref minus div (ps) | Lowest pole (MHz) | DAC step (nA) |
 |---|---|---|---|---|---|
-| tt | 7.9 to 24.2 | −20 to 15 | −11.5 to 11.5 | 124.1 | 13.1 |
-| ss | 14.9 to 24.9 | −21 to 18 | −20 to 20 | 93.2 | 12.6 |
-| ff | 7.9 to 24.1 | −17 to 16 | −11.5 to 20 | 161.4 | 14.1 |
+| tt | 7.1 to 24.9 | −28 to 34 | −5.5 to 11.5 | 127.7 | 17.5 to 22.9 |
+| ss | 12.2 to 39.3 | −25 to 34 | −20 to 20 | 86.0 | 14.4 to 18.2 |
+| ff | 9.9 to 33.6 | −24 to 37 | −11.5 to 20 | 196.4 | 21.3 to 28.9 |
+
+The first stretched PFD, in which a MIM capacitor on the reset node gave 355 ps at tt, gave 7.9 to 24.2, 14.9 to 24.9 and 7.9 to 24.1 ps at 12.6 to 14.1 CPU minutes a corner with `-j 2`. That capacitor also slowed the release of reset from sync and broke the transistor loop's first cycle, so it was replaced by the weak pull-up.
 
 The sweep over every trim code at tt, nominal, with the unstretched 195 ps reset pulse (`make pfd-pump-sweep PFD_PUMP_FLAGS="--samples 0"`) gave at most 7.8 ps, and the pulse charges interpolated from trims 0, 15 and 31 moved the error at the other trims by at most 0.8 ps.
 
-Analysis: the figure is set by the sampler's band and the DAC step at trim 0, because the servo stops anywhere inside the band and up to one step beyond its edge. The ladder's spacing of 5 to 15 ps makes the band look wider than it is, so the figure is an upper bound. Mismatch of the arbiter and of the two paths from ref and div to it moves the middle of the band by up to 20 ps at ss and ff. The largest idle current, 305 nA at ff, needed 16 steps, and no final code went beyond 21 of the 63, so the DAC's range (±1.01 µA at ss) is not the limit. Best figure: 24.9 ps, the worst sample at ss.
+Analysis: the figure is set by the sampler's band and the DAC step at trim 0, because the servo stops anywhere inside the band and up to one step beyond its edge. The ladder's spacing of 5 to 15 ps makes the band look wider than it is, so the figure is an upper bound. Mismatch of the arbiter and of the two paths from ref and div to it moves the middle of the band by up to 20 ps at ss and ff. The largest idle current, 637 nA in one sample at ff, needed 37 of the 63 steps, so the DAC's range (±1.01 µA at ss, ±1.55 µA at ff) is not the limit, although that sample uses 59% of it. Best figure: 39.3 ps, the worst sample at ss, so the row is met at every corner.

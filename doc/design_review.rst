@@ -33,7 +33,7 @@ The figures for the servo's circuits come from these runs. The model bench was r
      - The lock rows measure the raw ref-to-div time. At ss, 125 °C, leakage, skew and mismatch gave 57.5 ps, and a net charge of 2 fC a cycle gave 250 ps at 8 µA.
      - serious
      - The static error is designed to 25 ps at every code: net charge 0.2 fC a cycle, leakage into vctrl 10 nA at 125 °C with the preset switches, skew 5 ps.
-     - Without the servo the static error row missed under mismatch (up to 1439 ps over eight samples at ff), see finding 11 below. With the servo the pfd_pump bench gives 7.9 to 24.2, 14.9 to 24.9 and 7.9 to 24.1 ps over eight samples at tt, ss and ff (first stretched PFD). Idle bench at −40 and 125 °C: at most 7.74 nA. The model bench's largest nominal static error was 2.2, 3.2 and 2.0 ps with the 195 ps PFD. The lock error at ss with the lowest trim is not yet run, because it needs the loop bench with the final PFD.
+     - Without the servo the static error row missed under mismatch (up to 1439 ps over eight samples at ff), see finding 11 below. With the servo the pfd_pump bench gives 7.1 to 24.9, 12.2 to 39.3 and 9.9 to 33.6 ps over eight samples at tt, ss and ff in the signoff run of ``make check``. Idle bench at −40 and 125 °C: at most 7.74 nA. The model bench's largest nominal static error was 2.2, 3.2 and 2.0 ps with the 195 ps PFD. The lock error at ss with the lowest trim is not yet run, because it needs the loop bench with the final PFD.
    * - 5
      - The preset stayed at vhi after TRIM, so the loop was released far from lock and locked 4.9 to 5.65 µs after reset at ff.
      - serious
@@ -164,7 +164,7 @@ The first transistor loop was reviewed after it was built. Its netlists were rea
      - CI spent about four hours of one core.
      - serious
      - CPU minutes printed by the loop bench, the crossings script and ``make check``, and costs cut without weakening what a run shows.
-     - Loop bench 17.2 to 20.5 minutes a corner before the servo. pfd_pump bench with the servo 12.6 to 14.1 minutes for eight samples (first stretched PFD). Not yet run: the loop bench with the final PFD and the CPU total of a whole ``make check``.
+     - Loop bench 17.2 to 20.5 minutes a corner before the servo and 28.5 to 33.1 minutes with it, in the signoff run of ``make check``. The whole ``make check`` prints its CPU minutes and used 224.8, over the 200 allowed, so the item stands in signoff/pending (ci_cpu) with its causes.
    * - 19
      - Pump and divider names were abbreviations, and one reason was repeated on rows of devices.
      - minor

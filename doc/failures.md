@@ -220,3 +220,9 @@ The fit's bisection placed edges 3 ns apart and read a dead band of ±100 ps, be
 
 ## make cases stopped before the fit was copied
 signoff sim exits 1 on a missed row, so `make cases` stopped before it copied the fit. The recipe carries on and then checks that the fit file exists.
+
+## Loop bench timed out at ff on a loaded machine
+With eleven ngspice runs sharing eight cores, the loop bench at ff (33 CPU minutes) ran past its 35-minute time-out (`signoff sim signoff/comring.toml loop --corner ff`). The bench's time-out is now 60 minutes. Its CPU time is unchanged.
+
+## make check over its CPU budget
+With the offset servo in place, `make check` used 224.8 CPU minutes against 200 (`.ci/run` on a clean clone of bf63ac0). The main cause is the loop bench at 28.5 to 33.1 minutes a corner. Its settling run roughly tripled with the sampler and the offset DAC (about 9 minutes against 3), and its fit repeats the model bench's (6 to 7.5 minutes). The replica_units fault adds the model bench at three corners. No cut has been made yet, so the item stands in signoff/pending as ci_cpu.

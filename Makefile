@@ -1,7 +1,8 @@
 CONFIG := signoff/comring.toml
 PUMP_CONFIG := signoff/comring_pump.toml
+PYTHON ?= python3
 
-.PHONY: all loop check check-steps test tables design clean
+.PHONY: all loop layout layout-plot check check-steps test tables design clean
 
 all: loop
 
@@ -17,6 +18,21 @@ loop: measure
 
 test: test-measure rtl-lint test-model
 
+# gdstk comes from the package registry; .ci/run installs it and sets PYTHON
+layout: build/layout/comring_pump.gds build/layout/comring_pump.spice
+
+build/layout/comring_pump.gds: layout/comring_pump.py $(wildcard layout/parts/*.py)
+	@mkdir -p build/layout
+	$(PYTHON) layout/comring_pump.py $@
+
+# magic's netlist with the fingers merged, which every bench simulates
+build/layout/comring_pump.spice: build/layout/comring_pump.gds layout/merge_fingers.py
+	signoff extract $(PUMP_CONFIG) comring_pump -D merged=
+	python3 layout/merge_fingers.py build/extracted/comring_pump.spice $@
+
+layout-plot: build/layout/comring_pump.gds
+	$(PYTHON_EXE) doc/plots/layout.py $< doc/plots/layout.png
+
 # cpu minutes of every process that the check waited for, from the shell's own times
 check:
 	@mkdir -p build
@@ -25,7 +41,7 @@ check:
 	    printf "make check used %.1f cpu minutes\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }'"'"' \
 	    build/check_times.txt; exit $$status'
 
-check-steps: test measure model
+check-steps: test measure model layout
 	status=0; \
 	signoff run $(PUMP_CONFIG) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \

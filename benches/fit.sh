@@ -1,6 +1,12 @@
 #!/bin/sh
 set -eu
 
+# a loop fit leaves out the kicks, the noise and the sampler search
+scope=whole
+if [ "$1" = --loop ]; then
+  scope=loop
+  shift
+fi
 output=$1
 root=$(pwd)
 decks=$root/benches/fit
@@ -17,6 +23,7 @@ charge_offsets="-500e-12 -50e-12 -15e-12 0 15e-12 50e-12 500e-12"
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 fail() { echo "fit: $*" >&2; exit 1; }
 
+[ $scope = whole ] && whole=1 || whole=0
 tap_vmid=$(calc "0.69*$vdd")
 tap_vhi=$(calc "0.75*$vdd")
 
@@ -127,12 +134,14 @@ lock_point() {
   head -1 "$work/lock_point.report" > "$work/parameters.spice"
 }
 
-# impulse sensitivity: 20 kicks of 2 fC into p0, 3.618 periods apart, so that
-# their phases spread over the period whatever the exact frequency
+# impulse sensitivity: 16 kicks of 2 fC into p0, 3.618 periods apart, so that
+# their phases spread over the period whatever the exact frequency. The bias
+# points come from a period before the first kick, which a loop fit runs alone.
 isf() {
   part isf isf.spice
   ln -sf ../parameters.spice .
-  awk -v period="$(calc "1/$target")" -v kicks=16 -v charge=2e-15 -v width=20e-12 'BEGIN {
+  kicks=$((16 * whole))
+  awk -v period="$(calc "1/$target")" -v kicks=$kicks -v charge=2e-15 -v width=20e-12 'BEGIN {
     t = 14 * period; line = "0 0"
     peak = 2 * charge / width
     for (k = 0; k < kicks; k++) {
@@ -143,8 +152,11 @@ isf() {
     printf "ikick 0 p0 pwl(%s)\n.param tstop=%.6g tstep=%.6g\n", line, t + 3 * period, period / 50
   }' > kicks.spice
   simulate isf.spice
-  awk -v kicks=kick_times.txt -v width=20e-12 -v charge=2e-15 -v report=report.txt \
-    -f "$decks/isf.awk" kick_times.txt isf.txt > sensitivity.txt
+  : > sensitivity.txt
+  if [ $kicks -gt 0 ]; then
+    awk -v kicks=kick_times.txt -v width=20e-12 -v charge=2e-15 -v report=report.txt \
+      -f "$decks/isf.awk" kick_times.txt isf.txt > sensitivity.txt
+  fi
   awk -v sensitivity=sensitivity.txt -v points=24 -v rise=10 -f "$decks/bias_points.awk" sensitivity.txt isf.txt > bias_points.spice
   finish
 }
@@ -153,11 +165,16 @@ isf() {
 ring_noise() {
   part ring_noise ring_noise.spice
   ln -sf ../parameters.spice ../isf/bias_points.spice .
+  printf '.control\nsetplot const\nlet spectra = %d\n.endc\n' $whole > spectra.spice
   simulate ring_noise.spice
-  points=$(ls noise_*.raw | wc -l)
-  [ "$points" -eq 24 ] || fail "$points of 24 ring noise points"
-  files=$(j=0; while [ $j -lt 24 ]; do printf 'noise_%d.raw ' $j; j=$((j + 1)); done)
-  awk -v points_file=bias_points.spice -v report=report.txt -f "$decks/ring_noise.awk" bias_points.spice $files > fit.txt
+  if [ $whole -eq 1 ]; then
+    points=$(ls noise_*.raw | wc -l)
+    [ "$points" -eq 24 ] || fail "$points of 24 ring noise points"
+    files=$(j=0; while [ $j -lt 24 ]; do printf 'noise_%d.raw ' $j; j=$((j + 1)); done)
+    awk -v points_file=bias_points.spice -v report=report.txt -f "$decks/ring_noise.awk" bias_points.spice $files > fit.txt
+  else
+    : > fit.txt
+  fi
   awk '$1 == "ring_capacitance" { sum += $3; n++ } END { if (n != 24) exit 1; printf "%.6g\n", sum / n }' run.log > capacitance.txt \
     || fail "ring capacitance missing"
   echo "ring_capacitance_f = $(cat capacitance.txt)" >> report.txt
@@ -190,6 +207,7 @@ blocks() {
     echo "let idle_low = $(calc "0.55*$vdd")"
     echo "let idle_high = $(calc "0.835*$vdd")"
     echo "let idle_step = $(calc "0.04*$vdd")"
+    echo "let spectra = $whole"
     echo ".endc"
   } > parameters.spice
   simulate blocks.spice
@@ -231,24 +249,26 @@ blocks() {
       printf "pump_offset_step_half_scale_a = %.6g\n", (offset[1, 32] - offset[0, 32]) / 64 >> report
       printf "pump_offset_zero_a = %.6g\n", offset[1, 0] - offset[0, 0] >> report
     }' pump_idle.txt pump_idle_vctrl.txt run.log > fit.txt
-  for state in on idle source sink; do
-    awk -f "$decks/pump_noise.awk" "noise_$state.raw" > "noise_$state.txt"
-  done
-  awk -v report=report.txt '
-    FILENAME == "noise_on.txt" { frequencies = frequencies sprintf(" %.6g", $1); on = on sprintf(" %.6g", $2) }
-    FILENAME == "noise_idle.txt" { off[FNR] = $2 }
-    FILENAME == "noise_source.txt" { source[FNR] = $2 }
-    FILENAME == "noise_sink.txt" {
-      larger = $2 > source[FNR] ? $2 : source[FNR]
-      idle = idle sprintf(" %.6g", larger)
-      if ($1 == 1e6) printf "pump_noise_idle_1mhz_a2hz = %.4g\npump_noise_idle_dac_off_1mhz_a2hz = %.4g\n", larger, off[FNR] >> report
-    }
-    END { print "pump_noise_frequency" frequencies; print "pump_noise" on; print "pump_noise_idle" idle }
-  ' noise_on.txt noise_idle.txt noise_source.txt noise_sink.txt >> fit.txt
+  if [ $whole -eq 1 ]; then
+    for state in on idle source sink; do
+      awk -f "$decks/pump_noise.awk" "noise_$state.raw" > "noise_$state.txt"
+    done
+    awk -v report=report.txt '
+      FILENAME == "noise_on.txt" { frequencies = frequencies sprintf(" %.6g", $1); on = on sprintf(" %.6g", $2) }
+      FILENAME == "noise_idle.txt" { off[FNR] = $2 }
+      FILENAME == "noise_source.txt" { source[FNR] = $2 }
+      FILENAME == "noise_sink.txt" {
+        larger = $2 > source[FNR] ? $2 : source[FNR]
+        idle = idle sprintf(" %.6g", larger)
+        if ($1 == 1e6) printf "pump_noise_idle_1mhz_a2hz = %.4g\npump_noise_idle_dac_off_1mhz_a2hz = %.4g\n", larger, off[FNR] >> report
+      }
+      END { print "pump_noise_frequency" frequencies; print "pump_noise" on; print "pump_noise_idle" idle }
+    ' noise_on.txt noise_idle.txt noise_source.txt noise_sink.txt >> fit.txt
+    awk -v vector=onoise_spectrum -v frequency_name=regulator_noise_frequency -v value_name=regulator_noise \
+      -f "$decks/spectrum.awk" regulator_noise.raw >> fit.txt
+  fi
   awk -v admittance_file=regulator_ac.txt -v psrr_file=regulator_psrr.txt -v fit_low=1e3 -v fit_high=2e7 \
     -v psrr_list="$psrr" -v report=report.txt -f "$decks/regulator.awk" regulator_ac.txt regulator_psrr.txt >> fit.txt
-  awk -v vector=onoise_spectrum -v frequency_name=regulator_noise_frequency -v value_name=regulator_noise \
-    -f "$decks/spectrum.awk" regulator_noise.raw >> fit.txt
 
   # the tap node takes the whole current into the ladder, and the current through R
   # at dc is the current through the c1 switch
@@ -309,13 +329,14 @@ pulse() {
     echo "let supply = $vdd"
     echo "let stop = $(cat stop.txt)"
     echo "set codes = ( $charge_codes )"
+    echo "let sampler = $whole"
     echo ".endc"
   } > parameters.spice
   simulate pulse.spice
   for code in $charge_codes; do
     awk -v code="$code" -v vdd="$vdd" -v period=10e-9 -v schedule=schedule.txt -f charge.awk "charge_$code.txt"
   done > charge.txt
-  awk -v report=report.txt -v codes="$charge_codes" -v offsets="$charge_offsets" '
+  awk -v report=report.txt -v codes="$charge_codes" -v offsets="$charge_offsets" -v sampler=$whole '
     function between(trim,    k, a, b) {
       for (k = 1; k < count - 1 && code_at[k + 1] < trim; k++) ;
       a = log(8 + code_at[k]); b = log(8 + code_at[k + 1])
@@ -339,8 +360,9 @@ pulse() {
       length_offsets = split(offsets, nominal, " ")
       for (k = 1; k <= count; k++)
         if (points[code_at[k]] != length_offsets || !(code_at[k] in net)) { print "charge points of trim " code_at[k] " missing" > "/dev/stderr"; exit 1 }
-      if (slowest == "" || reset == "" || !(1 in low_threshold) || !(0 in low_threshold)) { print "pulse runs missing" > "/dev/stderr"; exit 1 }
-      for (k = 0; k < 2; k++)
+      if (slowest == "" || reset == "") { print "pulse runs missing" > "/dev/stderr"; exit 1 }
+      if (sampler && (!(1 in low_threshold) || !(0 in low_threshold))) { print "sampler runs missing" > "/dev/stderr"; exit 1 }
+      for (k = 0; k < 2 && sampler; k++)
         if (high_threshold[k] > 149e-12 || low_threshold[k] < -149e-12) { print "a sampler threshold lies outside 150 ps" > "/dev/stderr"; exit 1 }
 
       # ref and div pass through equal buffers, so the offset at the pfd is the stimulus
@@ -367,10 +389,12 @@ pulse() {
       for (trim = 0; trim < 32; trim++) line = line sprintf(" %.6g", trim in net ? net[trim] : between(trim))
       print line
       printf "pump_pole %.6g\npfd_reset %.6g\npfd_delay %.6g\n", slowest, reset, pfd_delay
-      printf "sampler_offset %.6g\n", (low_threshold[1] + high_threshold[1] + low_threshold[0] + high_threshold[0]) / 4
-      printf "sampler_window %.6g\n", (low_threshold[1] + high_threshold[1] - low_threshold[0] - high_threshold[0]) / 2
       printf "pfd_down_delay_s = %.6g\n", down_delay >> report
-      printf "sampler_refleads_threshold_s = %.6g\nsampler_divleads_threshold_s = %.6g\n", (low_threshold[1] + high_threshold[1]) / 2, (low_threshold[0] + high_threshold[0]) / 2 >> report
+      if (sampler) {
+        printf "sampler_offset %.6g\n", (low_threshold[1] + high_threshold[1] + low_threshold[0] + high_threshold[0]) / 4
+        printf "sampler_window %.6g\n", (low_threshold[1] + high_threshold[1] - low_threshold[0] - high_threshold[0]) / 2
+        printf "sampler_refleads_threshold_s = %.6g\nsampler_divleads_threshold_s = %.6g\n", (low_threshold[1] + high_threshold[1]) / 2, (low_threshold[0] + high_threshold[0]) / 2 >> report
+      }
     }' charge.txt run.log > fit.txt
   finish
 }
@@ -384,6 +408,7 @@ both blocks pulse
 
 # the fit file in the order of its definition, every name present exactly once
 {
+  echo "scope $scope"
   echo "corner $SIGNOFF_CORNER"
   echo "vdd $vdd"
   echo "temp $temp"
@@ -394,23 +419,30 @@ both blocks pulse
   echo "window_high $(calc "0.80*$vdd")"
   cat "$work"/*/fit.txt
 } > "$work/pool.txt"
-names="corner vdd temp fref window_low tap_vmid tap_vhi window_high ring_vddr"
+names="scope corner vdd temp fref window_low tap_vmid tap_vhi window_high ring_vddr"
 band=0
 while [ $band -lt 16 ]; do names="$names ring_frequency_$band ring_current_$band"; band=$((band + 1)); done
 names="$names pump_up pump_down pump_net_charge pump_charge_offset pump_charge_trim"
 for code in $charge_codes; do names="$names pump_charge_$code"; done
-names="$names pump_idle_vctrl pump_idle pump_offset_step pump_pole pump_noise_frequency pump_noise
-  pump_noise_idle pfd_reset pfd_delay sampler_offset sampler_window filter_r filter_c1 filter_c2 preset_ladder
-  preset_switch_vctrl preset_switch_c1 regulator_gain regulator_offset regulator_bandwidth
-  regulator_damping regulator_psrr_frequency regulator_psrr_magnitude regulator_psrr_phase
-  regulator_noise_frequency regulator_noise ring_noise_frequency ring_noise divider_delay
-  delay_supply_sensitivity_ph0 delay_supply_sensitivity_div"
+names="$names pump_idle_vctrl pump_idle pump_offset_step pump_pole"
+[ $whole -eq 0 ] || names="$names pump_noise_frequency pump_noise pump_noise_idle"
+names="$names pfd_reset pfd_delay"
+[ $whole -eq 0 ] || names="$names sampler_offset sampler_window"
+names="$names filter_r filter_c1 filter_c2 preset_ladder preset_switch_vctrl preset_switch_c1 regulator_gain
+  regulator_offset regulator_bandwidth regulator_damping regulator_psrr_frequency regulator_psrr_magnitude
+  regulator_psrr_phase"
+[ $whole -eq 0 ] || names="$names regulator_noise_frequency regulator_noise ring_noise_frequency ring_noise"
+names="$names divider_delay delay_supply_sensitivity_ph0 delay_supply_sensitivity_div"
 {
   echo "# comring loop model parameters at corner $SIGNOFF_CORNER, from transistor runs of the blocks"
   echo "# by benches/fit.sh. pump_up and pump_down are simulated at trim 0, 1, 2, 4, 8, 16 and 31,"
   echo "# the charge curves and pump_net_charge at trim $(echo $charge_codes | sed 's/ / and /'), and the codes between follow"
-  echo "# the forms given there. ring_noise is an estimate from the impulse sensitivity and device noise"
-  echo "# at the cycle's bias points, because ngspice has no periodic noise analysis."
+  if [ $whole -eq 1 ]; then
+    echo "# the forms given there. ring_noise is an estimate from the impulse sensitivity and device noise"
+    echo "# at the cycle's bias points, because ngspice has no periodic noise analysis."
+  else
+    echo "# the forms given there. A loop fit, without the phase sampler and the noise."
+  fi
   for name in $names; do
     [ "$(grep -c "^$name " "$work/pool.txt")" -eq 1 ] || fail "$name is missing or given twice"
     grep "^$name " "$work/pool.txt"

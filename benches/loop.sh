@@ -9,7 +9,7 @@ model=$root/build/model/comring_model
 fref=100e6
 n=8
 target=800e6
-hold=100e-9
+hold=40e-9
 lead=0.5e-9
 cycles=16
 window=10
@@ -68,7 +68,7 @@ measure_cpu
 fit=
 start=$cpu
 vmid=$(calc "0.69*$vdd")
-if [ -f benches/fit.sh ] && sh benches/fit.sh "$dir/fit.txt" > "$dir/fit.log" 2>&1; then
+if [ -f benches/fit.sh ] && sh benches/fit.sh --loop "$dir/fit.txt" > "$dir/fit.log" 2>&1; then
   fit=$dir/fit.txt
   band=$(figure lock_band "$dir/fit.log")
   vddrlock=$(figure lock_vddr_v "$dir/fit.log")
@@ -164,10 +164,12 @@ cd "$dir"
 measure_cpu
 settle_cpu=$(minutes_since "$start")
 
-# transistor loop, ring held with the divider and reference for 100 ns as CLOSE holds them. The held pass
-# corrects the preset by the ring's remaining frequency error, and the first pass finds the first divider edge
-# from the corrected preset. Both passes are needed, because the divider's first count after release can be
-# N + 1 when sync falls near a clock edge, so a release moved with the ring's predicted edges is not safe.
+# transistor loop, ring held with the divider and reference as CLOSE holds them. The hold is 40 ns, because the
+# ring settles from the preset within 10 ns, its frequency is read over the last 20 ns, and 40 ns is a whole
+# number of periods at 800 MHz. The held pass corrects the preset by the ring's remaining frequency error, and
+# the first pass finds the first divider edge from the corrected preset. Both passes are needed, because the
+# divider's first count after release can be N + 1 when sync falls near a clock edge, so a release moved with
+# the ring's predicted edges is not safe.
 start=$cpu
 simulate held
 params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=1" "tstop=$hold"
@@ -211,8 +213,8 @@ if [ -n "$fit" ]; then
     END { printf "%d", (divider[2] - divider[1]) * frequency + 0.5 }' closed/trajectory.txt)
   [ "$interval" -eq "$n" ] || [ "$interval" -eq $((n + 1)) ] ||
     { echo "the divider's first interval holds $interval ring cycles" >&2; exit 1; }
-  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --lead "$initial" --cycles "$steps" \
-    --held "$released" --first-interval "$interval" > closed/model.txt
+  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --hold "$hold" --lead "$initial" \
+    --cycles "$steps" --held "$released" --first-interval "$interval" > closed/model.txt
   "$measure" agreement closed/trajectory.txt --model closed/model.txt
   echo "model_first_interval_cycles = $interval"
   echo "# phase error a reference cycle, transistors against the model (ps)"

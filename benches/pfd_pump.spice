@@ -1,5 +1,5 @@
 comring pfd and pump bench
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -28,26 +28,13 @@ xoffsetbar4_p offsetbar4 offset4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 xoffsetbar4_n offsetbar4 offset4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffsetbar5_p offsetbar5 offset5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoffsetbar5_n offsetbar5 offset5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cdisable disable vss 10f
-ctrimbar0 trimbar0 vss 10f
-ctrimbar1 trimbar1 vss 10f
-ctrimbar2 trimbar2 vss 10f
-ctrimbar3 trimbar3 vss 10f
-ctrimbar4 trimbar4 vss 10f
-csink sink vss 10f
-coffsetbar0 offsetbar0 vss 10f
-coffsetbar1 offsetbar1 vss 10f
-coffsetbar2 offsetbar2 vss 10f
-coffsetbar3 offsetbar3 vss 10f
-coffsetbar4 offsetbar4 vss 10f
-coffsetbar5 offsetbar5 vss 10f
 
 * bias input
 xbiasswitch ibias en nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops under 10 mv at 10 ua
-xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode for every nbias mirror
+xbiasdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.68 as=0.34 pd=4.68 ps=2.34 m=2 mult=2 $ reference diode for every nbias mirror
 xbiasoff nbias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds nbias low when off
-xpbiascopy pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua copy
-xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbiascopy pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.34 as=0.34 pd=2.34 ps=2.34 m=2 mult=2 $ 10 ua copy
+xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.34 as=0.425 pd=2.34 ps=2.925 m=4 mult=4
 xpbiasoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pbias high when off
 
 * unit current from vdd over a replica of the filter resistor
@@ -69,8 +56,8 @@ xdivider13 divider13 divider14 vss sky130_fd_pr__res_high_po_0p35 l=50
 xdivider14 divider14 reference vss sky130_fd_pr__res_high_po_0p35 l=50
 xdivider15 reference vss vss sky130_fd_pr__res_high_po_0p35 l=50
 xamptail amptail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 ua tail
-xampplus ampload reference amptail vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 32 um2 each, so offset stays near 1% of the 0.11 v reference
-xampminus followgate replicatop amptail vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xampplus ampload reference amptail vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.36 as=0.68 pd=8.68 ps=4.34 m=2 mult=2 $ 32 um2 each, so offset stays near 1% of the 0.11 v reference
+xampminus followgate replicatop amptail vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=0.68 as=0.68 pd=4.34 ps=4.34 m=2 mult=2
 xampmirror ampload ampload vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load, its mismatch referred to the input under 1 mv
 xampload followgate ampload vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xampcompensation followgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, follower loop compensation
@@ -116,15 +103,15 @@ xleg4 leg4 unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xlegswitch4 nmostail trimbar4 leg4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnmostail nmostail nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ 4.2 to 20.3 ua at tt, doubled by the tails
 xpmostail_copy pmostail nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ copy for the pmos tails
-xpmostail pmostail pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
+xpmostail pmostail pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.68 as=1.02 pd=4.34 ps=6.51 m=4 mult=4
 xpmostail_off pmostail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds pmostail high when off
 
 * cascode gate bias
 * The pmos cascode gate sits one replica vsg below a drop of four units through 15 copies
 * of the filter resistor, which is 0.163 vdd at every resistor corner.
 xdropleg dropfeed unit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 $ four units
-xdropdiode dropfeed dropfeed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcascode_sink pcascode dropfeed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdropdiode dropfeed dropfeed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=4 mult=4
+xpcascode_sink pcascode dropfeed vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.145 as=0.145 pd=1.29 ps=1.29 m=4 mult=4
 xdrop0 vdd drop1 vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xdrop1 drop1 drop2 vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xdrop2 drop2 drop3 vss sky130_fd_pr__res_high_po_0p69 l=8.863
@@ -141,65 +128,65 @@ xdrop12 drop12 drop13 vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xdrop13 drop13 drop14 vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xdrop14 drop14 pcascode_drop vss sky130_fd_pr__res_high_po_0p69 l=8.863
 xpcascode_hold pcascode vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, holds the gate line against pulse kicks
-xpcascode_replica pcascode pcascode pcascode_drop vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16 $ at the standing-current density of the output cascodes
-xncascode_feed ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 ua
-xncascode_replica ncascode ncascode ncascode_drop vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the nmos cascodes
+xpcascode_replica pcascode pcascode pcascode_drop vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=4.35 as=8.7 pd=30.29 ps=60.58 m=2 mult=2 $ at the standing-current density of the output cascodes
+xncascode_feed ncascode pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29 m=2 mult=2 $ 2.5 ua
+xncascode_replica ncascode ncascode ncascode_drop vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.87 pd=4.29 ps=6.435 m=2 mult=2 $ replica of the nmos cascodes
 xncascode_drop ncascode_drop ncascode vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ triode, sets the nmos mirrors near 0.3 v of vds at idle
 xncascode_hold ncascode vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * steering pairs
-xtailup_n sourceup_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ twice nmostail
-xsteerup_n upgate up sourceup_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast switch
-xdumpup_n dumpup_n upb sourceup_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump side
-xdumploadup_n dumpup_n dumpup_n vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half the up mirror input, so the tail sees one level on either side
-xtailup_p sourceup_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-xsteerup_p firstup upb sourceup_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdumpup_p dumpup_p up sourceup_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdumploadup_p dumpup_p dumpup_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the first up mirror
+xtailup_n sourceup_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.98 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ twice nmostail, 2% shorter than the down tails to centre up and down over the window
+xsteerup_n upgate up sourceup_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33 m=2 mult=2 $ fast switch
+xdumpup_n dumpup_n upb sourceup_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.66 as=0.33 pd=4.66 ps=2.33 m=2 mult=2 $ dump side
+xdumploadup_n dumpup_n dumpup_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.305 as=0.87 pd=9.435 ps=6.29 m=4 mult=4 $ half the up mirror input, so the tail sees one level on either side
+xtailup_p sourceup_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.98 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=8 mult=8
+xsteerup_p firstup upb sourceup_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33 m=2 mult=2
+xdumpup_p dumpup_p up sourceup_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.32 as=0.66 pd=8.66 ps=4.33 m=2 mult=2
+xdumploadup_p dumpup_p dumpup_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.435 as=0.29 pd=3.435 ps=2.29 m=4 mult=4 $ same as the first up mirror
 xtaildown_n sourcedown_n nmostail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xsteerdown_n firstdown dn sourcedown_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumpdown_n dumpdown_n dnb sourcedown_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdumploaddown_n dumpdown_n dumpdown_n vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as the first down mirror
-xtaildown_p sourcedown_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
-xsteerdown_p downgate dnb sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdumpdown_p dumpdown_p dn sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdumploaddown_p dumpdown_p dumpdown_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the down mirror input
+xsteerdown_n firstdown dn sourcedown_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.33 as=0.33 pd=2.33 ps=2.33 m=2 mult=2
+xdumpdown_n dumpdown_n dnb sourcedown_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.66 as=0.33 pd=4.66 ps=2.33 m=2 mult=2
+xdumploaddown_n dumpdown_n dumpdown_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 ad=0.815625 as=0.54375 pd=6.06 ps=4.04 m=4 mult=4 $ same as the first down mirror
+xtaildown_p sourcedown_p pmostail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=8 mult=8
+xsteerdown_p downgate dnb sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.66 as=0.66 pd=4.33 ps=4.33 m=2 mult=2
+xdumpdown_p dumpdown_p dn sourcedown_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.32 as=0.66 pd=8.66 ps=4.33 m=2 mult=2
+xdumploaddown_p dumpdown_p dumpdown_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.435 as=0.29 pd=3.435 ps=2.29 m=4 mult=4 $ half the down mirror input
 
 * standing currents
 * Every mirror idles near 3 ua so that the pulse response keeps its pole above 50 mhz.
 * Both sides copy one long nfet diode fed from pbias, so their corner drift cancels at out.
 xstandingfeed standingbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xstandingbias standingbias standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xstanding_sink standingsink standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long and strongly inverted for matching
-xstanding_sinkcascode standing ncascode standingsink vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstanding_diode standingdiode standing vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small gate, a slow pole here would stretch the pulse tail
-xstanding_diodecascode standing pcascode standingdiode vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xstanding_up standingup standing vdd vdd sky130_fd_pr__pfet_01v8 w=10.053 l=2 ad=2.9154 as=2.9154 pd=20.686 ps=20.686 $ 0.5% wider, centres the systematic idle current over the window
-xstanding_upcascode firstup pcascode standingup vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xstanding_down standingdown standingbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xstanding_downcascode firstdown ncascode standingdown vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstandingbias standingbias standingbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=8 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m=4 mult=4
+xstanding_sink standingsink standingbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=8 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m=4 mult=4 $ long and strongly inverted for matching
+xstanding_sinkcascode standing ncascode standingsink vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 m=2 mult=2
+xstanding_diode standingdiode standing vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=2 ad=0.3625 as=0.54375 pd=2.79 ps=4.185 m=4 mult=4 $ small gate, a slow pole here would stretch the pulse tail
+xstanding_diodecascode standing pcascode standingdiode vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 m=4 mult=4
+xstanding_up standingup standing vdd vdd sky130_fd_pr__pfet_01v8 w=2.515 l=2 ad=0.36467 as=0.54701 pd=2.805 ps=4.2075 m=4 mult=4 $ 0.5% wider, centres the systematic idle current over the window
+xstanding_upcascode firstup pcascode standingup vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=0.66 as=1.32 pd=4.33 ps=8.66 m=4 mult=4
+xstanding_down standingdown standingbias vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=8 ad=0.18125 as=0.18125 pd=1.54 ps=1.54 m=4 mult=4
+xstanding_downcascode firstdown ncascode standingdown vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.33 as=0.66 pd=2.33 ps=4.66 m=4 mult=4
 xstanding_off standing en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l 0.5 keeps its leakage under 0.1 na at ff, 125 c
 xstandingbias_off standingbias disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output mirrors, 2 to 1
-xmirrorup_in upinner_in upgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=3 as=6.96 pd=24.25 ps=48.58 m=2 mult=2 $ l 0.25 keeps the gate node fast
-xcascodeup_in upgate pcascode upinner_in vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=3 pd=48.58 ps=24.25 m=2 mult=2
-xmirrorup_out upinner_out upgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 ad=3 as=6.96 pd=24.25 ps=48.58
-xcascodeup_out out pcascode upinner_out vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=3 pd=48.58 ps=24.25
-xmirrordown_in downinner_in downgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58 m=2 mult=2
-xcascodedown_in downgate ncascode downinner_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25 m=2 mult=2
-xmirrordown_out downinner_out downgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
-xcascodedown_out out ncascode downinner_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
+xmirrorup_in upinner_in upgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=0.87 as=0.87 pd=6.29 ps=6.29 m=8 mult=8 $ l 0.25 keeps the gate node fast
+xcascodeup_in upgate pcascode upinner_in vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=0.87 as=0.87 pd=6.29 ps=6.29 m=8 mult=8
+xmirrorup_out upinner_out upgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=0.87 as=0.87 pd=6.29 ps=6.29 m=4 mult=4
+xcascodeup_out out pcascode upinner_out vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=0.87 as=0.87 pd=6.29 ps=6.29 m=4 mult=4
+xmirrordown_in downinner_in downgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=4 mult=4
+xcascodedown_in downgate ncascode downinner_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=4 mult=4
+xmirrordown_out downinner_out downgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=2 mult=2
+xcascodedown_out out ncascode downinner_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.29 ps=4.29 m=2 mult=2
 
 * first mirrors of the twice-mirrored halves
-xfirstup_in firstupinner_in firstup vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
-xfirstcascodeup_in firstup ncascode firstupinner_in vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
-xfirstup_out firstupinner_out firstup vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1 as=2.32 pd=8.25 ps=16.58
-xfirstcascodeup_out upgate ncascode firstupinner_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=1 pd=16.58 ps=8.25
-xfirstdown_in firstdowninner_in firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=1.875 as=4.35 pd=15.25 ps=30.58
-xfirstcascodedown_in firstdown pcascode firstdowninner_in vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=1.875 pd=30.58 ps=15.25
-xfirstdown_out firstdowninner_out firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=1.875 as=4.35 pd=15.25 ps=30.58
-xfirstcascodedown_out downgate pcascode firstdowninner_out vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=1.875 pd=30.58 ps=15.25
+xfirstup_in firstupinner_in firstup vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=4 mult=4
+xfirstcascodeup_in firstup ncascode firstupinner_in vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=4 mult=4
+xfirstup_out firstupinner_out firstup vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=4 mult=4
+xfirstcascodeup_out upgate ncascode firstupinner_out vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.29 as=0.29 pd=2.29 ps=2.29 m=4 mult=4
+xfirstdown_in firstdowninner_in firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 ad=0.54375 as=0.54375 pd=4.04 ps=4.04 m=4 mult=4
+xfirstcascodedown_in firstdown pcascode firstdowninner_in vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 ad=0.54375 as=0.54375 pd=4.04 ps=4.04 m=4 mult=4
+xfirstdown_out firstdowninner_out firstdown vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.25 ad=0.54375 as=0.54375 pd=4.04 ps=4.04 m=4 mult=4
+xfirstcascodedown_out downgate pcascode firstdowninner_out vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 ad=0.54375 as=0.54375 pd=4.04 ps=4.04 m=4 mult=4
 
 * offset dac
 * Every unit conducts at every code, into dacsum when its bit is set and into vdd when it

@@ -48,6 +48,8 @@ public:
         }
     }
 
+    bool has(const std::string& name) const { return entries.count(name) > 0; }
+
     std::string text(const std::string& name)
     {
         Entry entry = take(name);
@@ -152,6 +154,15 @@ Fit parse_fit(std::istream& input, const std::string& source)
     Entries entries(input, source);
     Fit fit;
 
+    if (entries.has("scope")) {
+        std::string scope = entries.text("scope");
+        if (scope == "loop")
+            fit.scope = FitScope::loop;
+        else if (scope != "whole")
+            throw FitError(source + ": scope must be whole or loop, not " + scope);
+    }
+    bool whole = fit.scope == FitScope::whole;
+
     fit.corner = entries.text("corner");
     fit.vdd = entries.positive("vdd");
     fit.temp = entries.scalar("temp");
@@ -195,17 +206,21 @@ Fit parse_fit(std::istream& input, const std::string& source)
     fit.pump_idle = entries.list("pump_idle", fit.pump_idle_vctrl.size());
     fit.pump_offset_step = entries.positive("pump_offset_step");
     fit.pump_pole = entries.positive("pump_pole");
-    fit.pump_noise_frequency = entries.grid("pump_noise_frequency", 2);
-    fit.pump_noise = entries.list("pump_noise", fit.pump_noise_frequency.size());
-    fit.pump_noise_idle = entries.list("pump_noise_idle", fit.pump_noise_frequency.size());
-    require_positive(fit.pump_noise_frequency, "pump_noise_frequency", source);
-    require_positive(fit.pump_noise, "pump_noise", source);
-    require_positive(fit.pump_noise_idle, "pump_noise_idle", source);
+    if (whole) {
+        fit.pump_noise_frequency = entries.grid("pump_noise_frequency", 2);
+        fit.pump_noise = entries.list("pump_noise", fit.pump_noise_frequency.size());
+        fit.pump_noise_idle = entries.list("pump_noise_idle", fit.pump_noise_frequency.size());
+        require_positive(fit.pump_noise_frequency, "pump_noise_frequency", source);
+        require_positive(fit.pump_noise, "pump_noise", source);
+        require_positive(fit.pump_noise_idle, "pump_noise_idle", source);
+    }
 
     fit.pfd_reset = entries.positive("pfd_reset");
     fit.pfd_delay = entries.positive("pfd_delay");
-    fit.sampler_offset = entries.scalar("sampler_offset");
-    fit.sampler_window = entries.scalar("sampler_window");
+    if (whole) {
+        fit.sampler_offset = entries.scalar("sampler_offset");
+        fit.sampler_window = entries.scalar("sampler_window");
+    }
 
     fit.filter_r = entries.positive("filter_r");
     fit.filter_c1 = entries.positive("filter_c1");
@@ -227,15 +242,17 @@ Fit parse_fit(std::istream& input, const std::string& source)
     fit.regulator_psrr_phase = entries.list("regulator_psrr_phase", fit.regulator_psrr_frequency.size());
     require_positive(fit.regulator_psrr_frequency, "regulator_psrr_frequency", source);
     require_positive(fit.regulator_psrr_magnitude, "regulator_psrr_magnitude", source);
-    fit.regulator_noise_frequency = entries.grid("regulator_noise_frequency", 2);
-    fit.regulator_noise = entries.list("regulator_noise", fit.regulator_noise_frequency.size());
-    require_positive(fit.regulator_noise_frequency, "regulator_noise_frequency", source);
-    require_positive(fit.regulator_noise, "regulator_noise", source);
+    if (whole) {
+        fit.regulator_noise_frequency = entries.grid("regulator_noise_frequency", 2);
+        fit.regulator_noise = entries.list("regulator_noise", fit.regulator_noise_frequency.size());
+        require_positive(fit.regulator_noise_frequency, "regulator_noise_frequency", source);
+        require_positive(fit.regulator_noise, "regulator_noise", source);
 
-    fit.ring_noise_frequency = entries.grid("ring_noise_frequency", 2);
-    fit.ring_noise = entries.list("ring_noise", fit.ring_noise_frequency.size());
-    require_positive(fit.ring_noise_frequency, "ring_noise_frequency", source);
-    require_positive(fit.ring_noise, "ring_noise", source);
+        fit.ring_noise_frequency = entries.grid("ring_noise_frequency", 2);
+        fit.ring_noise = entries.list("ring_noise", fit.ring_noise_frequency.size());
+        require_positive(fit.ring_noise_frequency, "ring_noise_frequency", source);
+        require_positive(fit.ring_noise, "ring_noise", source);
+    }
 
     fit.divider_delay = entries.positive("divider_delay");
     fit.delay_supply_sensitivity_ph0 = entries.scalar("delay_supply_sensitivity_ph0");

@@ -14,8 +14,12 @@ struct FitError : std::runtime_error {
 constexpr int band_count = 16;
 constexpr int trim_count = 32;
 
+// a loop fit holds only what a run without the controller reads: no phase sampler and no noise
+enum class FitScope { whole, loop };
+
 // parameters of one corner, in SI units, as the model bench's fit writes them
 struct Fit {
+    FitScope scope = FitScope::whole;
     std::string corner;
     double vdd = 0;
     double temp = 0;

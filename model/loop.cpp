@@ -73,6 +73,8 @@ Loop::Loop(const Fit& fit, LoopSettings settings)
 {
     x[one_state] = 1;
     x[cosine_state] = 1;
+    if (settings.with_controller && fit.scope != FitScope::whole)
+        throw std::invalid_argument("the controller needs the phase sampler of a whole fit");
     if (settings.with_controller) {
         controller = std::make_unique<Controller>();
         applied = controller->codes();

@@ -22,7 +22,7 @@ const char* usage =
     "usage:\n"
     "  comring_model rows FIT\n"
     "  comring_model noise FIT\n"
-    "  comring_model step FIT --n N --band B --trim T --vctrl V --lead S --cycles C [--held HZ]\n"
+    "  comring_model step FIT --n N --band B --trim T --vctrl V --hold S --lead S --cycles C [--held HZ]\n"
     "                     [--first-interval K]\n";
 
 struct UsageError : std::runtime_error {
@@ -290,8 +290,8 @@ int option_whole(const std::map<std::string, std::string>& options, const std::s
     return static_cast<int>(value);
 }
 
-// the transistor loop's start: codes forced, vctrl and C1 at the preset, the divider held for 100 ns
-// and then released, and the reference placed to lead the first divider edge
+// the transistor loop's start: codes forced, vctrl and C1 at the preset, the divider held and then
+// released, and the reference placed to lead the first divider edge
 int step(const Fit& fit, const std::map<std::string, std::string>& options)
 {
     int n = option_whole(options, "n", 5, 8);
@@ -317,9 +317,11 @@ int step(const Fit& fit, const std::map<std::string, std::string>& options)
             vctrl -= (ring.frequency(codes.band, vddr) - held) / gain;
         }
     }
+    double hold = option_number(options, "hold");
+    if (!(hold > 0))
+        throw UsageError("--hold needs a positive time");
     double lead = option_number(options, "lead");
     int cycles = option_whole(options, "cycles", 1, 1000000);
-    constexpr double hold = 100e-9;
 
     LoopSettings settings;
     settings.with_controller = false;
@@ -373,8 +375,8 @@ std::map<std::string, std::string> parse_options(int count, char** arguments)
             throw UsageError("option " + key + " given twice");
     }
     for (const auto& [key, value] : options)
-        if (key != "n" && key != "band" && key != "trim" && key != "vctrl" && key != "lead" && key != "cycles" &&
-            key != "held" && key != "first-interval")
+        if (key != "n" && key != "band" && key != "trim" && key != "vctrl" && key != "hold" && key != "lead" &&
+            key != "cycles" && key != "held" && key != "first-interval")
             throw UsageError("unknown option --" + key);
     return options;
 }
@@ -388,6 +390,8 @@ int main(int argc, char** argv)
             throw UsageError("a command and a fit file are needed");
         std::string command = argv[1];
         Fit fit = read_fit(argv[2]);
+        if ((command == "rows" || command == "noise") && fit.scope != FitScope::whole)
+            throw std::runtime_error(std::string(argv[2]) + " is a loop fit, which holds no sampler or noise");
         if (command == "rows" && argc == 3)
             return rows(fit);
         if (command == "noise" && argc == 3)

@@ -42,10 +42,16 @@ struct TestFit {
     double sampler_window = 0;
     // slope of the charge curve next to zero over the DC current, falling back to 1 beyond 100 ps
     double charge_gain = 1;
+    // a loop fit, without the phase sampler and the noise
+    bool loop = false;
     std::map<std::string, std::string> replaced;
     std::vector<std::string> dropped;
     std::vector<std::string> added;
 };
+
+const std::vector<std::string> whole_only = {"pump_noise_frequency", "pump_noise", "pump_noise_idle",
+                                             "sampler_offset", "sampler_window", "regulator_noise_frequency",
+                                             "regulator_noise", "ring_noise_frequency", "ring_noise"};
 
 constexpr double ring_gain = 1.6e9;
 constexpr double lock_vddr = 1.25;
@@ -152,8 +158,12 @@ std::string fit_text(const TestFit& test)
         {std::isnan(test.divider_sensitivity) ? test.supply_sensitivity : test.divider_sensitivity});
 
     std::string text = "# test corner\n";
+    if (test.loop)
+        text += "scope loop\n";
     for (const auto& [name, values] : lines) {
         if (std::find(test.dropped.begin(), test.dropped.end(), name) != test.dropped.end())
+            continue;
+        if (test.loop && std::find(whole_only.begin(), whole_only.end(), name) != whole_only.end())
             continue;
         auto replacement = test.replaced.find(name);
         text += name + (replacement == test.replaced.end() ? values : " " + replacement->second) + "\n";
@@ -295,6 +305,30 @@ std::string fit_old_sensitivity()
     TestFit test;
     test.added = {"delay_supply_sensitivity -2e-10"};
     return refused(test, "unknown name delay_supply_sensitivity");
+}
+
+std::string fit_loop_scope()
+{
+    TestFit test;
+    test.loop = true;
+    Fit fit = make_fit(test);
+    return std::string(fit.scope == FitScope::loop ? "" : "scope not read ") +
+           near("filter_c2", fit.filter_c2, 0.76e-12, 1e-18);
+}
+
+std::string fit_loop_scope_with_noise()
+{
+    TestFit test;
+    test.loop = true;
+    test.added = {"ring_noise 1e-5 1e-13"};
+    return refused(test, "unknown name ring_noise");
+}
+
+std::string fit_unknown_scope()
+{
+    TestFit test;
+    test.added = {"scope part"};
+    return refused(test, "scope must be whole or loop");
 }
 
 std::string fit_missing_file()
@@ -819,7 +853,7 @@ std::string peak_to_peak_orders()
 std::string step_trajectory()
 {
     auto path = write_fit("step.txt", {});
-    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 1e-9 --cycles 300");
+    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --hold 100e-9 --lead 1e-9 --cycles 300");
     if (result.status != 0)
         return "exit status " + std::to_string(result.status) + " ";
     std::istringstream lines(result.output);
@@ -847,7 +881,7 @@ std::string step_trajectory()
 std::string step_held()
 {
     auto path = write_fit("held.txt", {});
-    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.26 --lead 0.3e-9 --cycles 3 --held 800e6");
+    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.26 --hold 100e-9 --lead 0.3e-9 --cycles 3 --held 800e6");
     if (result.status != 0)
         return "exit status " + std::to_string(result.status) + " ";
     std::istringstream lines(result.output);
@@ -874,7 +908,7 @@ std::string refused_run(const std::string& arguments, int status)
 std::string step_first_interval(int interval, double growth)
 {
     auto path = write_fit("interval.txt", {});
-    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 0.3e-9 --cycles 3 " +
+    Run result = run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --hold 100e-9 --lead 0.3e-9 --cycles 3 " +
                      "--held 800e6 --first-interval " + std::to_string(interval));
     if (result.status != 0)
         return "exit status " + std::to_string(result.status) + " ";
@@ -896,8 +930,52 @@ std::string step_bad_first_interval()
 {
     auto path = write_fit("bad_interval.txt", {});
     return refused_run("step '" + path.string() +
-                           "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 1e-9 --cycles 3 --first-interval 7",
+                           "' --n 8 --band 2 --trim 4 --vctrl 1.25 --hold 100e-9 --lead 1e-9 --cycles 3 --first-interval 7",
                        2);
+}
+
+// a loop fit leaves out only what step never reads, and the trajectory does not depend on the hold,
+// because the model's ring starts in its steady state and the reference follows the first divider edge
+std::string step_loop_fit()
+{
+    std::string codes = "' --n 8 --band 2 --trim 4 --vctrl 1.25 --lead 1e-9 --cycles 30";
+    TestFit test;
+    test.loop = true;
+    Run whole = run("step '" + write_fit("step_whole.txt", {}).string() + codes + " --hold 100e-9");
+    Run part = run("step '" + write_fit("step_loop.txt", test).string() + codes + " --hold 100e-9");
+    Run shorter = run("step '" + write_fit("step_short.txt", {}).string() + codes + " --hold 60e-9");
+    if (whole.status != 0 || part.status != 0 || shorter.status != 0)
+        return "exit status " + std::to_string(whole.status) + ", " + std::to_string(part.status) + " and " +
+               std::to_string(shorter.status) + " ";
+    return std::string(whole.output == part.output ? "" : "loop fit differs ") +
+           (whole.output == shorter.output ? "" : "shorter hold differs ");
+}
+
+std::string step_bad_hold()
+{
+    auto path = write_fit("bad_hold.txt", {});
+    return refused_run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --hold 0 --lead 1e-9 --cycles 3",
+                       2);
+}
+
+std::string rows_loop_fit()
+{
+    TestFit test;
+    test.loop = true;
+    return refused_run("rows '" + write_fit("rows_loop.txt", test).string() + "'", 1);
+}
+
+std::string loop_fit_controller()
+{
+    TestFit test;
+    test.loop = true;
+    Fit fit = make_fit(test);
+    try {
+        Loop loop(fit);
+    } catch (const std::invalid_argument&) {
+        return "";
+    }
+    return "the controller ran on a loop fit ";
 }
 
 std::string rows_missing_fit() { return refused_run("rows '" + (folder / "absent.txt").string() + "'", 1); }
@@ -912,14 +990,14 @@ std::string rows_garbled_fit()
 std::string step_bad_n()
 {
     auto path = write_fit("bad_n.txt", {});
-    return refused_run("step '" + path.string() + "' --n 9 --band 2 --trim 4 --vctrl 1.25 --lead 1e-9 --cycles 3",
+    return refused_run("step '" + path.string() + "' --n 9 --band 2 --trim 4 --vctrl 1.25 --hold 100e-9 --lead 1e-9 --cycles 3",
                        2);
 }
 
 std::string step_missing_option()
 {
     auto path = write_fit("missing_option.txt", {});
-    return refused_run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --cycles 3", 2);
+    return refused_run("step '" + path.string() + "' --n 8 --band 2 --trim 4 --vctrl 1.25 --hold 100e-9 --cycles 3", 2);
 }
 
 }
@@ -946,6 +1024,9 @@ int main(int count, char** arguments)
         {"fit_charge_one_side", fit_charge_one_side},
         {"fit_charge_trim_code", fit_charge_trim_code},
         {"fit_old_sensitivity", fit_old_sensitivity},
+        {"fit_loop_scope", fit_loop_scope},
+        {"fit_loop_scope_with_noise", fit_loop_scope_with_noise},
+        {"fit_unknown_scope", fit_unknown_scope},
         {"fit_missing_file", fit_missing_file},
         {"pump_charge_curve", pump_charge_curve},
         {"pump_charge_per_cycle", pump_charge_per_cycle},
@@ -981,6 +1062,10 @@ int main(int count, char** arguments)
         {"step_first_interval_n", step_first_interval_n},
         {"step_first_interval_n1", step_first_interval_n1},
         {"step_bad_first_interval", step_bad_first_interval},
+        {"step_loop_fit", step_loop_fit},
+        {"step_bad_hold", step_bad_hold},
+        {"rows_loop_fit", rows_loop_fit},
+        {"loop_fit_controller", loop_fit_controller},
         {"rows_missing_fit", rows_missing_fit},
         {"rows_garbled_fit", rows_garbled_fit},
         {"step_bad_n", step_bad_n},

@@ -1,5 +1,5 @@
 # ring node voltages through one unkicked period, and the impulse sensitivity at
-# each instant, as vectors for the noise deck
+# each instant when the kicks were run, as vectors for the noise deck
 
 # compose would read a minus sign between two values as a subtraction
 function number(x) { return x < 0 ? sprintf(" (%.6g)", x) : sprintf(" %.6g", x) }
@@ -36,7 +36,9 @@ END {
     for (column = 3; column <= 10; column++)
       list[column] = list[column] number(level[k, column] + share * (level[k + 1, column] - level[k, column]))
 
-    # impulse sensitivity at this phase, from its neighbours on the circle
+    # impulse sensitivity at this phase, from its neighbours on the circle, where
+    # the kicks were run
+    if (!samples) continue
     x = j / points
     below = 0; above = 0
     for (s = 1; s <= samples; s++) {
@@ -54,6 +56,6 @@ END {
   print ".control"
   print "setplot const"
   for (column = 3; column <= 10; column++) print "compose bias_" name[column - 2] " values" list[column]
-  print "compose sensitivity values" sensitivity_list
+  if (samples) print "compose sensitivity values" sensitivity_list
   print ".endc"
 }

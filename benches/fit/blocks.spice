@@ -188,36 +188,38 @@ alter vdd ac = 0
 
 * noise at vddr, and the pump's output noise current between pulses and with
 * both switches on, as in the reset pulse
-noise v(vddr) vhold dec 2 1k 100meg 1
-setplot previous
-write regulator_noise.raw
-setplot const
-alter iinject ac = 1
-noise v(vctrl) iinject dec 2 1k 100meg 1
-setplot previous
-write noise_idle.raw
-setplot const
+if spectra
+  noise v(vddr) vhold dec 2 1k 100meg 1
+  setplot previous
+  write regulator_noise.raw
+  setplot const
+  alter iinject ac = 1
+  noise v(vctrl) iinject dec 2 1k 100meg 1
+  setplot previous
+  write noise_idle.raw
+  setplot const
 
-* the dac conducts all the time, so idle noise is taken again at 16 steps
-* (about one sigma of the standing mismatch) of either sign
-alter voffset4 dc = $&const.high
-alter voffset6 dc = $&const.high
-noise v(vctrl) iinject dec 2 1k 100meg 1
-setplot previous
-write noise_source.raw
-setplot const
-alter voffset6 dc = 0
-noise v(vctrl) iinject dec 2 1k 100meg 1
-setplot previous
-write noise_sink.raw
-setplot const
-alter voffset4 dc = 0
-alter vupsource dc = $&const.high
-alter vupbsource dc = $&const.none
-alter vdnsource dc = $&const.high
-alter vdnbsource dc = $&const.none
-noise v(vctrl) iinject dec 2 1k 100meg 1
-setplot previous
-write noise_on.raw
+  * the dac conducts all the time, so idle noise is taken again at 16 steps
+  * (about one sigma of the standing mismatch) of either sign
+  alter voffset4 dc = $&const.high
+  alter voffset6 dc = $&const.high
+  noise v(vctrl) iinject dec 2 1k 100meg 1
+  setplot previous
+  write noise_source.raw
+  setplot const
+  alter voffset6 dc = 0
+  noise v(vctrl) iinject dec 2 1k 100meg 1
+  setplot previous
+  write noise_sink.raw
+  setplot const
+  alter voffset4 dc = 0
+  alter vupsource dc = $&const.high
+  alter vupbsource dc = $&const.none
+  alter vdnsource dc = $&const.high
+  alter vdnbsource dc = $&const.none
+  noise v(vctrl) iinject dec 2 1k 100meg 1
+  setplot previous
+  write noise_on.raw
+end
 .endc
 .end

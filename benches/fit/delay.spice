@@ -59,7 +59,7 @@ xload270 ph270 0 0 vload vload load270 sky130_fd_sc_hd__clkbuf_16
 .ic v(p0)=0 v(n0)={0.8*vdd} v(p1)=0 v(n1)={0.8*vdd} v(p2)={0.8*vdd} v(n2)=0 v(p3)={0.8*vdd} v(n3)=0
 
 * trtol=3 keeps the delays within 1.5% of trtol=1 in about two thirds of the time
-.options trtol=3
+.options trtol=3 klu
 .save v(p0) v(n0) v(p1) v(n1) v(clock) v(ph0) v(div) v(vdd)
 .tran 100p {tstop}
 .control

@@ -33,7 +33,7 @@ cspareb spareb 0 10f
 .ic v(p0)=0 v(n0)={0.8*vdd} v(p1)=0 v(n1)={0.8*vdd} v(p2)={0.8*vdd} v(n2)=0 v(p3)={0.8*vdd} v(n3)=0
 
 * the phase steps are a few ps, so the time step and tolerance are held tight
-.options trtol=1 reltol=1e-4
+.options trtol=1 reltol=1e-4 klu
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 .tran 10p {tstop} 0 {tstep}
 .control

@@ -51,7 +51,7 @@ cdivleads divleads 0 10f
 * is left out, since its leakage adds only to the idle current, which is removed
 vhold vctrl 0 {tap_vmid}
 
-.options trtol=1
+.options trtol=1 klu
 .control
 set wr_singlescale
 setplot const
@@ -81,50 +81,52 @@ end
 * before the third ref edge, and one at another for divleads, read before the
 * fourth; both thresholds by bisection between -150 and 150 ps to 5 ps,
 * refleads turning on above its threshold and divleads off
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-let ref_low = -150e-12
-let ref_high = 150e-12
-let div_low = -150e-12
-let div_high = 150e-12
-let step = 0
-while step < 6
-  let ref_offset = (ref_low + ref_high)/2
-  let div_offset = (div_low + div_high)/2
-  let e1 = 12e-9 + ref_offset
-  let e2 = 22e-9 + div_offset
-  let t1 = e1 + 60e-12
-  let f1 = e1 + 4.94e-9
-  let g1 = f1 + 60e-12
-  let t2 = e2 + 60e-12
-  let f2 = e2 + 4.94e-9
-  let g2 = f2 + 60e-12
-  alter @vdivsource[pwl] = [ 0 0 2n 0 2.06n $&high 6.94n $&high 7n 0 $&e1 0 $&t1 $&high $&f1 $&high $&g1 0 $&e2 0 $&t2 $&high $&f2 $&high $&g2 0 ]
-  tran 100p 31.5n
-  meas tran refleads_level find v(refleads) at=21.5n
-  meas tran divleads_level find v(divleads) at=31.5n
-  set ref_answer = "$&refleads_level"
-  set div_answer = "$&divleads_level"
-  setplot const
-  let ref_bit = $ref_answer gt half
-  let div_bit = $div_answer gt half
-  echo "sampler $&ref_offset $&ref_bit $&div_offset $&div_bit"
-  if ref_bit
-    let ref_high = ref_offset
-  else
-    let ref_low = ref_offset
+if sampler
+  alter vtrim0 dc = 0
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 0
+  alter vtrim3 dc = 0
+  alter vtrim4 dc = 0
+  let ref_low = -150e-12
+  let ref_high = 150e-12
+  let div_low = -150e-12
+  let div_high = 150e-12
+  let step = 0
+  while step < 6
+    let ref_offset = (ref_low + ref_high)/2
+    let div_offset = (div_low + div_high)/2
+    let e1 = 12e-9 + ref_offset
+    let e2 = 22e-9 + div_offset
+    let t1 = e1 + 60e-12
+    let f1 = e1 + 4.94e-9
+    let g1 = f1 + 60e-12
+    let t2 = e2 + 60e-12
+    let f2 = e2 + 4.94e-9
+    let g2 = f2 + 60e-12
+    alter @vdivsource[pwl] = [ 0 0 2n 0 2.06n $&high 6.94n $&high 7n 0 $&e1 0 $&t1 $&high $&f1 $&high $&g1 0 $&e2 0 $&t2 $&high $&f2 $&high $&g2 0 ]
+    tran 100p 31.5n
+    meas tran refleads_level find v(refleads) at=21.5n
+    meas tran divleads_level find v(divleads) at=31.5n
+    set ref_answer = "$&refleads_level"
+    set div_answer = "$&divleads_level"
+    setplot const
+    let ref_bit = $ref_answer gt half
+    let div_bit = $div_answer gt half
+    echo "sampler $&ref_offset $&ref_bit $&div_offset $&div_bit"
+    if ref_bit
+      let ref_high = ref_offset
+    else
+      let ref_low = ref_offset
+    end
+    if div_bit
+      let div_low = div_offset
+    else
+      let div_high = div_offset
+    end
+    let step = step + 1
   end
-  if div_bit
-    let div_low = div_offset
-  else
-    let div_high = div_offset
-  end
-  let step = step + 1
+  echo "threshold 1 $&ref_low $&ref_high"
+  echo "threshold 0 $&div_low $&div_high"
 end
-echo "threshold 1 $&ref_low $&ref_high"
-echo "threshold 0 $&div_low $&div_high"
 .endc
 .end

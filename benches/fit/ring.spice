@@ -29,7 +29,7 @@ cspareb spareb 0 10f
 .ic v(p0)=0 v(n0)={0.8*vdd} v(p1)=0 v(n1)={0.8*vdd} v(p2)={0.8*vdd} v(n2)=0 v(p3)={0.8*vdd} v(n3)=0
 
 * trtol=1 gives about 60 steps a period in every band, within 0.1% of a 10 ps step
-.options trtol=1
+.options trtol=1 klu
 .save v(p0) v(n0) v(vddr) i(vsense)
 .tran 100p {tstop}
 .control

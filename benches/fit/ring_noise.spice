@@ -2,6 +2,7 @@ comring fit ring noise at the bias points of one period
 .include corner.spice
 .include circuit.spice
 .include parameters.spice
+.include spectra.spice
 .include bias_points.spice
 
 * every ring node is held at its voltage at one instant of the period through a
@@ -64,11 +65,13 @@ while j < points
   alter vholdn3 dc = $&level
 
   * each run leaves its spectra in the plot before the integrated one
-  noise v(p0) iinject dec 1 1k 1g 1
-  let spectrum = const.j*2 + 1
-  setplot noise$&spectrum
-  set file = noise_{$&const.j}.raw
-  write $file
+  if spectra
+    noise v(p0) iinject dec 1 1k 1g 1
+    let spectrum = const.j*2 + 1
+    setplot noise$&spectrum
+    set file = noise_{$&const.j}.raw
+    write $file
+  end
 
   * small-signal capacitance of the ring at vddr, for the regulator's load
   alter iinject ac = 0

@@ -5,7 +5,7 @@ comring open loop frequency
 vforce vforce 0 pwl(0 {vhigh} 100n {vhigh} 101n {vlow})
 rforce vforce vctrl 1
 .ic v(vddr)={vhigh}
-.options method=trap
+.options method=trap klu
 .save v(ph0) v(vddr)
 .tran 25p {tstop}
 .control

@@ -37,6 +37,7 @@ bdivider divsource 0 v={vdd/4}*(1+tanh((time-{tgate})/20e-12))*(1+tanh(30*sin({o
 rdivider divsource div 1k
 
 .ic v(vctrl)={vlock} v(xfilter.c1)={vlock} v(advance)=0
+.options klu
 .save v(ref) v(div) v(vctrl)
 .tran {step} {tstop}
 .control

@@ -12,16 +12,19 @@ Random jitter is an estimate. The ring's phase noise comes from its impulse sens
 |---|---|
 | `comring_model rows FIT` | the model's rows, their parts, the static error, the pump's small-signal gain and the first lock after power-on with a standing pump offset |
 | `comring_model noise FIT` | phase noise of each source at N = 8 after calibration, in dBc/Hz |
-| `comring_model step FIT --n N --band B --trim T --vctrl V --lead S --cycles C [--held HZ] [--first-interval K]` | the phase error of each reference cycle from a preset, the controller overridden |
+| `comring_model step FIT --n N --band B --trim T --vctrl V --hold S --lead S --cycles C [--held HZ] [--first-interval K]` | the phase error of each reference cycle from a preset, the controller overridden |
 
-In `step`, the lead is div minus ref at the PFD for the first divider edge, `--held` moves the preset so that the ring starts at that frequency, and `--first-interval` gives the ring cycles between the first two divider edges (N or N + 1, N + 1 if it is left out).
+In `step`, the divider is held for `--hold` seconds from the preset, the lead is div minus ref at the PFD for the first divider edge, `--held` moves the preset so that the ring starts at that frequency, and `--first-interval` gives the ring cycles between the first two divider edges (N or N + 1, N + 1 if it is left out).
 
 ## Fit file
 
 The fit file holds one parameter a line, a name followed by one or more numbers in SI units, and `#` starts a comment. Every name below must be present exactly once. A missing or unknown name, a word that is not a number or a list of the wrong length is an error.
 
+A fit with the line `scope loop` is a loop fit, which the loop bench takes for its model comparison. It leaves out the phase sampler (sampler_offset, sampler_window) and the noise (pump_noise_frequency, pump_noise, pump_noise_idle, regulator_noise_frequency, regulator_noise, ring_noise_frequency, ring_noise), and must not hold them. Only `step` accepts it, and the loop refuses to run the controller on it. `scope whole`, or no scope line, marks a fit that holds every name.
+
 | Name | Unit | Meaning |
 |---|---|---|
+| scope | | whole or loop, and whole when it is left out |
 | corner | | corner name, the one word that is not a number |
 | vdd, temp, fref | V, °C, Hz | supply, temperature and reference frequency |
 | window_low, tap_vmid, tap_vhi, window_high | V | pump compliance and preset taps, 0.58, 0.69, 0.75 and 0.80 of vdd |

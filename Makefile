@@ -13,7 +13,7 @@ include benches/fit.mk
 include benches/crossings.mk
 include benches/pfd_pump.mk
 
-loop: measure
+loop: measure layout
 	signoff sim $(CONFIG) loop --corner tt
 
 test: test-measure rtl-lint test-model

@@ -5,7 +5,7 @@ PFD_PUMP_FLAGS ?=
 .PHONY: pfd-pump-sweep
 
 # every trim code on transients at every hold, outside make check
-pfd-pump-sweep:
+pfd-pump-sweep: layout
 	@mkdir -p $(pfd_pump_build)
 	sed 's/^let everytrim = 0$$/let everytrim = 1/' benches/pfd_pump.spice > $(pfd_pump_build)/sweep.spice
 	grep -q '^let everytrim = 1$$' $(pfd_pump_build)/sweep.spice
@@ -15,6 +15,10 @@ pfd-pump-sweep:
 	  '[library]' \
 	  'cells = ["comring_pfd", "comring_pump", "comring_filter"]' \
 	  'schematic = "circuits/{cell}.spice"' \
+	  '[[cell]]' \
+	  'name = "comring_pump"' \
+	  'layout = "build/layout/comring_pump.gds"' \
+	  'extracted = "build/layout/comring_pump.spice"' \
 	  '[[bench]]' \
 	  'name = "pfd_pump"' \
 	  'deck = "$(pfd_pump_build)/sweep.spice"' \

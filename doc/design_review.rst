@@ -270,3 +270,43 @@ After the first loop the plan changed in four places: an offset servo against th
      - minor
      - Both figures are corrected. No bench or row depends on them.
      - Reading.
+
+Review of the drawn pump
+------------------------
+
+The drawn pump was reviewed against its schematic before its extraction went into the loop. Its extracted netlist was read net by net for wiring and coupling, single devices were swapped between the schematic and the drawn fingers in DC runs of the pump at the window's edges, and the pump, pfd_pump and model benches were run at tt on copies of the project. The figures in the last column come from the ``signoff run`` of ``make check`` at edfbbed, with the extracted pump, unless a copy is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 1
+     - The PMOS tail diode was drawn in fingers of w = 4 and its tails in fingers of w = 8. The kit's models are not linear in finger width, so the pump current fell by 9.5% against the schematic.
+     - serious
+     - Every mirror is drawn with one finger width on both sides, and the schematic is written with the drawn fingers, so the two agree device by device.
+     - LVS of signoff/comring_pump.toml, which compares each device's total width. Pump bench: up current 8.57 to 40.46 µA from trim 0 to 31 at tt. Unit bench: 0.992 to 1.031, 0.998 to 1.050 and 0.986 to 1.018 of (8 + trim)·vdd/(368·r) at tt, ss and ff.
+   * - 2
+     - With the drawn fingers the up and down currents parted at the window's top, 3.10, 3.15 and 4.08% at tt, ss and ff.
+     - serious
+     - The up tails are 2% shorter than the down tails, which centres the difference over the window.
+     - Pump bench on the extracted pump: 1.70, 1.59 and 2.66% at tt, ss and ff.
+   * - 3
+     - The pump's wiring nearly doubled its charge gain near zero phase (29.9 µA at trim 8 against a mean of about 14 µA), so the crossover rose to 5.2 to 6.1 MHz and the margin fell to 51.9° at tt. The mirror gates ran across the routing channel, each switch line ran beside its complement, and the PFD's output stage was sized for 20 fF where the pump's switch lines carry 23 to 32 fF of wire.
+     - critical
+     - The standing-current cascodes and the dac's output devices moved into the output block, every switch line runs between static nets, and the PFD's output stage is three times wider.
+     - Model bench: pump gain 17.5, 19.8 and 19.5 µA against 16.8, 17.1 and 20.8 µA mean, crossover 2.92 to 3.60, 3.36 to 3.95 and 2.66 to 3.16 MHz, margin 62.5, 57.9 and 63.7° at tt, ss and ff.
+   * - 4
+     - The replica fault patched only the schematic, so with the extracted pump in every bench it could no longer move a row of the model.
+     - serious
+     - The fault patches the schematic and the layout alike and rebuilds the layout, so the extracted pump carries the slip.
+     - Faults check of ``make check``: the replica fault fails bandwidth_high.
+   * - 5
+     - The loop bench took 28.5 to 33.1 CPU minutes a corner, and ``make check`` 224.8 minutes against the 200 that two cores allow in two hours. Its fit repeated the model bench's noise runs, impulse kicks and sampler search, which the comparison never reads.
+     - serious
+     - The loop bench fits only what the comparison reads, holds the ring for 40 ns instead of 100 ns before release, and its decks use the KLU solver. The loop's figures on the old circuits moved by noise only (lock error 21.994 ps before and after at tt).
+     - Loop bench: 23.0, 22.2 and 26.3 CPU minutes at tt, ss and ff. The whole ``make check`` time is in the README.

@@ -63,4 +63,4 @@ row("phase margin, model", "deg", lambda run, corner: min(loop[run]["phase_margi
 wiring = figures(runs[1], "comring_pump").get("comring_pump.wiring_fF")
 area = figures(runs[1], "comring_pump").get("comring_pump.area_um2")
 print()
-print(f"Extracted wiring capacitance (comring_pump.wiring_fF): {wiring} fF. Drawn area (comring_pump.area_um2): {area} um2.")
+print(f"Extracted wiring capacitance (comring_pump.wiring_fF): {wiring:.0f} fF. Drawn area (comring_pump.area_um2): {area:.0f} µm².")

@@ -17,11 +17,11 @@ comring_ctrl runs on the reference clock. It drives en, preset, presethi, sync, 
 
 ## Status
 
-The whole loop is built from transistors at the schematic level and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. The loop bench has not yet been run with the final PFD. The flow for comring_ctrl, the pump layout, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) or from the loop model, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone), which ended SIGNOFF OPEN on both configurations with the three planted faults caught. The whole `make check` used 224.8 CPU minutes, over the 200 that a two-core machine allows, which stands in signoff/pending.
+Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of edfbbed), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. The whole `make check` used 219.9 CPU minutes, over the 200 that a two-core machine allows, which stands in signoff/pending.
 
 | Row | Limit | Corner | Result | Run | Origin | Status |
 |---|---|---|---|---|---|---|
@@ -34,43 +34,43 @@ Every figure below comes from the schematic (no block is drawn yet) or from the 
 | Band overlap | at least 10% | tt | 89.3% | oscillator bench | schematic | met |
 | | | ss | 86.3% | oscillator bench | schematic | met |
 | | | ff | 89.9% | oscillator bench | schematic | met |
-| Reference spur | at most −32 dBc (−35 stretch) | tt | −43.2 dBc | loop bench, transistor run | schematic | met with the schematic pump, the extracted pump pending |
-| | | ss | −46.3 dBc | loop bench, transistor run | schematic | met with the schematic pump |
-| | | ff | −43.9 dBc | loop bench, transistor run | schematic | met with the schematic pump |
-| Static phase error with mismatch | at most 100 ps | tt | 7.1 to 24.9 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
-| | | ss | 12.2 to 39.3 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
-| | | ff | 9.9 to 33.6 ps over eight samples | pfd_pump bench with the offset servo | schematic | met |
-| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.31 ps | model bench | model | met |
-| | | ss | 5.55 ps | model bench | model | met |
+| Reference spur | at most −32 dBc (−35 stretch) | tt | −41.2 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| | | ss | −45.2 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| | | ff | −40.1 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| Static phase error with mismatch | at most 100 ps | tt | 7.4 to 23.0 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
+| | | ss | 9.7 to 39.8 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
+| | | ff | 14.9 to 28.2 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
+| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.24 ps | model bench | model | met |
+| | | ss | 5.44 ps | model bench | model | met |
 | | | ff | 3.59 ps | model bench | model | met |
-| Random jitter, estimated | at most 10 ps rms | tt | 6.28 ps, an estimate | model bench | model | met |
-| | | ss | 6.34 ps, an estimate | model bench | model | met |
-| | | ff | 5.63 ps, an estimate | model bench | model | met |
-| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.80 to 3.44 MHz | model bench | model | met |
-| | | ss | 3.24 to 3.80 MHz | model bench | model | met |
-| | | ff | 2.64 to 3.12 MHz | model bench | model | met |
-| Phase margin, every N | at least 55° | tt | 64.1° | model bench | model | met |
-| | | ss | 60.5° | model bench | model | met |
-| | | ff | 64.5° | model bench | model | met |
-| Lock time, worst N | at most 5 µs | tt | 4.40 µs | model bench | model | met |
+| Random jitter, estimated | at most 10 ps rms | tt | 5.81 ps, an estimate | model bench | model | met |
+| | | ss | 5.89 ps, an estimate | model bench | model | met |
+| | | ff | 5.05 ps, an estimate | model bench | model | met |
+| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.92 to 3.60 MHz | model bench | model | met |
+| | | ss | 3.36 to 3.95 MHz | model bench | model | met |
+| | | ff | 2.66 to 3.16 MHz | model bench | model | met |
+| Phase margin, every N | at least 55° | tt | 62.5° | model bench | model | met |
+| | | ss | 57.9° | model bench | model | met |
+| | | ff | 63.7° | model bench | model | met |
+| Lock time, worst N | at most 5 µs | tt | 4.37 µs | model bench | model | met |
 | | | ss | 4.67 µs | model bench | model | met |
-| | | ff | 3.85 µs | model bench | model | met |
-| Power at 800 MHz | at most 9 mW | tt | 5.28 mW | loop bench, transistor run | schematic | met |
-| Lock at the typical corner | at most 50 ps | tt | 22.0 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
-| Lock at every corner | at most 50 ps | tt | 22.0 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
-| | | ss | 6.6 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
-| | | ff | 18.2 ps | loop bench, settling run | schematic, regulator, ring and divider behavioural | met |
-| Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic | met |
-| | | ss | 0 | loop bench, transistor run | schematic | met |
-| | | ff | 0 | loop bench, transistor run | schematic | met |
-| Model agreement | at most 20% | tt, ss, ff | 6.8, 8.8 and 4.0% | loop bench, model against the transistor run | model and schematic | met |
+| | | ff | 3.92 µs | model bench | model | met |
+| Power at 800 MHz | at most 9 mW | tt | 5.37 mW | loop bench, transistor run | schematic, extracted pump | met |
+| Lock at the typical corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| Lock at every corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| | | ss | 2.3 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| | | ff | 22.3 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic, extracted pump | met |
+| | | ss | 0 | loop bench, transistor run | schematic, extracted pump | met |
+| | | ff | 0 | loop bench, transistor run | schematic, extracted pump | met |
+| Model agreement | at most 20% | tt, ss, ff | 8.2, 7.9 and 3.9% | loop bench, model against the transistor run | model and schematic, extracted pump | met |
 | Quadrature spacing (stretch) | at most 3° | tt | 3.91 to 10.18° over eight samples | quadrature bench | schematic | missed |
 | | | ss, ff | not yet run | quadrature bench | schematic | not yet run |
 | Logic bench | no failure | none | 0 failures | logic bench | model | met |
 | Reset test | no unknown output | none | 0 unknown outputs | logic bench (Icarus) | RTL | met |
 | Flow | no violation, no negative slack | slow and fast Liberty corners | not yet run | flow | routed logic | pending |
 
-The project adds rows of its own, all on the schematic.
+The project adds rows of its own. The pump is the extracted one wherever a bench simulates it.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -81,17 +81,18 @@ The project adds rows of its own, all on the schematic.
 | k at vhi between the taps, −40 °C, 1.71 V | at most 5.0 per volt | 2.77 | 3.33 | 2.24 | coldtap bench |
 | Start from 11, 00, 11, 00 and from a discharged start, both end bands | both start | both start | both start | both start | startup bench |
 | Wrong division ratios (N = 5 to 8) and gated counts, clocked 5% above the ring's fastest band | 0 | 0 at 1763.5 MHz | 0 at 1352.2 MHz | 0 at 2329 MHz | divider bench |
-| Idle current into vctrl, pump and filter, at −40 and 125 °C | at most 10 nA | 4.51, 5.99 nA | 3.31, 4.78 nA | 7.12, 7.74 nA | idle bench |
-| Up against down current over the window, every trim code | at most 3% | 2.54% | 2.60% | 2.97% | pump bench (the drawn pump's configuration, on the schematic until the pump is drawn) |
+| Idle current into vctrl, pump and filter, at −40 and 125 °C | at most 10 nA | 3.94, 5.16 nA | 3.27, 4.44 nA | 6.83, 8.81 nA | idle bench |
+| Up against down current over the window, every trim code | at most 3% | 1.70% | 1.59% | 2.66% | pump bench (the drawn pump's configuration, extracted pump) |
 | Offset DAC nonlinearity over the codes −63 to 63 (offset_dnl) | at most 0.5 LSB | 0.025 LSB | 0.025 LSB | 0.021 LSB | pump bench |
-| Mean offset DAC step (offset_step) | 15 to 26 nA | 19.87 nA | 16.04 nA | 24.64 nA | pump bench |
-| Share of the initial phase error removed | at least 0.5 | 0.990 | 0.942 | 0.994 | loop bench, transistor run |
+| Mean offset DAC step (offset_step) | 15 to 26 nA | 19.85 nA | 16.01 nA | 24.63 nA | pump bench |
+| Pump current against (8 + trim)·vdd/(368·r), lowest and highest over trims 0, 1, 2, 4, 8, 16 and 31 | 0.9 to 1.1 | 0.992 to 1.031 | 0.998 to 1.050 | 0.986 to 1.018 | unit bench |
+| Share of the initial phase error removed | at least 0.5 | 0.998 | 0.974 | 1.024 | loop bench, transistor run |
 
 Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.23 to 0.28 ps, and is not fitted.
 
-![ring tuning at tt](doc/plots/tuning_tt.png) ![lock at tt](doc/plots/lock_tt.png)
+![ring tuning at tt](doc/plots/tuning_tt.png) ![lock at tt](doc/plots/lock_tt.png) ![pump layout](doc/plots/layout.png)
 
-The plots are generated files, drawn by doc/plots/plot.py from the oscillator and loop benches at tt of the `signoff run` in `make check`.
+The plots are generated files. doc/plots/plot.py draws the tuning and lock plots from the oscillator and loop benches at tt of a `signoff run` in `make check` before the pump was drawn, and doc/plots/layout.py draws the pump layout from build/layout/comring_pump.gds (`make layout-plot`). The drawn pump covers 49910 µm² (comring_pump.area_um2) and adds 3601 fF of wiring (comring_pump.wiring_fF).
 
 ## Transistor loop
 
@@ -100,23 +101,23 @@ A closed run of the whole loop on transistors would take more than 30 CPU minute
 | Run | Circuit | Start | Length | Figures |
 |---|---|---|---|---|
 | settling run | comring_pfd, comring_pump and comring_filter on transistors, with the regulator, ring and divider as one behavioural gain from vctrl to the ring's phase, fitted at the corner | vctrl at the lock point, reference leading by 0.5 ns | 1.5 µs, or 3 µs when it still drifts | lock_error_ps and drift_ps over the last 32 reference cycles |
-| transistor run | comring_core with the four clkbuf_16 loads, every analog block on transistors | in lock, divider and reference held for 100 ns as CLOSE holds them, then the reference leading by 0.5 ns | 16 reference cycles after release | count_error, power_mw, spur_dbc and correction_fraction over the last ten reference cycles |
+| transistor run | comring_core with the four clkbuf_16 loads, every analog block on transistors | in lock, divider and reference held for 40 ns as CLOSE holds them, then the reference leading by 0.5 ns | 16 reference cycles after release | count_error, power_mw, spur_dbc and correction_fraction over the last ten reference cycles |
 
-The settling run takes the lock band, vddr at lock, k and the regulator's gain and offset from the model bench's fit at the same corner. When the fit fails, a 150 ns open-loop run on transistors gives them instead, and the model comparison is left unmeasured. A settling run whose error drifts by 2 ps or more between the halves of its last 32 cycles is run again for 3 µs, and the bench fails if it still drifts.
+The settling run takes the lock band, vddr at lock, k and the regulator's gain and offset from a loop fit at the same corner. The loop fit runs the model bench's block simulations without the impulse kicks, the noise runs and the phase sampler's search, because the model comparison reads none of them. When the fit fails, a 150 ns open-loop run on transistors gives them instead, and the model comparison is left unmeasured. A settling run whose error drifts by 2 ps or more between the halves of its last 32 cycles is run again for 3 µs, and the bench fails if it still drifts.
 
-The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 100 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
+The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 40 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
 
-The figures below were taken before the offset servo was installed and will be updated from the loop bench with the final PFD.
+The figures below come from the loop bench in the `signoff run` of `make check` at edfbbed, with the extracted pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band and trim code | 3, 8 | 1, 12 | 6, 7 |
 | initial phase error, settling run | 368 ps | 321 ps | 391 ps |
-| drift over the last 32 cycles, settling run | 0.54 ps | 0.71 ps | 0.12 ps |
-| initial phase error, transistor run | 341 ps | 296 ps | 364 ps |
-| preset error at release, transistor run | −0.003 mV | −0.001 mV | 0.010 mV |
-| CPU minutes, fit, settling run and transistor run | 6.2, 8.6, 14.6 | 6.0, 8.6, 13.9 | 7.5, 9.5, 16.2 |
-| CPU minutes, whole bench | 29.5 | 28.5 | 33.1 |
+| drift over the last 32 cycles, settling run | 0.34 ps | 0.64 ps | 0.05 ps |
+| initial phase error, transistor run | 341 ps | 296 ps | 362 ps |
+| preset error at release, transistor run | 0.002 mV | −0.004 mV | −0.001 mV |
+| CPU minutes, fit, settling run and transistor run | 4.9, 9.5, 8.7 | 4.6, 9.0, 8.6 | 5.2, 11.1, 9.9 |
+| CPU minutes, whole bench | 23.0 | 22.2 | 26.3 |
 
 ## Blocks
 
@@ -184,6 +185,7 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each analog block |
+| layout/ | the gdstk layout of comring_pump, its blocks in layout/parts/, and the merge of the extracted fingers |
 | rtl/ | the controller comring_ctrl in SystemVerilog, with its lint and synthesis check |
 | benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, and the model bench's block fits), design runs in benches/design/ and the crossings script |
 | model/ | the event-driven loop model around the Verilated controller |
@@ -191,7 +193,7 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | measure/ | C++ measurement code of the transistor loop |
 | tests/ | tests of the measurement code and the model, the logic bench with its parameter sets, and the reset test |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, attempt records and plots |
+| doc/ | design review, design failures, pump layout, crossings, attempt records and plots, with the generators of the plots and of the pump table |
 
 ## Use
 
@@ -199,13 +201,15 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement code and runs the loop bench at the typical corner (about 17 CPU minutes) |
+| `make` | builds the measurement code and runs the loop bench at the typical corner (about 23 CPU minutes) |
 | `make check` | builds everything, runs the unit tests, runs `signoff run` whole on signoff/comring_pump.toml and signoff/comring.toml, prints `signoff/pending` and the CPU minutes used |
 | `make test` | the measurement and model tests, and the controller's lint and synthesis check |
 | `make model` | builds the loop model and the logic bench |
 | `make cases` | runs the model bench at the typical corner and writes the typical fit that the logic bench's parameter sets start from |
 | `make crossings` | runs each block's shortest bench once at the four crossings, outside `make check` |
+| `make layout` | draws build/layout/comring_pump.gds, extracts it through `signoff extract` and writes the merged netlist that the benches simulate |
+| `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `make tables` | regenerates the kit tables |
 | `make design` | runs every design deck in benches/design/ at the typical corner |
 
-The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.
+The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and gdstk from the Python package registry, which `.ci/run` installs in a virtual environment and names in `PYTHON`. The layout plot uses KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.

@@ -225,4 +225,25 @@ signoff sim exits 1 on a missed row, so `make cases` stopped before it copied th
 With eleven ngspice runs sharing eight cores, the loop bench at ff (33 CPU minutes) ran past its 35-minute time-out (`signoff sim signoff/comring.toml loop --corner ff`). The bench's time-out is now 60 minutes. Its CPU time is unchanged.
 
 ## make check over its CPU budget
-With the offset servo in place, `make check` used 224.8 CPU minutes against 200 (`.ci/run` on a clean clone of bf63ac0). The main cause is the loop bench at 28.5 to 33.1 minutes a corner. Its settling run roughly tripled with the sampler and the offset DAC (about 9 minutes against 3), and its fit repeats the model bench's (6 to 7.5 minutes). The replica_units fault adds the model bench at three corners. No cut has been made yet, so the item stands in signoff/pending as ci_cpu.
+With the offset servo in place, `make check` used 224.8 CPU minutes against 200 (`.ci/run` on a clean clone of bf63ac0). The main cause is the loop bench at 28.5 to 33.1 minutes a corner. Its settling run roughly tripled with the sampler and the offset DAC (about 9 minutes against 3), and its fit repeats the model bench's (6 to 7.5 minutes). The replica_units fault adds the model bench at three corners. The loop bench now fits only what its comparison reads, holds the ring for 40 ns before release and uses the KLU solver (23.0, 22.2 and 26.3 CPU minutes a corner), but the extracted pump came in at the same time, and `make check` at edfbbed used 219.9 CPU minutes. The item stays in signoff/pending as ci_cpu.
+
+## Drawn fingers away from the schematic's widths
+The first extraction of the drawn pump gave 9.6% less up current at trim 0 (7.62 against 8.43 µA at tt, pump bench). The layout draws most wide devices as narrower fingers, and the kit's continuous models carry a width dependence of their own, so a finger of w = 4 is not a quarter of a w = 16 device. Swapping one device at a time back into the schematic found the one ratio that did not cancel in a pair: the PMOS tail diode xpmostail was drawn in fingers of w = 4 and its tails xtailup_p and xtaildown_p in fingers of w = 8 (−9.5%). The tails are now drawn in fingers of w = 4, and the schematic is written with the drawn fingers (the finger width as w, the count as m and mult), so schematic and layout agree device by device.
+
+## Up and down currents apart at the window top
+With the drawn fingers the up and down currents differed by 3.10, 3.15 and 4.08% at tt, ss and ff (pump bench on the extracted pump), against 3%. The down current rose and the up current fell toward the top of the window at trim 31. The up tails are now 2% shorter (l = 0.98) than the down tails, which centres the difference over the window: 1.70, 1.59 and 2.66%. A 2% wider tail was tried first and moved two rail vias 0.08 µm apart on one trunk, which the KLayout deck refuses (via.1a_b).
+
+## Extracted pump slow to simulate
+Magic's flat netlist holds every finger as its own device (473 transistors against 194 lines in the schematic), and the pump bench took 5 min 57 s at tt instead of 2 min. Fingers with the same nets, width and length are now merged into one instance with m and mult (layout/merge_fingers.py), which keeps every capacitor and the kit's mismatch scaling. Both netlists gave the same figures to five digits at tt, and the merged one runs in 2 min 0 s.
+
+## Loop gain doubled by the pump's wiring
+On the first extracted pump the model bench found a pump gain near zero phase of 29.9 µA at trim 8 against a mean current of about 14 µA, a crossover of 5.2 to 6.1 MHz at tt and a phase margin of 51.9°. Two things slowed the pump's response to the short pulses near lock. The mirror gates upgate, downgate, firstup and firstdown left the output block for the standing and dac blocks and ran side by side across the routing channel (54 to 73 fF each), and the switch lines up, upb, dn and dnb ran next to their complements (14.7 and 10.6 fF between them, which counts twice because the two swing apart) and loaded the PFD's output stage with 23 to 34 fF of wire it was not sized for. The standing-current cascodes and the dac's output devices moved into the output block, so the four mirror gates never leave it (24 to 41 fF), and every switch line now runs between static nets (4.3 and 4.8 fF to its complement). The PFD output stage was sized for 10 fF of gate and 10 fF of wire, and is now three times wider (n 6 µm, p 12 µm), which drives the drawn pump's switch gates and their 23 to 32 fF of wiring. The model bench at tt on a copy of the project then gave a pump gain of 17.5 µA at trim 8, a crossover of 2.92 to 3.60 MHz and 62.5° of margin.
+
+## Layout rules met while drawing the pump
+Magic reads every GDS cell on its own, so an implant or an nwell drawn only in the parent left a finger cell's diffusion unimplanted or in the substrate. Every device cell now carries its own nwell and implant. Magic's latch-up rules want every diffusion within 15 µm of a tap of the other kind (LU.2, LU.3), which a ring alone did not give in the middle of the unit array, the dac array and the standing block's NMOS ring, so each has tap strips across it. Two via pads of one net less than 0.46 µm apart leave a notch under the metal spacing, and a metal patch over both clears it. A 15 nm diffusion step inside a shared column broke poly.7, so the 0.5% wider standing-up fingers sit on their own island. Resistor bodies drawn as separate cells left psdm gaps under 0.38 µm, so each array is drawn in one call with one psdm, and rings of opposite kind keep 0.5 µm between their taps because the n ring's nwell runs 0.18 µm past its tap.
+
+## Replica fault on a serpentine of even length
+When the replica fault came to patch the layout as well as the schematic, 16 strips left the serpentine's far end on the wrong side of the array, and the extraction found an open resistor end. The fault now draws 17 strips in both views, which still raises the unit current by about 35%.
+
+## Larger step limit in the settling run
+A larger step limit was tried to cut the settling run's CPU time, and it moved the static error at tt: 17 ps gave 22.30 ps, 25 ps gave 21.99, 50 ps gave 21.32 with a bump mid-trajectory, and 100 ps gave 42.07 ps. The cause is truncation error in the behavioural ring's phase integral. The limit stays at 25 ps, and the CPU time was cut elsewhere (a loop fit without the noise runs, 40 ns held passes and the KLU solver).

@@ -39,12 +39,11 @@ SUPPLY_STUB_WIDTH = 1.0
 LINK_PITCH = 0.9
 
 
-def place_row(top, library, modules, mirrored, y_edge):
-    """Places the blocks side by side with their pad edge on y_edge, and returns every pad by net."""
+def place_row(top, blocks, mirrored, y_edge):
+    """Places the drawn blocks side by side with their pad edge on y_edge, and returns every pad by net."""
     pads = {}
     x = 0.0
-    for module in modules:
-        cell, ports = module.draw(library)
+    for cell, ports in blocks:
         x0, y0, x1, y1 = devices.bounds(cell)
         if mirrored:
             origin = (x - x0, y_edge + y1)
@@ -90,14 +89,15 @@ def draw(library):
     top = gdstk.Cell("comring_pump")
     library.add(top)
 
-    lower_pads, lower_width = place_row(top, library, LOWER, False, 0.0)
+    lower_pads, lower_width = place_row(top, [module.draw(library) for module in LOWER], False, 0.0)
     lower_tracks, lower_height = track_heights(lower_pads, 1.0, 1.0)
     channel = lower_height + 2.0
-    upper_probe = {net: None for module in UPPER for net in module_ports(module)}
+    upper_blocks = [module.draw(library) for module in UPPER]
+    upper_probe = {net: None for _, ports in upper_blocks for net in ports}
     upper_tracks, upper_height = track_heights(upper_probe, 0.0, -1.0)
     channel += upper_height + 1.0
     upper_tracks = {net: channel + y for net, y in upper_tracks.items()}
-    upper_pads, upper_width = place_row(top, library, UPPER, True, channel)
+    upper_pads, upper_width = place_row(top, upper_blocks, True, channel)
 
     # stubs from every pad to its net's track
     for pads, tracks in ((lower_pads, lower_tracks), (upper_pads, upper_tracks)):
@@ -131,12 +131,6 @@ def draw(library):
         y = lower_tracks.get(net, upper_tracks.get(net))
         devices.label(top, net, "met4", left + 0.3, y, 0.3, 0.3)
     return top
-
-
-def module_ports(module):
-    """The port nets of a block, read from a scratch library so that the real one gets each cell once."""
-    _, ports = module.draw(gdstk.Library())
-    return ports
 
 
 if __name__ == "__main__":

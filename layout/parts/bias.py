@@ -1,5 +1,3 @@
-import sys
-
 import gdstk
 
 import devices
@@ -320,9 +318,3 @@ def draw(library):
         for x, y, layer in pads:
             devices.label(cell, net, layer, x, y, 0.5, 0.5)
     return cell, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "comring_pump_bias.gds")

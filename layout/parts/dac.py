@@ -1,9 +1,5 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 from devices import cut_array, label, pad, rect, route, snap, via
 
@@ -307,9 +303,3 @@ def draw(library):
 
     devices.outline(cell, 0, 0, WIDTH, TOP)
     return cell, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    library.write_gds(sys.argv[1] if len(sys.argv) > 1 else NAME + ".gds")

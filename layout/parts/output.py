@@ -429,11 +429,3 @@ def draw(library):
             label(block, net, "met3", x, y, 0.5, 0.5)
             ports.setdefault(net, []).append((x, y, "met3"))
     return block, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    block, ports = draw(library)
-    library.write_gds("comring_pump_output.gds")
-    for net, spots in sorted(ports.items()):
-        print(net, spots)

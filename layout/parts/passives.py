@@ -1,9 +1,5 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 from devices import rect, route, snap, via, via_stack
 
@@ -207,12 +203,3 @@ def draw(library):
     top_plate("pcascode", pcascode_hold)
 
     return cell, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    cell, ports = draw(library)
-    for net, pads in sorted(ports.items()):
-        for x, y, layer in pads:
-            print(f"{net} {x} {y} {layer}")
-    library.write_gds(sys.argv[1] if len(sys.argv) > 1 else NAME + ".gds")

@@ -158,11 +158,3 @@ def draw(library):
             label(cell, net, layer, x, y, 0.5, 0.5)
     devices.outline(cell, 0, 0, snap(pmos_ring.outer[2] + 0.18 + MARGIN), pad_top)
     return cell, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    cell, ports = draw(library)
-    library.write_gds("comring_pump_standing.gds")
-    for net, pads in ports.items():
-        print(net, pads)

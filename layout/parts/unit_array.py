@@ -1,9 +1,5 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices
 from devices import cut_array, rect, snap
 
@@ -224,13 +220,3 @@ def draw(library):
     # outline, which keeps the wells 0.5 um inside the block
     devices.outline(cell, 0, 0, width, top)
     return cell, ports
-
-
-if __name__ == "__main__":
-    library = gdstk.Library()
-    cell, ports = draw(library)
-    for net, pads in sorted(ports.items()):
-        for x, y, layer in pads:
-            print(f"{net} {x} {y} {layer}")
-    print("box", cell.bounding_box())
-    library.write_gds(sys.argv[1] if len(sys.argv) > 1 else NAME + ".gds")

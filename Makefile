@@ -1,6 +1,9 @@
 CONFIG := signoff/comring.toml
 PUMP_CONFIG := signoff/comring_pump.toml
-PYTHON ?= python3
+# gdstk comes from the package registry into a virtual environment of the build
+venv := build/venv
+PYTHON := $(venv)/bin/python
+GDSTK_VERSION := 1.0.2
 
 .PHONY: all loop layout layout-plot check check-steps test tables design clean
 
@@ -18,10 +21,13 @@ loop: measure layout
 
 test: test-measure rtl-lint test-model
 
-# gdstk comes from the package registry; .ci/run installs it and sets PYTHON
 layout: build/layout/comring_pump.gds build/layout/comring_pump.spice
 
-build/layout/comring_pump.gds: layout/comring_pump.py $(wildcard layout/parts/*.py)
+$(venv)/bin/python:
+	python3 -m venv $(venv)
+	$(venv)/bin/pip install -q gdstk==$(GDSTK_VERSION)
+
+build/layout/comring_pump.gds: layout/comring_pump.py $(wildcard layout/parts/*.py) | $(PYTHON)
 	@mkdir -p build/layout
 	$(PYTHON) layout/comring_pump.py $@
 

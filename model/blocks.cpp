@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <iterator>
+#include <stdexcept>
 
 namespace comring {
 
@@ -29,6 +30,7 @@ Pump::Pump(const Fit& fit)
       charge_trim(fit.pump_charge_trim),
       idle_current(fit.pump_idle_vctrl, fit.pump_idle),
       step(fit.pump_offset_step),
+      standing(fit.pump_standing),
       pole_frequency(fit.pump_pole),
       noise_on(fit.pump_noise_frequency, fit.pump_noise),
       noise_idle(fit.pump_noise_frequency, fit.pump_noise_idle)
@@ -87,6 +89,20 @@ double Pump::idle(double vctrl) const { return idle_current.value(vctrl); }
 double Pump::idle_slope(double vctrl) const { return idle_current.slope(vctrl); }
 
 // sign and magnitude, bit 6 sources into vctrl
+double Pump::standing_sigma() const
+{
+    if (standing.size() < 2)
+        throw std::logic_error("a standing sigma needs two pumps or more");
+    double mean = 0;
+    for (double current : standing)
+        mean += current;
+    mean /= standing.size();
+    double squares = 0;
+    for (double current : standing)
+        squares += (current - mean) * (current - mean);
+    return std::sqrt(squares / (standing.size() - 1));
+}
+
 double Pump::offset(int code) const
 {
     double magnitude = (code & 63) * step;

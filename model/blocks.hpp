@@ -42,6 +42,8 @@ public:
     double idle(double vctrl) const;
     double idle_slope(double vctrl) const;
     double offset(int code) const;
+    // sample standard deviation of the standing currents of pumps with their own mismatch
+    double standing_sigma() const;
     double pole() const { return 2 * pi * pole_frequency; }
     double noise(int trim, double duty, double frequency) const;
 
@@ -54,6 +56,7 @@ private:
     std::vector<Curve> charge_curve;
     Curve idle_current;
     double step;
+    std::vector<double> standing;
     double pole_frequency;
     PowerCurve noise_on;
     PowerCurve noise_idle;

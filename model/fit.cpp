@@ -84,14 +84,20 @@ public:
         return values;
     }
 
-    // a grid that sets the length of the lists read after it
-    std::vector<double> grid(const std::string& name, std::size_t shortest)
+    // a list of any length from the shortest up
+    std::vector<double> samples(const std::string& name, std::size_t shortest)
     {
         std::size_t length = find(name).words.size();
         if (length < shortest)
             throw FitError(place(find(name).line) + ": " + name + " needs at least " + std::to_string(shortest) +
                            " values");
-        auto values = list(name, length);
+        return list(name, length);
+    }
+
+    // a grid that sets the length of the lists read after it
+    std::vector<double> grid(const std::string& name, std::size_t shortest)
+    {
+        auto values = samples(name, shortest);
         for (std::size_t i = 1; i < values.size(); ++i)
             if (!(values[i] > values[i - 1]))
                 throw FitError(source + ": " + name + " must ascend");
@@ -213,6 +219,7 @@ Fit parse_fit(std::istream& input, const std::string& source)
         require_positive(fit.pump_noise_frequency, "pump_noise_frequency", source);
         require_positive(fit.pump_noise, "pump_noise", source);
         require_positive(fit.pump_noise_idle, "pump_noise_idle", source);
+        fit.pump_standing = entries.samples("pump_standing", 8);
     }
 
     fit.pfd_reset = entries.positive("pfd_reset");

@@ -47,6 +47,8 @@ struct Fit {
     std::vector<double> pump_noise_frequency;
     std::vector<double> pump_noise;
     std::vector<double> pump_noise_idle;
+    // idle current into vctrl of pumps with their own mismatch, at tap_vmid
+    std::vector<double> pump_standing;
 
     double pfd_reset = 0;
     double pfd_delay = 0;

@@ -36,10 +36,11 @@ constexpr double tone_amplitude = 5e-3;
 constexpr double tone_frequency = 1e6;
 constexpr double jitter_low = 10e3;
 constexpr double jitter_high = 50e6;
-// one sigma of the pump's standing mismatch, in servo DAC steps, from the pfd_pump bench's samples
-constexpr double standing_steps = 16;
-constexpr double first_lock_bound = 2e-3;
-constexpr double first_lock_hold = 20e-6;
+constexpr double mismatch_limit = 100e-12;
+// standing offsets from -3 to +3 sigma in steps of a quarter sigma, so that dies between the search's
+// codes are run as well as the ends
+constexpr int mismatch_points = 25;
+constexpr double mismatch_span = 3;
 
 // the two trim counts read one count off in opposite directions
 struct Variant {
@@ -64,7 +65,8 @@ struct Calibration {
     double gain = 0;
 };
 
-Calibration calibrate(const Fit& fit, int n, const Variant& variant)
+Calibration calibrate(const Fit& fit, int n, const Variant& variant, double standing = 0,
+                      double limit = lock_limit)
 {
     Calibration run;
     run.n = n;
@@ -72,11 +74,12 @@ Calibration calibrate(const Fit& fit, int n, const Variant& variant)
     LoopSettings settings;
     settings.count_error_vmid = variant.vmid;
     settings.count_error_vhi = variant.vhi;
+    settings.idle_offset = standing;
     run.loop = std::make_unique<Loop>(fit, settings);
     double release = power_up(*run.loop, n);
     run.loop->run_until(release + run_length);
     run.status = run.loop->read(status);
-    double settled = settling_time(*run.loop, release, lock_limit);
+    double settled = settling_time(*run.loop, release, limit);
     run.lock_time = settled >= 0 && settled <= run_length - settled_tail ? settled : -1;
     run.point = lock_point(*run.loop, 32);
     OpenLoop open(fit, run.point);
@@ -101,43 +104,6 @@ double supply_jitter(Loop& loop)
     loop.start_tone(tone_amplitude, tone_frequency);
     loop.run_until(loop.now() + 3 / tone_frequency);
     return ph0_peak_to_peak(loop, 3 / tone_frequency);
-}
-
-// time from reset to a phase error that stays under the limit, with a standing offset current on the pump
-// and the servo starting from code 0
-struct FirstLock {
-    double time = -1;
-    int code = 0;
-};
-
-FirstLock first_lock(const Fit& fit, double standing)
-{
-    LoopSettings settings;
-    settings.idle_offset = standing;
-    Loop loop(fit, settings);
-    double release = power_up(loop, 8);
-    double settled = -1;
-    long checked = 0;
-    FirstLock result;
-    while (loop.now() < release + first_lock_bound) {
-        loop.run_cycles(256);
-        const auto& records = loop.cycles();
-        for (; checked < loop.finished_cycles(); ++checked) {
-            const auto& cycle = records[checked];
-            bool good = cycle.time >= release && cycle.divider_edges == 1 && std::abs(cycle.error) < lock_limit;
-            if (!good)
-                settled = -1;
-            else if (settled < 0)
-                settled = cycle.time;
-        }
-        if (settled >= 0 && loop.now() - settled > first_lock_hold) {
-            result.time = settled - release;
-            break;
-        }
-    }
-    unsigned code = field(loop.read(offset_register), 8, 7);
-    result.code = (code & 64) ? static_cast<int>(code & 63) : -static_cast<int>(code & 63);
-    return result;
 }
 
 int rows(const Fit& fit)
@@ -206,25 +172,36 @@ int rows(const Fit& fit)
     for (const auto& [name, jitter] : parts)
         print(("rms_jitter_" + name + "_ps").c_str(), jitter * 1e12);
 
-    double standing = standing_steps * fit.pump_offset_step;
-    std::printf("# first lock after power-on at N 8 with a standing pump offset of %.0f nA (%.0f DAC steps) either way "
-                "and the servo from code 0, not a row\n", standing * 1e9, standing_steps);
-    double first = 0;
-    for (double sign : {-1.0, 1.0}) {
-        FirstLock lock = first_lock(fit, sign * standing);
-        if (lock.time < 0)
-            std::printf("# %s: no lock within the bound, servo code %d at the end\n", sign < 0 ? "sinking" : "sourcing",
-                        lock.code);
-        else
-            std::printf("# %s: %.2f us, servo code %d at the end\n", sign < 0 ? "sinking" : "sourcing",
-                        lock.time * 1e6, lock.code);
-        first = lock.time < 0 || first < 0 ? -1 : std::max(first, lock.time);
+    double sigma = Pump(fit).standing_sigma();
+    std::printf("# lock from reset with the pump's standing offset at -3 to +3 sigma in %d steps, sigma %.1f nA "
+                "(%.1f DAC steps) from %zu pumps with their own mismatch\n",
+                mismatch_points, sigma * 1e9, sigma / fit.pump_offset_step, fit.pump_standing.size());
+    double mismatch_time = 0;
+    bool mismatch_settled = true;
+    for (int n = 5; n <= 8; ++n) {
+        double worst = 0;
+        double worst_offset = 0;
+        for (int point = 0; point < mismatch_points; ++point) {
+            double share = -mismatch_span + 2 * mismatch_span * point / (mismatch_points - 1);
+            Calibration run = calibrate(fit, n, variants[0], share * sigma, mismatch_limit);
+            if (run.lock_time < 0) {
+                mismatch_settled = false;
+                std::printf("# N %d at %+.2f sigma: no settling under 100 ps within %.0f us of reset\n", n, share,
+                            (run_length - settled_tail) * 1e6);
+                continue;
+            }
+            if (run.lock_time >= worst) {
+                worst = run.lock_time;
+                worst_offset = share;
+            }
+        }
+        std::printf("# N %d: slowest %.2f us at %+.2f sigma\n", n, worst * 1e6, worst_offset);
+        mismatch_time = std::max(mismatch_time, worst);
     }
-    if (first < 0) {
-        std::printf("# a first lock did not settle within %.0f us, so the bound is given\n", first_lock_bound * 1e6);
-        first = first_lock_bound;
-    }
-    print("first_lock_time_us", first * 1e6);
+    if (!mismatch_settled)
+        mismatch_time = run_length;
+    print("lock_time_mismatch_us", mismatch_time * 1e6);
+    print("standing_sigma_na", sigma * 1e9);
 
     const Calibration& nominal = runs[3 * 3];
     Pump pump(fit);

@@ -48,6 +48,13 @@ module comring_ctrl (
   localparam logic [9:0]         ProbeIntervalWindows = 10'd512;
   localparam logic signed [7:0]  ServoLimit           = 8'sd63;
 
+  // offset acquisition from release, sign-sign with a step halved on every reversal
+  // The blanking covers the sampler's two synchroniser flops, so every window
+  // sees the loop at least four cycles after the code changed.
+  localparam logic [3:0] AcquireBlankCycles  = 4'd6;
+  localparam logic [3:0] AcquireWindowCycles = 4'd4;
+  localparam logic [5:0] AcquireFirstStep    = 6'd24;
+
   // trim = clamp(round(TrimGain * tap count / count rise) - TrimBase, 0, 31)
   localparam logic [10:0] TrimGain     = 11'd1065;
   localparam int unsigned TrimGainBits = 8;
@@ -111,6 +118,7 @@ module comring_ctrl (
 
   logic signed [6:0] servo_code_q;
   logic              servo_enable_d;
+  logic              acquire_q, acquire_d, acquired_q, acquired_d;
 
   // reset synchroniser
   logic [1:0] reset_sync_q;
@@ -172,7 +180,7 @@ module comring_ctrl (
       3'd1:    read_data = {4'd0, band, 4'd0, band_override_q};
       3'd2:    read_data = {3'd0, trim, 3'd0, trim_override_q};
       3'd3:    read_data = {1'b0, offset, 1'b0, offset_written_q};
-      3'd4:    read_data = {4'd0, state_q, 3'd0, tap_q, calfail_q, caldone_q, lost_q,
+      3'd4:    read_data = {4'd0, state_q, 2'd0, acquire_q, tap_q, calfail_q, caldone_q, lost_q,
                             state_q == StateLocked};
       3'd5:    read_data = {7'd0, count_middle_q};
       3'd6:    read_data = {7'd0, count_high_q};
@@ -645,6 +653,114 @@ module comring_ctrl (
     end
   end
 
+  // offset acquisition
+  logic              acquire_reversed_q, acquire_reversed_d;
+  logic [5:0]        acquire_step_q, acquire_step_d;
+  logic signed [1:0] acquire_last_q, acquire_last_d, acquire_verdict;
+  logic [3:0]        acquire_timer_q, acquire_timer_d;
+  logic signed [3:0] acquire_sum_q, acquire_sum_d, acquire_sum_next;
+  logic signed [7:0] acquire_target;
+  logic              acquiring, acquire_decide, acquire_reversal, acquire_move;
+  logic signed [6:0] acquire_code;
+
+  assign acquiring        = acquire_q && lock_running && servo_enable_q;
+  assign acquire_decide   = acquiring && (acquire_timer_q == '0);
+  assign acquire_sum_next = acquire_sum_q + 4'($signed({1'b0, refleads_sync_q[1]}))
+                            - 4'($signed({1'b0, divleads_sync_q[1]}));
+
+  always_comb begin
+    if (acquire_sum_next > 4'sd0) begin
+      acquire_verdict = 2'sd1;
+    end else if (acquire_sum_next < 4'sd0) begin
+      acquire_verdict = -2'sd1;
+    end else begin
+      acquire_verdict = 2'sd0;
+    end
+  end
+
+  // A zero sum or a change of side is a reversal. The second reversal at a
+  // step of one ends the acquisition without a move, so the code has been
+  // judged twice at the finest step.
+  always_comb begin
+    acquire_d          = acquire_q;
+    acquired_d         = acquired_q;
+    acquire_reversed_d = acquire_reversed_q;
+    acquire_step_d     = acquire_step_q;
+    acquire_last_d     = acquire_last_q;
+    acquire_timer_d    = acquire_timer_q;
+    acquire_sum_d      = acquire_sum_q;
+    acquire_reversal   = (acquire_verdict == 2'sd0)
+                         || ((acquire_last_q != 2'sd0) && (acquire_verdict != acquire_last_q));
+    acquire_move       = 1'b0;
+
+    if (acquiring) begin
+      if (!acquire_decide) begin
+        acquire_timer_d = acquire_timer_q - 4'd1;
+        if (acquire_timer_q < AcquireWindowCycles) begin
+          acquire_sum_d = acquire_sum_next;
+        end
+      end else if (acquire_reversal && acquire_step_q == 6'd1 && acquire_reversed_q) begin
+        acquire_d  = 1'b0;
+        acquired_d = 1'b1;
+      end else begin
+        if (acquire_reversal) begin
+          acquire_step_d = (acquire_step_q > 6'd1) ? acquire_step_q >> 1 : 6'd1;
+          if (acquire_step_q == 6'd1) begin
+            acquire_reversed_d = 1'b1;
+          end
+        end
+        acquire_move    = (acquire_verdict != 2'sd0);
+        acquire_last_d  = acquire_verdict;
+        acquire_timer_d = AcquireBlankCycles + AcquireWindowCycles - 4'd1;
+        acquire_sum_d   = '0;
+      end
+    end else begin
+      acquire_d = 1'b0;
+    end
+
+    // A known code is kept through a release, because a search from it would
+    // follow the release transient away and back; seek and hold refine it.
+    if (release_loop && servo_enable_d && !acquired_q) begin
+      acquire_d          = 1'b1;
+      acquire_reversed_d = 1'b0;
+      acquire_step_d     = AcquireFirstStep;
+      acquire_last_d     = 2'sd0;
+      acquire_timer_d    = AcquireBlankCycles + AcquireWindowCycles - 4'd1;
+      acquire_sum_d      = '0;
+    end
+
+    if (offset_write) begin
+      acquire_d  = 1'b0;
+      acquired_d = 1'b1;
+    end
+  end
+
+  assign acquire_target = 8'(servo_code_q)
+                          + ((acquire_verdict > 2'sd0) ? 8'(acquire_step_d) : -8'(acquire_step_d));
+  assign acquire_code   = (acquire_target > ServoLimit)  ? 7'(ServoLimit)
+                        : (acquire_target < -ServoLimit) ? 7'(-ServoLimit)
+                                                         : 7'(acquire_target);
+
+  always_ff @(posedge refclk or negedge reset_n) begin
+    if (!reset_n) begin
+      acquire_q          <= 1'b0;
+      acquired_q         <= 1'b0;
+      acquire_reversed_q <= 1'b0;
+      acquire_step_q     <= '0;
+      acquire_last_q     <= 2'sd0;
+      acquire_timer_q    <= '0;
+      acquire_sum_q      <= '0;
+    end else begin
+      acquire_q          <= acquire_d;
+      acquired_q         <= acquired_d;
+      acquire_reversed_q <= acquire_reversed_d;
+      acquire_step_q     <= acquire_step_d;
+      acquire_last_q     <= acquire_last_d;
+      acquire_timer_q    <= acquire_timer_d;
+      acquire_sum_q      <= acquire_sum_d;
+    end
+  end
+
   // offset servo
   servo_state_e       servo_state_q, servo_state_d;
   logic signed [6:0]  servo_code_d, servo_written_code, code_in_use;
@@ -667,8 +783,8 @@ module comring_ctrl (
     return (state == ServoSeek) ? 10'(SeekWindowCycles - 11'd1) : 10'(HoldWindowCycles - 11'd1);
   endfunction
 
-  assign servo_running    = (state_q == StateLocked) && servo_enable_q;
-  assign servo_run_d      = (state_d == StateLocked) && servo_enable_d;
+  assign servo_running    = (state_q == StateLocked) && servo_enable_q && !acquire_q;
+  assign servo_run_d      = (state_d == StateLocked) && servo_enable_d && !acquire_d;
   assign servo_window_end = servo_running && !servo_blanking_q && (servo_timer_q == '0);
   assign servo_sum_next   = servo_sum_q + 12'($signed({1'b0, refleads_sync_q[1]}))
                             - 12'($signed({1'b0, divleads_sync_q[1]}));
@@ -756,6 +872,10 @@ module comring_ctrl (
           servo_side_d  = 2'sd0;
         end
       endcase
+    end
+
+    if (acquire_move) begin
+      servo_code_d = acquire_code;
     end
 
     // code written by the driver

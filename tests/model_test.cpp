@@ -42,6 +42,9 @@ struct TestFit {
     double sampler_window = 0;
     // slope of the charge curve next to zero over the DC current, falling back to 1 beyond 100 ps
     double charge_gain = 1;
+    // sixteen pumps 100 nA either side of a 20 nA mean, so the sample sigma is 100 nA times sqrt(16/15)
+    std::vector<double> standing = {120e-9, -80e-9, 120e-9, -80e-9, 120e-9, -80e-9, 120e-9, -80e-9,
+                                    120e-9, -80e-9, 120e-9, -80e-9, 120e-9, -80e-9, 120e-9, -80e-9};
     // a loop fit, without the phase sampler and the noise
     bool loop = false;
     std::map<std::string, std::string> replaced;
@@ -50,7 +53,7 @@ struct TestFit {
 };
 
 const std::vector<std::string> whole_only = {"pump_noise_frequency", "pump_noise", "pump_noise_idle",
-                                             "sampler_offset", "sampler_window", "regulator_noise_frequency",
+                                             "pump_standing", "sampler_offset", "sampler_window", "regulator_noise_frequency",
                                              "regulator_noise", "ring_noise_frequency", "ring_noise"};
 
 constexpr double ring_gain = 1.6e9;
@@ -131,6 +134,7 @@ std::string fit_text(const TestFit& test)
     put("pump_noise_frequency", {1e3, 1e6, 1e8});
     put("pump_noise", {1e-20, 1e-23, 1e-23});
     put("pump_noise_idle", {1e-21, 1e-24, 1e-24});
+    put("pump_standing", test.standing);
     put("pfd_reset", {200e-12});
     put("pfd_delay", {test.pfd_delay});
     put("sampler_offset", {test.sampler_offset});
@@ -305,6 +309,40 @@ std::string fit_old_sensitivity()
     TestFit test;
     test.added = {"delay_supply_sensitivity -2e-10"};
     return refused(test, "unknown name delay_supply_sensitivity");
+}
+
+std::string standing_sigma_known()
+{
+    return near("standing sigma", Pump(make_fit({})).standing_sigma(), 100e-9 * std::sqrt(16.0 / 15), 1e-12);
+}
+
+// the largest pump first and then last gives the same sigma, and one doubled spread doubles it
+std::string standing_sigma_orders()
+{
+    TestFit first;
+    first.standing = {400e-9, 0, 0, 0, 0, 0, 0, 0};
+    TestFit last;
+    last.standing = {0, 0, 0, 0, 0, 0, 0, 400e-9};
+    TestFit doubled;
+    doubled.standing = {800e-9, 0, 0, 0, 0, 0, 0, 0};
+    double expected = 400e-9 / std::sqrt(8.0);
+    return near("largest first", Pump(make_fit(first)).standing_sigma(), expected, 1e-12) +
+           near("largest last", Pump(make_fit(last)).standing_sigma(), expected, 1e-12) +
+           near("doubled", Pump(make_fit(doubled)).standing_sigma(), 2 * expected, 1e-12);
+}
+
+std::string fit_standing_short()
+{
+    TestFit test;
+    test.standing = {1e-7, -1e-7, 1e-7, -1e-7};
+    return refused(test, "pump_standing needs at least 8 values");
+}
+
+std::string fit_standing_garbled()
+{
+    TestFit test;
+    test.replaced["pump_standing"] = "1e-7 -1e-7 1e-7 -1e-7 1e-7 -1e-7 1e-7 one";
+    return refused(test, "pump_standing");
 }
 
 std::string fit_loop_scope()
@@ -1024,6 +1062,10 @@ int main(int count, char** arguments)
         {"fit_charge_one_side", fit_charge_one_side},
         {"fit_charge_trim_code", fit_charge_trim_code},
         {"fit_old_sensitivity", fit_old_sensitivity},
+        {"standing_sigma_known", standing_sigma_known},
+        {"standing_sigma_orders", standing_sigma_orders},
+        {"fit_standing_short", fit_standing_short},
+        {"fit_standing_garbled", fit_standing_garbled},
         {"fit_loop_scope", fit_loop_scope},
         {"fit_loop_scope_with_noise", fit_loop_scope_with_noise},
         {"fit_unknown_scope", fit_unknown_scope},

@@ -33,6 +33,7 @@ constexpr unsigned status_lost = 2;
 constexpr unsigned status_caldone = 4;
 constexpr unsigned status_calfail = 8;
 constexpr unsigned status_tap = 16;
+constexpr unsigned status_acquiring = 32;
 
 int state_of(unsigned status) { return static_cast<int>(field(status, 8, 4)); }
 
@@ -87,6 +88,16 @@ Watch watch(Loop& loop, long cycles, int until_state = -1)
         }
     }
     return result;
+}
+
+// STATUS read until the offset acquisition has ended, so that no register moves by itself
+bool quiet(Loop& loop, long cycles)
+{
+    long stop = loop.finished_cycles() + cycles;
+    while (loop.finished_cycles() < stop)
+        if (!(loop.read(status) & status_acquiring))
+            return true;
+    return false;
 }
 
 // largest |error| over the last cycles, infinite when a cycle has no single divider edge
@@ -519,6 +530,107 @@ std::string offset_restore()
     return miss;
 }
 
+constexpr double mismatch_limit = 100e-12;
+constexpr double mismatch_bound = 5e-6;
+
+double standing_sigma() { return Pump(fits.at("fit_tt")).standing_sigma(); }
+
+// time from reset to the first cycle after which the error stays under the limit to the end of the run
+double from_reset(const Loop& loop, double limit)
+{
+    return settling_time(loop, 3 * loop.reference_period(), limit);
+}
+
+// a die with the standing offset at the given share of sigma: the acquisition ends, the code cancels
+// it within two steps and the phase error stays under 100 ps from within 5 us of reset
+std::string acquisition(int n, double share)
+{
+    LoopSettings settings;
+    settings.idle_offset = share * standing_sigma();
+    auto loop = start("fit_tt", n, ctrl_auto | ctrl_servo, settings);
+    loop->run_until(8e-6);
+    unsigned final_status = loop->read(status);
+    int code = signed_offset(loop->codes().offset);
+    int wanted = cancelling_code(*loop, settings.idle_offset);
+    double settled = from_reset(*loop, mismatch_limit);
+    std::string miss;
+    if (final_status & status_acquiring)
+        miss += "acquisition still running at 8 us; ";
+    if (std::abs(code - wanted) > 2)
+        miss += "code " + std::to_string(code) + ", " + std::to_string(wanted) + " cancels; ";
+    if (!(settled >= 0 && settled <= mismatch_bound))
+        miss += "under 100 ps only " + text(settled * 1e6) + " us after reset; ";
+    if (!(final_status & status_locked))
+        miss += "STATUS " + hex(final_status) + "; ";
+    std::printf("  N %d at %+.2f sigma: code %d (%d cancels), under 100 ps %.2f us after reset\n", n, share, code,
+                wanted, settled * 1e6);
+    return miss;
+}
+
+// a slip during the acquisition gives LOST; the acquisition still ends on the cancelling code and the
+// loop locks again
+std::string lost_in_acquisition()
+{
+    LoopSettings settings;
+    settings.idle_offset = 3 * standing_sigma();
+    auto loop = start("fit_tt", lock_n, ctrl_auto | ctrl_servo, settings);
+    Watch acquiring = watch(*loop, calibration_bound, state_lockwait);
+    if (!acquiring.reached || !(loop->read(status) & status_acquiring))
+        return "no acquisition running after release";
+    loop->run_cycles(20);
+    loop->set_idle_drift(50e-6 / 200e-9, loop->now());
+    loop->run_until(loop->now() + 200e-9);
+    loop->set_idle_drift(0, loop->now());
+    Watch lost = watch(*loop, 200, state_lost);
+    if (!lost.reached)
+        return "no LOST after the pulse (STATUS " + hex(lost.last) + ")";
+    if (!watch(*loop, 1000, state_locked).reached)
+        return "no LOCKED after LOST";
+    std::string miss;
+    if (!quiet(*loop, calibration_bound))
+        miss += "the acquisition did not end; ";
+    loop->run_cycles(100);
+    int code = signed_offset(loop->codes().offset);
+    int wanted = cancelling_code(*loop, settings.idle_offset);
+    if (std::abs(code - wanted) > 2)
+        miss += "code " + std::to_string(code) + ", " + std::to_string(wanted) + " cancels; ";
+    double error = recent_error(*loop, 32);
+    if (!(error < mismatch_limit))
+        miss += "phase error " + text(error * 1e12) + " ps over the last 32 cycles; ";
+    if (!(loop->read(status) & status_lost))
+        miss += "lost bit cleared; ";
+    std::printf("  code %d (%d cancels) after LOST, error %.1f ps\n", code, wanted, error * 1e12);
+    return miss;
+}
+
+// a new N after the acquisition recalibrates with the code kept and no new acquisition
+std::string recalibration_keeps_code()
+{
+    LoopSettings settings;
+    settings.idle_offset = -3 * standing_sigma();
+    auto loop = start("fit_tt", lock_n, ctrl_auto | ctrl_servo, settings);
+    if (!watch(*loop, calibration_bound, state_locked).reached || !quiet(*loop, calibration_bound))
+        return "no acquired lock to start from";
+    int kept = signed_offset(loop->codes().offset);
+    double written = loop->now();
+    loop->write(ctrl, ctrl_en | ctrl_nsel(5) | ctrl_auto | ctrl_servo);
+    Watch locked = watch(*loop, calibration_bound, state_locked);
+    std::string miss;
+    if (!locked.reached)
+        return "no LOCKED after the recalibration";
+    if (locked.seen & status_acquiring)
+        miss += "an acquisition ran again; ";
+    loop->run_until(written + 6e-6);
+    int code = signed_offset(loop->codes().offset);
+    if (std::abs(code - kept) > 1)
+        miss += "code " + std::to_string(code) + " after recalibration, " + std::to_string(kept) + " kept; ";
+    double settled = settling_time(*loop, written, mismatch_limit);
+    if (!(settled >= 0 && settled <= mismatch_bound))
+        miss += "under 100 ps only " + text(settled * 1e6) + " us after the write; ";
+    std::printf("  code %d kept as %d, under 100 ps %.2f us after the write\n", kept, code, settled * 1e6);
+    return miss;
+}
+
 // counts 12% and 14% over the target at both taps: the first calibrates, the second ends in CALFAIL
 std::string calfail_threshold()
 {
@@ -550,6 +662,8 @@ std::string read_only_write()
     auto loop = start("fit_tt", lock_n);
     if (!watch(*loop, calibration_bound, state_locked).reached)
         return "no LOCKED to start from";
+    if (!quiet(*loop, calibration_bound))
+        return "the offset acquisition did not end";
     auto snapshot = [&] {
         std::vector<unsigned> values;
         for (int index = 0; index < 8; ++index)
@@ -620,6 +734,14 @@ int main(int count, char** arguments)
         {"servo_probe", servo_probe},
         {"lost_returns", lost_returns},
         {"offset_restore", offset_restore},
+        {"acquisition_n5_low", [] { return acquisition(5, -3); }},
+        {"acquisition_n5_high", [] { return acquisition(5, 3); }},
+        {"acquisition_n5_between", [] { return acquisition(5, 1.3); }},
+        {"acquisition_n8_low", [] { return acquisition(8, -3); }},
+        {"acquisition_n8_high", [] { return acquisition(8, 3); }},
+        {"acquisition_n8_between", [] { return acquisition(8, -1.7); }},
+        {"lost_in_acquisition", lost_in_acquisition},
+        {"recalibration_keeps_code", recalibration_keeps_code},
         {"calfail_threshold", calfail_threshold},
         {"read_only_write", read_only_write},
     };

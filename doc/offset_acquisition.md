@@ -1,0 +1,32 @@
+# Offset acquisition
+
+The pump's standing currents leave a net idle current into vctrl that differs from die to die. In lock the pump cancels it with a static phase error of I·T/G, where T is the reference period and G the pump's charge gain, so a one-sigma die at the lowest trim code sits about 150 ps from zero. The 7-bit offset DAC in comring_pump cancels the current, and comring_ctrl finds its code from the PFD's phase sampler. The seek and hold servo of LOCKED moves one code per 256 cycles, which is right for drift but needs tens of microseconds from code 0. A fast acquisition therefore runs first, from the release of the loop.
+
+## Operation
+
+The acquisition starts when CLOSE releases the loop with the servo bit set and no code known yet. It runs in LOCKWAIT, LOCKED and LOST and ends on its own. Each decision takes ten reference cycles: six cycles are left out, which covers the sampler's two synchroniser flops and lets the loop answer the last code change, and the next four sum refleads less divleads. A positive sum steps the signed code up by the current step (more current sourced into vctrl), a negative sum steps it down, and a zero sum leaves it. A zero sum, or a sum of the other sign than the decision before, is a reversal and halves the step, from 24 through 12, 6 and 3 to 1. A reversal at a step of one is judged once more, and the second such reversal ends the acquisition with the code where it stands. The code is held within ±63.
+
+The step does not shrink while the decisions agree, so the code keeps moving toward the die's code during the release transient, when the sampler reads the frequency error at release as well as the offset. The DAC's current then takes part in the pull-in, and the phase error falls sooner than with a matched pump and no DAC.
+
+Once the acquisition has ended, the seek and hold servo takes over in LOCKED, with its blanking. A code is known after an acquisition has ended or OFFSET has been written, and it is then kept through every later release, LOST and recalibration, since a search from a known code at the finest step follows the release transient away from it. Only rst_n forgets it. Writing OFFSET during an acquisition ends it. STATUS bit 5 is set while the acquisition runs.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| blanking after a decision | 6 cycles | two synchroniser flops and four cycles of loop response |
+| window | 4 cycles | shortest window that the loop model showed to converge at tt, ss and ff |
+| first step | 24 codes | reaches three sigma of a die with the sigma measured at every corner (6.1 to 6.2 steps) in one step, and up to 48 codes in two |
+| end | second reversal at step 1 | one redundant decision at the finest step |
+
+## Figures
+
+The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in one DC run at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from `comring_model rows` on the fits of model bench runs at each corner, on the schematic with the extracted pump.
+
+| Corner | σ | lock_time_mismatch | lock_time, matched pump |
+|---|---|---|---|
+| tt | 122 nA, 6.2 steps | 4.46 µs | 4.56 µs |
+| ss | 100 nA, 6.2 steps | 4.68 µs | 4.39 µs |
+| ff | 151 nA, 6.1 steps | 4.48 µs | 4.27 µs |
+
+## Limits
+
+Most of the time after release goes into the loop's own transient. The band search leaves the ring up to about 7% off its target at the search tap (half the widest band step), so at N = 5 the phase error swings to about 3.3 ns after release and decays with the filter zero's time constant, about 0.3 µs. With the code known from the start the phase error still needs about 1.1 µs after release to stay under 100 ps. A larger pump current during acquisition does not shorten it, because the tail follows R·C1. A faster lock would need a preset nearer the lock voltage or a lower R during acquisition, which are changes to the filter.

@@ -54,9 +54,13 @@ module comring_ctrl (
   localparam logic [3:0] AcquireBlankCycles  = 4'd6;
   localparam logic [3:0] AcquireWindowCycles = 4'd4;
   localparam logic [5:0] AcquireFirstStep    = 6'd24;
+  localparam logic [3:0] AcquirePinnedLast   = 4'd15;
 
   // trim = clamp(round(TrimGain * tap count / count rise) - TrimBase, 0, 31)
-  localparam logic [10:0] TrimGain     = 11'd1065;
+  // TrimGain is 3.75 with eight fractional bits. The pump's charge gain runs
+  // 4% above its DC current at tt, 16% above at ss and 6% below at ff, which
+  // the counts cannot see, and 3.75 centres the crossover over the corners.
+  localparam logic [10:0] TrimGain     = 11'd960;
   localparam int unsigned TrimGainBits = 8;
   localparam logic [5:0]  TrimBase     = 6'd8;
   localparam logic [5:0]  TrimLimit    = 6'd31;
@@ -655,6 +659,8 @@ module comring_ctrl (
 
   // offset acquisition
   logic              acquire_reversed_q, acquire_reversed_d;
+  logic [3:0]        acquire_pinned_q, acquire_pinned_d;
+  logic              acquire_outward, acquire_begin;
   logic [5:0]        acquire_step_q, acquire_step_d;
   logic signed [1:0] acquire_last_q, acquire_last_d, acquire_verdict;
   logic [3:0]        acquire_timer_q, acquire_timer_d;
@@ -668,6 +674,13 @@ module comring_ctrl (
   assign acquire_sum_next = acquire_sum_q + 4'($signed({1'b0, refleads_sync_q[1]}))
                             - 4'($signed({1'b0, divleads_sync_q[1]}));
 
+  // a release, or the servo bit set while the loop runs, with no code known
+  assign acquire_begin = servo_enable_d && !acquired_q
+                         && (release_loop || (lock_running && !servo_enable_q));
+
+  assign acquire_outward = (servo_code_q == 7'(ServoLimit) && acquire_verdict > 2'sd0)
+                           || (servo_code_q == 7'(-ServoLimit) && acquire_verdict < 2'sd0);
+
   always_comb begin
     if (acquire_sum_next > 4'sd0) begin
       acquire_verdict = 2'sd1;
@@ -680,11 +693,14 @@ module comring_ctrl (
 
   // A zero sum or a change of side is a reversal. The second reversal at a
   // step of one ends the acquisition without a move, so the code has been
-  // judged twice at the finest step.
+  // judged twice at the finest step. A die beyond the DAC's range ends it
+  // after sixteen outward decisions in a row at the limit, which outlasts the
+  // release transient that can hold the code there for a microsecond.
   always_comb begin
     acquire_d          = acquire_q;
     acquired_d         = acquired_q;
     acquire_reversed_d = acquire_reversed_q;
+    acquire_pinned_d   = acquire_pinned_q;
     acquire_step_d     = acquire_step_q;
     acquire_last_d     = acquire_last_q;
     acquire_timer_d    = acquire_timer_q;
@@ -699,10 +715,12 @@ module comring_ctrl (
         if (acquire_timer_q < AcquireWindowCycles) begin
           acquire_sum_d = acquire_sum_next;
         end
-      end else if (acquire_reversal && acquire_step_q == 6'd1 && acquire_reversed_q) begin
+      end else if ((acquire_reversal && acquire_step_q == 6'd1 && acquire_reversed_q)
+                   || (acquire_outward && acquire_pinned_q == AcquirePinnedLast)) begin
         acquire_d  = 1'b0;
         acquired_d = 1'b1;
       end else begin
+        acquire_pinned_d = acquire_outward ? acquire_pinned_q + 4'd1 : '0;
         if (acquire_reversal) begin
           acquire_step_d = (acquire_step_q > 6'd1) ? acquire_step_q >> 1 : 6'd1;
           if (acquire_step_q == 6'd1) begin
@@ -720,9 +738,10 @@ module comring_ctrl (
 
     // A known code is kept through a release, because a search from it would
     // follow the release transient away and back; seek and hold refine it.
-    if (release_loop && servo_enable_d && !acquired_q) begin
+    if (acquire_begin) begin
       acquire_d          = 1'b1;
       acquire_reversed_d = 1'b0;
+      acquire_pinned_d   = '0;
       acquire_step_d     = AcquireFirstStep;
       acquire_last_d     = 2'sd0;
       acquire_timer_d    = AcquireBlankCycles + AcquireWindowCycles - 4'd1;
@@ -746,6 +765,7 @@ module comring_ctrl (
       acquire_q          <= 1'b0;
       acquired_q         <= 1'b0;
       acquire_reversed_q <= 1'b0;
+      acquire_pinned_q   <= '0;
       acquire_step_q     <= '0;
       acquire_last_q     <= 2'sd0;
       acquire_timer_q    <= '0;
@@ -754,6 +774,7 @@ module comring_ctrl (
       acquire_q          <= acquire_d;
       acquired_q         <= acquired_d;
       acquire_reversed_q <= acquire_reversed_d;
+      acquire_pinned_q   <= acquire_pinned_d;
       acquire_step_q     <= acquire_step_d;
       acquire_last_q     <= acquire_last_d;
       acquire_timer_q    <= acquire_timer_d;

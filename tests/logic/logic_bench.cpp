@@ -131,14 +131,14 @@ const CycleRecord* release_cycle(const Loop& loop)
     return found;
 }
 
-// trim = clamp(round(4.16 C_tap / (C_hi - C_mid)) - 8, 0, 31), in whole numbers
+// trim = clamp(round(3.75 C_tap / (C_hi - C_mid)) - 8, 0, 31), in whole numbers
 int expected_trim(int middle, int high, bool tap_high)
 {
     int rise = high - middle;
     if (rise <= 0)
         return 31;
     long tap = tap_high ? high : middle;
-    long quotient = (2 * 416 * tap + 100 * rise) / (2 * 100 * rise);
+    long quotient = (2 * 375 * tap + 100 * rise) / (2 * 100 * rise);
     return static_cast<int>(std::clamp(quotient - 8, 0L, 31L));
 }
 
@@ -631,6 +631,60 @@ std::string recalibration_keeps_code()
     return miss;
 }
 
+// the servo bit cleared during the acquisition, or clear until LOCKED, and then set: the acquisition
+// runs from the present code and cancels the offset within 5 us of the set
+std::string servo_set_late(bool cleared_during)
+{
+    LoopSettings settings;
+    settings.idle_offset = 1.5 * standing_sigma();
+    unsigned control = ctrl_auto | (cleared_during ? ctrl_servo : 0u);
+    auto loop = start("fit_tt", lock_n, control, settings);
+    if (cleared_during) {
+        if (!watch(*loop, calibration_bound, state_lockwait).reached)
+            return "no release";
+        loop->run_until(loop->now() + 0.3e-6);
+        loop->write(ctrl, ctrl_en | ctrl_nsel(lock_n) | ctrl_auto);
+        loop->run_until(loop->now() + 0.7e-6);
+    } else if (!watch(*loop, calibration_bound, state_locked).reached) {
+        return "no LOCKED with the servo clear";
+    }
+    double set = loop->now();
+    loop->write(ctrl, ctrl_en | ctrl_nsel(lock_n) | ctrl_auto | ctrl_servo);
+    std::string miss;
+    if (!(loop->read(status) & status_acquiring))
+        miss += "no acquisition after the servo bit was set; ";
+    loop->run_until(set + 6e-6);
+    double settled = settling_time(*loop, set, mismatch_limit);
+    if (!(settled >= 0 && settled <= mismatch_bound))
+        miss += "under 100 ps only " + text(settled * 1e6) + " us after the set; ";
+    int code = signed_offset(loop->codes().offset);
+    int wanted = cancelling_code(*loop, settings.idle_offset);
+    if (std::abs(code - wanted) > 2)
+        miss += "code " + std::to_string(code) + ", " + std::to_string(wanted) + " cancels; ";
+    std::printf("  servo set %s: code %d (%d cancels), under 100 ps %.2f us after the set\n",
+                cleared_during ? "again during the acquisition" : "after LOCKED", code, wanted, settled * 1e6);
+    return miss;
+}
+
+// a die that needs more than the DAC holds ends the acquisition at the limit, and the servo takes over
+std::string beyond_range()
+{
+    LoopSettings settings;
+    settings.idle_offset = -90 * fits.at("fit_tt").pump_offset_step;
+    auto loop = start("fit_tt", lock_n, ctrl_auto | ctrl_servo, settings);
+    loop->run_until(10e-6);
+    unsigned final_status = loop->read(status);
+    int code = signed_offset(loop->codes().offset);
+    std::string miss;
+    if (final_status & status_acquiring)
+        miss += "acquisition still running at 10 us; ";
+    if (code != 63)
+        miss += "code " + std::to_string(code) + ", expected the limit 63; ";
+    if (!(final_status & status_locked))
+        miss += "STATUS " + hex(final_status) + "; ";
+    return miss;
+}
+
 // counts 12% and 14% over the target at both taps: the first calibrates, the second ends in CALFAIL
 std::string calfail_threshold()
 {
@@ -742,6 +796,9 @@ int main(int count, char** arguments)
         {"acquisition_n8_between", [] { return acquisition(8, -1.7); }},
         {"lost_in_acquisition", lost_in_acquisition},
         {"recalibration_keeps_code", recalibration_keeps_code},
+        {"servo_set_during_acquisition", [] { return servo_set_late(true); }},
+        {"servo_set_after_lock", [] { return servo_set_late(false); }},
+        {"beyond_range", beyond_range},
         {"calfail_threshold", calfail_threshold},
         {"read_only_write", read_only_write},
     };

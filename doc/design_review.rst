@@ -310,3 +310,110 @@ The drawn pump was reviewed against its schematic before its extraction went int
      - serious
      - The loop bench fits only what the comparison reads, holds the ring for 40 ns instead of 100 ns before release, and its decks use the KLU solver. The loop's figures on the old circuits moved by noise only (lock error 21.994 ps before and after at tt).
      - Loop bench: 23.0, 22.2 and 26.3 CPU minutes at tt, ss and ff. The whole ``make check`` time is in the README.
+
+Review of the logic, the model and the drawn pump
+-------------------------------------------------
+
+The third review read the controller, the loop model and its fit, the offset servo, the drawn pump and its extraction, the faults and CI, and ran a clean clone and the model bench at the slow-cold crossing. The figures in the last column come from ``comring_model rows`` on the fits of ``signoff sim signoff/comring.toml model --corner CORNER`` runs, with the extracted pump, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 26
+     - The lock time held only for a matched pump. With a one-sigma standing offset the first lock took 50 to 62 µs, because the servo's seek moves one code per 384 cycles.
+     - serious
+     - An offset acquisition in comring_ctrl runs from the loop's release (Offset acquisition). Its sign-sign decisions take ten cycles each and halve the step on every reversal, from 24 codes down to 1. The model bench measures σ of the standing offset from sixteen pumps with their own mismatch in one DC run at the corner, and the model sweeps the offset over 25 points from −3σ to +3σ at N = 5 to 8.
+     - Row lock_time_mismatch: 4.46, 4.68 and 4.48 µs at tt, ss and ff, with σ of 122, 100 and 151 nA (6.1 to 6.2 DAC steps). Logic bench cases acquisition_n5_low to acquisition_n8_between, lost_in_acquisition, recalibration_keeps_code, servo_set_during_acquisition, servo_set_after_lock and beyond_range.
+   * - 28
+     - The crossover spread from 2.66 MHz at ff to 3.95 MHz at ss, and the margin was 57.9° at ss.
+     - serious
+     - The trim holds Icp·R·k within ±1.5% over the corners, but the loop gain follows the pump's charge slope near zero offset, which is 1.04, 1.16 and 0.94 times its DC current at tt, ss and ff. The counts cannot see it, so the trim constant moves from 4.16 to 3.75, which centres the crossover over the three corners. The rows keep the specification's 2 to 4 MHz, and 2.4 to 3.6 MHz with 58° is the design target.
+     - Model rows, crossover 2.74 to 3.21, 3.15 to 3.57 and 2.47 to 2.81 MHz, lowest margin 63.7, 59.9 and 63.7° at tt, ss and ff. Logic bench cases trim_counts_vmid_high and trim_counts_vmid_low with the new constant.
+   * - 29
+     - The pump's standing currents set 57% of the random jitter's variance.
+     - risk
+     - None now. The row is met with margin at every corner.
+     - Model rows, rms_jitter_pump_ps.
+   * - 30
+     - The CPU figure in the pending list did not follow the last clean-clone run.
+     - minor
+     - The ci_cpu entry gives the last clean-clone run's figure.
+     - CI log.
+   * - 31
+     - The servo and the stretched reset pulse cost 16 dB of spur against the first loop.
+     - minor
+     - None now. The spur meets −35 dBc by about 5 dB.
+     - Loop bench, spur_dbc.
+   * - 34
+     - The idle drift counted during TRIM moves one count for 11 to 22 DAC codes, so it cannot find the code.
+     - serious
+     - The acquisition takes no seed from the idle drift. Its first step of 24 codes reaches three sigma of the measured mismatch, 18 to 19 codes at every corner, and up to 48 codes in two steps, so the sequence keeps its length.
+     - Row lock_time_mismatch, and the 25-point sweep in the model bench's log.
+   * - 35
+     - A binary search after release reads the acquisition tail, and a die at exactly 48 codes passes where one at 56 codes fails.
+     - critical
+     - The search is sign-sign and halves its step only on a reversal, so during the tail the code follows the frequency error at release and comes back once the tail has decayed, with the DAC's current helping the pull-in. The model sweeps 25 offsets from −3σ to +3σ, so dies between the search's codes are run. No time was taken from BAND and TRIM.
+     - Row lock_time_mismatch at tt, ss and ff. Logic bench cases acquisition_n5_between and acquisition_n8_between (1.3σ and −1.7σ).
+   * - 36
+     - A ring gain of 5 per volt at vhi when cold would break both jitter rows with 43 dB of PSRR.
+     - serious
+     - The ring is not changed. k at vhi when cold is 2.77, 3.33 and 2.24 per volt at tt, ss and ff, and the project's row ring_gain_vhi_cold is tightened from 5.0 to 4.0 per volt. k at vmid when cold reaches 5.25 per volt at the slow-cold crossing, so the jitter rows held at −40 °C and 1.71 V are measured there directly.
+     - Coldtap bench, row ring_gain_vhi_cold. Model bench at −40 °C and 1.71 V, rows supply_jitter_cold and random_jitter_cold.
+   * - 37
+     - A clean clone's ``make`` and ``make check`` stopped at "No module named 'gdstk'", because only .ci/run installed it.
+     - serious
+     - The Makefile makes its own virtual environment under build/venv with the pinned gdstk, and .ci/run installs only the system packages before ``make check``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+
+Review of the offset acquisition
+--------------------------------
+
+The offset acquisition was reviewed by a reviewer who had no part in it and was given the specification, the plan, the locked rows, the design note and the RTL. Cases were worked with the loop model on the fits of tt, ss and ff. The figures in the last column come from the logic bench and from ``comring_model rows`` on the same fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 1
+     - The servo bit cleared during an acquisition ended it with no code known, and setting the bit again started nothing. A die at +1.5σ kept code 63 from the release transient and a static error of −962 ps, which the seek removes in about 280 µs.
+     - serious
+     - An acquisition starts whenever the servo bit is set while the loop runs and no code is known, as well as at release.
+     - Logic bench cases servo_set_during_acquisition and servo_set_after_lock: under 100 ps 0.50 and 0.47 µs after the set, code −11 where −11 cancels.
+   * - 2
+     - A die beyond the DAC's range never ended the acquisition, so the servo never ran.
+     - minor
+     - Sixteen outward decisions in a row at ±63 end it. A first rule of two decisions ended acquisitions inside the release transient, which holds the code at the limit for up to a microsecond (Design failures).
+     - Logic bench case beyond_range: the acquisition ends with code 63 and LOCKED.
+   * - 3
+     - The design note said the code moves toward the die's code during the release transient, where it follows the frequency error at release.
+     - minor
+     - The note is corrected.
+     - Reading.
+   * - 4
+     - The note gave the seek rate as one code per 256 cycles, where it is one per 384 with the blanking.
+     - minor
+     - The note is corrected.
+     - Reading.
+   * - 5
+     - The plan's LOCKWAIT row still describes a seeded search with 0.3 µs taken from BAND and TRIM, and its STATUS map lacks the acquisition bit.
+     - minor
+     - The project's documents describe the acquisition as built (README, Offset acquisition). The plan is not the project's to edit.
+     - Reading.
+   * - 6
+     - lock_time_cold was not reported, and every first release now drives the code toward the rail.
+     - risk
+     - The model bench runs at −40 °C and 1.71 V at every process corner.
+     - Rows lock_time_cold and, at the nominal corners, lock_time_mismatch.
+
+Checked and not at fault: the decision timer (six blanked and four summed cycles), the widths of the sum, step, target and timer, the sign of a decision, the clamp at ±63, the end rule, an OFFSET write during an acquisition, recalibration from a stale code, the hand-over to the seek with its blanking, the sampler's offset and window, count errors of one, and dies between the search's codes.

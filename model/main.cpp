@@ -92,6 +92,9 @@ Calibration calibrate(const Fit& fit, int n, const Variant& variant, double stan
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 
+// sign and magnitude, bit 6 set to source into vctrl
+int signed_code(int offset) { return (offset & 64) ? (offset & 63) : -(offset & 63); }
+
 // 10 mV peak-to-peak at 1 MHz on vdd, three periods to settle and three measured
 double supply_jitter(Loop& loop)
 {
@@ -181,6 +184,8 @@ int rows(const Fit& fit)
     for (int n = 5; n <= 8; ++n) {
         double worst = 0;
         double worst_offset = 0;
+        int worst_excursion = 0;
+        int worst_final = 0;
         for (int point = 0; point < mismatch_points; ++point) {
             double share = -mismatch_span + 2 * mismatch_span * point / (mismatch_points - 1);
             Calibration run = calibrate(fit, n, variants[0], share * sigma, mismatch_limit);
@@ -193,9 +198,15 @@ int rows(const Fit& fit)
             if (run.lock_time >= worst) {
                 worst = run.lock_time;
                 worst_offset = share;
+                worst_excursion = 0;
+                for (const auto& cycle : run.loop->cycles())
+                    if (std::abs(signed_code(cycle.codes.offset)) > std::abs(worst_excursion))
+                        worst_excursion = signed_code(cycle.codes.offset);
+                worst_final = signed_code(run.loop->codes().offset);
             }
         }
-        std::printf("# N %d: slowest %.2f us at %+.2f sigma\n", n, worst * 1e6, worst_offset);
+        std::printf("# N %d: slowest %.2f us at %+.2f sigma, code %+d at the farthest and %+d at the end\n", n,
+                    worst * 1e6, worst_offset, worst_excursion, worst_final);
         mismatch_time = std::max(mismatch_time, worst);
     }
     if (!mismatch_settled)

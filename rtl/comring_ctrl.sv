@@ -25,12 +25,13 @@ module comring_ctrl (
 );
 
   // sequence timing in reference cycles, a band count takes 20
-  localparam logic [5:0] StartCycles        = 6'd40;
+  localparam logic [5:0] StartCycles        = 6'd20;
   localparam logic [5:0] BandGateCycles     = 6'd8;
   localparam logic [5:0] TrimGateCycles     = 6'd32;
   localparam logic [5:0] BandSettleCycles   = 6'd9;
-  localparam logic [5:0] PresetSettleCycles = 6'd20;
+  localparam logic [5:0] PresetSettleCycles = 6'd16;
   localparam logic [5:0] CloseCycles        = 6'd20;
+  localparam logic [5:0] CloseHeldCycles    = 6'd8;
 
   // lock detector
   // Ten good windows are needed for LOCKED, so a steady frequency error above
@@ -256,9 +257,10 @@ module comring_ctrl (
 
   always_comb begin
     unique case (step_q)
-      StepFastestHigh:              settle_cycles = BandSettleCycles + PresetSettleCycles;
-      StepTrimMiddle, StepTrimHigh: settle_cycles = PresetSettleCycles;
-      default:                      settle_cycles = BandSettleCycles;
+      StepFastestHigh: settle_cycles = BandSettleCycles + PresetSettleCycles;
+      StepTrimMiddle:  settle_cycles = tap_q ? PresetSettleCycles : BandSettleCycles;
+      StepTrimHigh:    settle_cycles = PresetSettleCycles;
+      default:         settle_cycles = BandSettleCycles;
     endcase
   end
 
@@ -399,7 +401,7 @@ module comring_ctrl (
       end
 
       StateClose: begin
-        if (timer_q == CloseCycles - 6'd1) begin
+        if (timer_q == (tap_q ? CloseHeldCycles : CloseCycles) - 6'd1) begin
           timer_d = '0;
           state_d = StateLockWait;
         end

@@ -142,16 +142,18 @@ comring_ctrl is clocked by the 100 MHz reference. rst_n is asserted asynchronous
 | State | Code | What it does | Reference cycles |
 |---|---|---|---|
 | OFF | 0 | en low, divider held | |
-| START | 1 | ring enabled, preset at vmid | 40 |
-| BAND | 2 | counts band 0 for 8 cycles at vmid, and at vhi if it is short of 8·N, then a 4-step binary search and a comparison with the next slower band | 20 a count, 20 more for the move to vhi |
-| TRIM | 3 | 32-cycle counts on the final band at vmid and at vhi, each after 20 cycles of preset settling | 55 a count |
-| CLOSE | 4 | preset back at the search tap, trim computed, then preset and divider released | 20 |
-| LOCKWAIT | 5 | running sum of (div edges − 16) over 16-cycle windows from the release | |
+| START | 1 | ring enabled, preset at vmid | 20 |
+| BAND | 2 | counts band 0 for 8 cycles at vmid, and at vhi if it is short of 8·N, then a 4-step binary search and a comparison with the next slower band | 20 a count, 16 more for the move to vhi |
+| TRIM | 3 | 32-cycle counts on the final band at vmid and at vhi, each after 16 cycles of preset settling, or 9 of band settling for the count at vmid after a search at vmid | 44 or 51 a count |
+| CLOSE | 4 | preset back at the search tap, trim computed, then preset and divider released | 20 after a search at vmid, 8 after one at vhi, where the preset already stands |
+| LOCKWAIT | 5 | running sum of (div edges − 16) over 16-cycle windows from the release, and the offset acquisition | |
 | LOCKED | 6 | ten good windows in a row, the offset servo runs | |
 | LOST | 7 | entered on a window with the sum at ±2 or beyond, after which the sum restarts and ten good windows give LOCKED again | |
 | CALFAIL | 8 | a count of zero, band 0 short of the target at vhi as well, or the 32-cycle count at the search tap more than 13% from 32·N | |
 
-The trim is clamp(round(4.16·C_tap / (C_hi − C_mid)) − 8, 0, 31), where C_mid and C_hi are the 32-cycle counts at vmid and vhi and C_tap is the one at the search tap. A count at vhi that is not above the count at vmid gives trim 31. With auto cleared, START goes straight to CLOSE and the BAND and TRIM overrides are used.
+The trim is clamp(round(3.75·C_tap / (C_hi − C_mid)) − 8, 0, 31), where C_mid and C_hi are the 32-cycle counts at vmid and vhi and C_tap is the one at the search tap. A count at vhi that is not above the count at vmid gives trim 31. The constant 3.75 centres the crossover over the corners, because the pump's charge gain near lock is 1.04, 1.16 and 0.94 times its DC current at tt, ss and ff, which the counts cannot see. With auto cleared, START goes straight to CLOSE and the BAND and TRIM overrides are used.
+
+From the release, with the servo bit set and no offset code known yet, an acquisition finds the code for the pump's standing offset (doc/offset_acquisition.md). Every ten cycles it sums (refleads − divleads) over four cycles after six blanked ones, steps s toward the leading side, and halves the step on a reversal, from 24 codes down to 1. A second reversal at a step of one ends it, and so do sixteen outward decisions in a row at ±63. It also starts when the servo bit is set while the loop runs and no code is known. A code is known once an acquisition has ended or OFFSET has been written, and is then kept through every release. The servo below runs once the acquisition has ended.
 
 In LOCKED, with the servo bit set, the servo sums (refleads − divleads) over windows and steps a signed code s between −63 and +63. In SEEK it judges 256-cycle windows and steps s by one toward the side whose sum is beyond ±128. A sum within ±128 ends SEEK in HOLD with no known side, and a step opposite to the previous one is undone and ends SEEK in HOLD with the side of the step before it. HOLD judges 1024-cycle windows at s against ±512 and returns to SEEK on a sum beyond it away from the known side. Every 512th hold window is a probe at s plus the known side, which is kept if its sum confirms the move. The first 128 cycles after every change of code, and after every entry to LOCKED, are not summed. s is cleared only by rst_n and is kept through LOST and recalibration.
 
@@ -166,13 +168,14 @@ In LOCKED, with the servo bit set, the servo sums (refleads − divleads) over w
 | | | [11:8] band | ro | | band in use |
 | TRIM | 2 | [4:0] override | rw | 0 | trim used when auto is 0 |
 | | | [12:8] trim | ro | | trim in use |
-| OFFSET | 3 | [6:0] code | rw | 0 | sign and magnitude with bit 6 set to source into vctrl. A write sets s and restarts SEEK, and a read returns the value last written |
+| OFFSET | 3 | [6:0] code | rw | 0 | sign and magnitude with bit 6 set to source into vctrl. A write sets s, ends an acquisition, marks the code known and restarts SEEK, and a read returns the value last written |
 | | | [14:8] code | ro | | code in use at the DAC, which differs from s during a probe |
 | STATUS | 4 | [0] locked | ro | 0 | state is LOCKED |
 | | | [1] lost | ro | 0 | LOST was entered, sticky until a calibration starts |
 | | | [2] caldone | ro | 0 | the loop was released |
 | | | [3] calfail | ro | 0 | CALFAIL was entered |
 | | | [4] tap | ro | 0 | search tap, 1 for vhi |
+| | | [5] acquiring | ro | 0 | the offset acquisition runs |
 | | | [11:8] state | ro | 0 | state code |
 | COUNT | 5 | [8:0] | ro | 0 | last 32-cycle count at vmid |
 | COUNTHI | 6 | [8:0] | ro | 0 | last 32-cycle count at vhi |
@@ -201,7 +204,7 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement code and runs the loop bench at the typical corner (about 23 CPU minutes) |
+| `make` | makes the virtual environment with gdstk, builds the measurement code and the layout, and runs the loop bench at the typical corner (about 23 CPU minutes) |
 | `make check` | builds everything, runs the unit tests, runs `signoff run` whole on signoff/comring_pump.toml and signoff/comring.toml, prints `signoff/pending` and the CPU minutes used |
 | `make test` | the measurement and model tests, and the controller's lint and synthesis check |
 | `make model` | builds the loop model and the logic bench |
@@ -212,4 +215,4 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make tables` | regenerates the kit tables |
 | `make design` | runs every design deck in benches/design/ at the typical corner |
 
-The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and gdstk from the Python package registry, which `.ci/run` installs in a virtual environment and names in `PYTHON`. The layout plot uses KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.
+The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang, python3 with venv, the sky130A kit under `$PDK_ROOT`, and gdstk 1.0.2 from the Python package registry, which the Makefile installs in its own virtual environment under build/venv. The layout plot uses KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.

@@ -247,3 +247,12 @@ When the replica fault came to patch the layout as well as the schematic, 16 str
 
 ## Larger step limit in the settling run
 A larger step limit was tried to cut the settling run's CPU time, and it moved the static error at tt: 17 ps gave 22.30 ps, 25 ps gave 21.99, 50 ps gave 21.32 with a bump mid-trajectory, and 100 ps gave 42.07 ps. The cause is truncation error in the behavioural ring's phase integral. The limit stays at 25 ps, and the CPU time was cut elsewhere (a loop fit without the noise runs, 40 ns held passes and the KLU solver).
+
+## Acquisition from a known code followed the release transient
+The first acquisition ran at every release, from the kept code at a step of one once a code was known. In the logic bench's offset_restore case a stored code of 12 ended at 5 and the phase error was not under 50 ps within 5 µs of reset, because the sampler reads the frequency error at release for about a microsecond and a step that cannot shrink below one walked the code away with it. A known code is now kept through a release and refined by the seek and hold servo, and offset_restore locks 3.86 µs after reset.
+
+## Acquisition ended inside the release transient
+A rule that ended the acquisition after two outward decisions at ±63 stopped it during the release transient, which drives the code to the limit for up to a microsecond. The code stayed at the limit, and the model's lock_time was unsettled at 12 µs at tt and ss. Sixteen outward decisions in a row at the limit now end it, and lock_time is 4.58, 4.68 and 4.59 µs at tt, ss and ff.
+
+## Servo bit toggled during the acquisition
+The review of the acquisition found that clearing the servo bit during an acquisition ended it with no code known, and setting the bit again started nothing, so a die at +1.5σ kept the code of the release transient and a static error near 1 ns for hundreds of microseconds. An acquisition now starts whenever the servo bit is set while the loop runs and no code is known.

@@ -1,14 +1,14 @@
 # Offset acquisition
 
-The pump's standing currents leave a net idle current into vctrl that differs from die to die. In lock the pump cancels it with a static phase error of I·T/G, where T is the reference period and G the pump's charge gain, so a one-sigma die at the lowest trim code sits about 150 ps from zero. The 7-bit offset DAC in comring_pump cancels the current, and comring_ctrl finds its code from the PFD's phase sampler. The seek and hold servo of LOCKED moves one code per 256 cycles, which is right for drift but needs tens of microseconds from code 0. A fast acquisition therefore runs first, from the release of the loop.
+The pump's standing currents leave a net idle current into vctrl that differs from die to die. In lock the pump cancels it with a static phase error of I·T/G, where T is the reference period and G the pump's charge gain, so a one-sigma die at the lowest trim code sits about 150 ps from zero. The 7-bit offset DAC in comring_pump cancels the current, and comring_ctrl finds its code from the PFD's phase sampler. The seek and hold servo of LOCKED moves one code per 384 cycles (128 blanked and a 256-cycle window), which is right for drift but needs tens of microseconds from code 0. A fast acquisition therefore runs first, from the release of the loop.
 
 ## Operation
 
 The acquisition starts when CLOSE releases the loop with the servo bit set and no code known yet. It runs in LOCKWAIT, LOCKED and LOST and ends on its own. Each decision takes ten reference cycles: six cycles are left out, which covers the sampler's two synchroniser flops and lets the loop answer the last code change, and the next four sum refleads less divleads. A positive sum steps the signed code up by the current step (more current sourced into vctrl), a negative sum steps it down, and a zero sum leaves it. A zero sum, or a sum of the other sign than the decision before, is a reversal and halves the step, from 24 through 12, 6 and 3 to 1. A reversal at a step of one is judged once more, and the second such reversal ends the acquisition with the code where it stands. The code is held within ±63.
 
-The step does not shrink while the decisions agree, so the code keeps moving toward the die's code during the release transient, when the sampler reads the frequency error at release as well as the offset. The DAC's current then takes part in the pull-in, and the phase error falls sooner than with a matched pump and no DAC.
+During the release transient the sampler reads the frequency error at release rather than the offset, and the code follows it, often to the limit. The step does not shrink while the decisions agree, so once the transient has decayed the code comes back in large steps, and the DAC's current meanwhile takes part in the pull-in. The model bench's log gives, for each N, the slowest case with the farthest code it reached. At tt the slowest case of N = 5 (−2.5σ) reaches −63 and ends at +13, and over the corners the farthest codes of the slowest cases lie between 24 and 63 in size. That walk back sets the slowest case.
 
-Once the acquisition has ended, the seek and hold servo takes over in LOCKED, with its blanking. A code is known after an acquisition has ended or OFFSET has been written, and it is then kept through every later release, LOST and recalibration, since a search from a known code at the finest step follows the release transient away from it. Only rst_n forgets it. Writing OFFSET during an acquisition ends it. STATUS bit 5 is set while the acquisition runs.
+A die beyond the DAC's range ends the acquisition after sixteen outward decisions in a row at ±63, which outlasts the release transient. Once the acquisition has ended, the seek and hold servo takes over in LOCKED, with its blanking. A code is known after an acquisition has ended or OFFSET has been written, and it is then kept through every later release, LOST and recalibration, since a search from a known code at the finest step follows the release transient away from it. Only rst_n forgets it. An acquisition also starts when the servo bit is set while the loop runs and no code is known. Writing OFFSET during an acquisition ends it. STATUS bit 5 is set while the acquisition runs.
 
 | Parameter | Value | Reason |
 |---|---|---|

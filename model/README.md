@@ -10,7 +10,7 @@ Random jitter is an estimate. The ring's phase noise comes from its impulse sens
 
 | Command | Output |
 |---|---|
-| `comring_model rows FIT` | the model's rows, their parts, the static error, the pump's small-signal gain and the first lock after power-on with a standing pump offset |
+| `comring_model rows FIT` | the model's rows, their parts, the static error, the pump's small-signal gain, and the lock from reset with the pump's standing offset swept over 25 points from −3σ to +3σ (lock_time_mismatch_us, under 100 ps) |
 | `comring_model noise FIT` | phase noise of each source at N = 8 after calibration, in dBc/Hz |
 | `comring_model step FIT --n N --band B --trim T --vctrl V --hold S --lead S --cycles C [--held HZ] [--first-interval K]` | the phase error of each reference cycle from a preset, the controller overridden |
 
@@ -20,7 +20,7 @@ In `step`, the divider is held for `--hold` seconds from the preset, the lead is
 
 The fit file holds one parameter a line, a name followed by one or more numbers in SI units, and `#` starts a comment. Every name below must be present exactly once. A missing or unknown name, a word that is not a number or a list of the wrong length is an error.
 
-A fit with the line `scope loop` is a loop fit, which the loop bench takes for its model comparison. It leaves out the phase sampler (sampler_offset, sampler_window) and the noise (pump_noise_frequency, pump_noise, pump_noise_idle, regulator_noise_frequency, regulator_noise, ring_noise_frequency, ring_noise), and must not hold them. Only `step` accepts it, and the loop refuses to run the controller on it. `scope whole`, or no scope line, marks a fit that holds every name.
+A fit with the line `scope loop` is a loop fit, which the loop bench takes for its model comparison. It leaves out the phase sampler (sampler_offset, sampler_window), the mismatch run (pump_standing) and the noise (pump_noise_frequency, pump_noise, pump_noise_idle, regulator_noise_frequency, regulator_noise, ring_noise_frequency, ring_noise), and must not hold them. Only `step` accepts it, and the loop refuses to run the controller on it. `scope whole`, or no scope line, marks a fit that holds every name.
 
 | Name | Unit | Meaning |
 |---|---|---|
@@ -42,6 +42,7 @@ A fit with the line `scope loop` is a loop fit, which the loop bench takes for i
 | pump_noise_frequency | Hz | frequencies of the pump noise lists |
 | pump_noise | A²/Hz | output noise current density with up and dn on, trim 0 |
 | pump_noise_idle | A²/Hz | output noise current density between pulses, the larger of the servo DAC at 16 steps sourcing and sinking |
+| pump_standing | A | net idle current into vctrl of each of eight or more pumps with their own mismatch, vctrl at tap_vmid, trim 0, servo code 0, in one DC run; σ of the standing offset is their sample deviation |
 | pfd_reset, pfd_delay | s | reset pulse width, and ref edge to up edge |
 | sampler_offset | s | div minus ref at which the phase sampler's two outputs are equally likely |
 | sampler_window | s | width of the band about sampler_offset in which neither output is set (negative where both are) |

@@ -1,5 +1,6 @@
 #!/bin/sh
 # usage: sh benches/crossings.sh [BENCH...]   (default: every bench below)
+# CROSSINGS="slow_cold fast_hot" limits the run to those crossings
 set -u
 
 root=$(pwd)
@@ -7,7 +8,7 @@ out=$root/build/crossings
 status=0
 
 benches="oscillator startup quadrature coldtap divider pfd_pump idle pump regulator model"
-crossings="slow_cold fast_hot ss_lowrc ff_highrc"
+crossings=${CROSSINGS:-slow_cold fast_hot ss_lowrc ff_highrc}
 
 # process, supply, temperature and passives of each crossing
 corner() {
@@ -89,9 +90,9 @@ regulator() {
 # cpu seconds of every child that has finished, kept in $cpu; times must run
 # in this shell, since a subshell reports its own children only
 measure_cpu() {
-  times > "$out/times.txt"
+  times > "$out/times_$$.txt"
   cpu=$(awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
-             END { printf "%.0f", total }' "$out/times.txt")
+             END { printf "%.0f", total }' "$out/times_$$.txt")
 }
 
 [ $# -gt 0 ] && benches="$*"

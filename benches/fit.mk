@@ -3,7 +3,7 @@ fit_run := build/signoff/comring.sim.model/spec/model/tt
 .PHONY: cases
 
 # the typical fit that the logic bench's cases start from, taken from a model bench run
-cases: model layout
+cases: model measure layout
 	rm -f $(fit_run)/comring.fit
 	signoff sim $(CONFIG) model --corner tt || echo "note: a model row is missed at tt; the fit is taken all the same"
 	test -s $(fit_run)/comring.fit

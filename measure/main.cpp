@@ -1,3 +1,4 @@
+#include "options.hpp"
 #include "waveform.hpp"
 
 #include <cerrno>
@@ -23,69 +24,6 @@ const char* usage =
     "  comring_measure average FILE --node COL [--skip SECONDS] [--until SECONDS]\n"
     "  comring_measure first-edge FILE --node COL --threshold V\n"
     "  comring_measure agreement TRAJECTORY --model FILE\n";
-
-struct UsageError : MeasureError {
-    using MeasureError::MeasureError;
-};
-
-// an empty fallback leaves the option unset
-class Options {
-public:
-    Options(int count, char** arguments, const std::set<std::string>& required,
-            const std::map<std::string, std::string>& optional)
-    {
-        for (int i = 0; i < count; i += 2) {
-            std::string key = arguments[i];
-            if (key.rfind("--", 0) != 0 || i + 1 >= count)
-                throw UsageError("expected --option value, got '" + key + "'");
-            key = key.substr(2);
-            if (!required.count(key) && !optional.count(key))
-                throw UsageError("unknown option --" + key);
-            if (!values.emplace(key, arguments[i + 1]).second)
-                throw UsageError("option --" + key + " given twice");
-        }
-        for (const auto& key : required)
-            if (!values.count(key))
-                throw UsageError("missing option --" + key);
-        for (const auto& [key, fallback] : optional)
-            if (!fallback.empty())
-                values.emplace(key, fallback);
-    }
-
-    bool has(const std::string& key) const { return values.count(key) > 0; }
-
-    std::string text(const std::string& key) const { return values.at(key); }
-
-    double number(const std::string& key) const
-    {
-        const std::string& word = values.at(key);
-        errno = 0;
-        char* end = nullptr;
-        double value = std::strtod(word.c_str(), &end);
-        if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-            throw UsageError("--" + key + " needs a number, got '" + word + "'");
-        return value;
-    }
-
-    double positive(const std::string& key) const
-    {
-        double value = number(key);
-        if (!(value > 0))
-            throw UsageError("--" + key + " must be positive");
-        return value;
-    }
-
-    long whole(const std::string& key) const
-    {
-        double value = number(key);
-        if (value < 1 || value > 1e6 || value != std::floor(value))
-            throw UsageError("--" + key + " needs a whole number from 1 to 1e6");
-        return static_cast<long>(value);
-    }
-
-private:
-    std::map<std::string, std::string> values;
-};
 
 struct Figure {
     std::string name;

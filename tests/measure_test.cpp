@@ -1,3 +1,4 @@
+#include "fit_test.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
@@ -27,7 +28,6 @@ constexpr double first_edge = 2e-9;
 
 std::string program;
 std::filesystem::path folder;
-std::vector<std::filesystem::path> written;
 
 using Signal = std::function<double(double)>;
 
@@ -68,7 +68,6 @@ std::vector<double> edge_times(int count, double start, double spacing)
 void write_wrdata(const std::filesystem::path& path, const std::vector<std::string>& names,
                   const std::vector<double>& times, const std::vector<Signal>& signals)
 {
-    written.push_back(path);
     std::FILE* file = std::fopen(path.c_str(), "w");
     std::fprintf(file, " %-15s", "time");
     for (const auto& name : names)
@@ -164,8 +163,6 @@ Run run(const std::string& arguments)
 {
     auto output = folder / "output.txt";
     auto errors = folder / "errors.txt";
-    written.push_back(output);
-    written.push_back(errors);
     std::string command = quote(program) + " " + arguments + " >" + quote(output) + " 2>" + quote(errors);
     int status = std::system(command.c_str());
 
@@ -567,7 +564,6 @@ std::string phase_trajectory()
 std::filesystem::path write_lines(const std::string& name, const std::vector<std::string>& lines)
 {
     auto path = folder / (name + ".txt");
-    written.push_back(path);
     std::ofstream file(path);
     for (const auto& line : lines)
         file << line << "\n";
@@ -662,15 +658,15 @@ std::string agreement_no_step()
 
 int main(int count, char** arguments)
 {
-    if (count != 3) {
-        std::fprintf(stderr, "usage: measure_test PROGRAM FOLDER\n");
+    if (count != 4) {
+        std::fprintf(stderr, "usage: measure_test MEASURE_PROGRAM FIT_PROGRAM FOLDER\n");
         return 2;
     }
     program = std::filesystem::absolute(arguments[1]);
-    folder = std::filesystem::absolute(arguments[2]);
+    folder = std::filesystem::absolute(arguments[3]);
     std::filesystem::create_directories(folder);
 
-    const std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
+    std::vector<std::pair<std::string, std::function<std::string()>>> cases = {
         {"crossing_interpolation", crossing_interpolation},
         {"fourier_amplitude", fourier_amplitude},
         {"late_divider", late_divider},
@@ -720,6 +716,8 @@ int main(int count, char** arguments)
         {"agreement_missing_model", agreement_missing_model},
         {"agreement_no_step", agreement_no_step},
     };
+    for (auto& fit_case : fit_test::cases(std::filesystem::absolute(arguments[2]), folder))
+        cases.push_back(std::move(fit_case));
 
     int passed = 0;
     int failed = 0;
@@ -743,8 +741,6 @@ int main(int count, char** arguments)
     // records stay behind for inspection when a case fails
     if (failed > 0)
         return 1;
-    for (const auto& path : written)
-        std::filesystem::remove(path);
-    std::filesystem::remove(folder);
+    std::filesystem::remove_all(folder);
     return 0;
 }

@@ -1,0 +1,197 @@
+#include "records.hpp"
+
+#include "waveform.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdarg>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+namespace comring {
+
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+bool parse_number(const std::string& text, double& value)
+{
+    errno = 0;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return end != text.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(value);
+}
+
+std::string format(const char* pattern, ...)
+{
+    char buffer[256];
+    std::va_list arguments;
+    va_start(arguments, pattern);
+    int length = std::vsnprintf(buffer, sizeof buffer, pattern, arguments);
+    va_end(arguments);
+    if (length < 0 || length >= static_cast<int>(sizeof buffer))
+        throw MeasureError("a formatted figure does not fit its buffer");
+    return buffer;
+}
+
+namespace {
+
+std::ifstream open(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot open " + path);
+    return file;
+}
+
+}
+
+Rows read_rows(const std::string& path, std::size_t columns)
+{
+    auto file = open(path);
+    Rows rows;
+    std::string line;
+    for (std::size_t number = 1; std::getline(file, line); ++number) {
+        auto words = split_words(line);
+        if (words.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        if (words.size() < columns)
+            throw MeasureError(where + std::to_string(words.size()) + " columns, " + std::to_string(columns) +
+                               " needed");
+        std::vector<double> row(words.size());
+        for (std::size_t k = 0; k < words.size(); ++k)
+            if (!parse_number(words[k], row[k]))
+                throw MeasureError(where + "'" + words[k] + "' is not a number");
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw MeasureError(path + ": no rows");
+    return rows;
+}
+
+Rows read_keyed(const std::string& path, const std::string& key, std::size_t numbers)
+{
+    auto file = open(path);
+    Rows rows;
+    std::string line;
+    for (std::size_t number = 1; std::getline(file, line); ++number) {
+        auto words = split_words(line);
+        if (words.empty() || words[0] != key)
+            continue;
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        if (words.size() != numbers + 1)
+            throw MeasureError(where + "'" + key + "' line with " + std::to_string(words.size() - 1) +
+                               " values, expected " + std::to_string(numbers));
+        std::vector<double> row(numbers);
+        for (std::size_t k = 0; k < numbers; ++k)
+            if (!parse_number(words[k + 1], row[k]))
+                throw MeasureError(where + "'" + words[k + 1] + "' is not a number");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+bool RawPlot::has(const std::string& name) const
+{
+    for (const auto& each : names)
+        if (each == name)
+            return true;
+    return false;
+}
+
+std::size_t RawPlot::index(const std::string& name) const
+{
+    for (std::size_t k = 0; k < names.size(); ++k)
+        if (names[k] == name)
+            return k;
+    throw MeasureError(path + ": no vector '" + name + "'");
+}
+
+RawPlot read_raw(const std::string& path)
+{
+    auto file = open(path);
+    RawPlot plot;
+    plot.path = path;
+    std::string line;
+    std::size_t count = 0;
+    bool counted = false;
+    while (std::getline(file, line)) {
+        if (line.rfind("No. Variables:", 0) == 0) {
+            double value;
+            auto words = split_words(line.substr(14));
+            if (words.size() != 1 || !parse_number(words[0], value) || value < 1)
+                throw MeasureError(path + ": unreadable variable count");
+            count = static_cast<std::size_t>(value);
+            counted = true;
+        }
+        if (line.rfind("Variables:", 0) == 0)
+            break;
+    }
+    if (!counted)
+        throw MeasureError(path + ": no variable count, not an ascii raw file");
+
+    for (std::size_t k = 0; k < count; ++k) {
+        if (!std::getline(file, line))
+            throw MeasureError(path + ": the variable list ends early");
+        auto words = split_words(line);
+        if (words.size() < 2 || words[0] != std::to_string(k))
+            throw MeasureError(path + ": variable " + std::to_string(k) + " is unreadable");
+        plot.names.push_back(words[1]);
+    }
+    if (!std::getline(file, line) || line.rfind("Values:", 0) != 0)
+        throw MeasureError(path + ": no value section after the variables");
+
+    // each point is its index followed by one value a variable
+    std::vector<double> point;
+    std::string word;
+    bool indexed = false;
+    while (file >> word) {
+        double value;
+        if (!parse_number(word, value))
+            throw MeasureError(path + ": '" + word + "' in the values is not a number");
+        if (!indexed) {
+            if (value != static_cast<double>(plot.points.size()))
+                throw MeasureError(path + ": point " + std::to_string(plot.points.size()) + " is out of order");
+            indexed = true;
+            continue;
+        }
+        point.push_back(value);
+        if (point.size() == count) {
+            plot.points.push_back(point);
+            point.clear();
+            indexed = false;
+        }
+    }
+    if (indexed || !point.empty())
+        throw MeasureError(path + ": the last point is cut short");
+    if (plot.points.empty())
+        throw MeasureError(path + ": no points");
+    return plot;
+}
+
+Report::Report(const std::string& path) : path(path), file(std::fopen(path.c_str(), "a"))
+{
+    if (!file)
+        throw MeasureError("cannot append to " + path);
+}
+
+Report::~Report()
+{
+    std::fclose(file);
+}
+
+void Report::add(const std::string& line)
+{
+    if (std::fprintf(file, "%s\n", line.c_str()) < 0 || std::fflush(file) != 0)
+        throw MeasureError("cannot write to " + path);
+}
+
+}

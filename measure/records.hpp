@@ -1,0 +1,49 @@
+#pragma once
+
+#include <cstdio>
+#include <string>
+#include <vector>
+
+namespace comring {
+
+std::vector<std::string> split_words(const std::string& line);
+bool parse_number(const std::string& text, double& value);
+
+// printf into a string
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+
+// a file of numbers, one row a line, every row at least `columns` wide
+using Rows = std::vector<std::vector<double>>;
+Rows read_rows(const std::string& path, std::size_t columns);
+
+// the lines of a log whose first word is `key`, each with exactly `numbers` numbers after it
+Rows read_keyed(const std::string& path, const std::string& key, std::size_t numbers);
+
+// an ngspice raw file written with filetype=ascii, one plot
+struct RawPlot {
+    std::string path;
+    std::vector<std::string> names;
+    Rows points;
+
+    bool has(const std::string& name) const;
+    std::size_t index(const std::string& name) const;
+};
+
+RawPlot read_raw(const std::string& path);
+
+// figures appended to a part's report.txt
+class Report {
+public:
+    explicit Report(const std::string& path);
+    ~Report();
+    Report(const Report&) = delete;
+    Report& operator=(const Report&) = delete;
+
+    void add(const std::string& line);
+
+private:
+    std::string path;
+    std::FILE* file;
+};
+
+}

@@ -330,6 +330,11 @@ The third review read the controller, the loop model and its fit, the offset ser
      - serious
      - An offset acquisition in comring_ctrl runs from the loop's release (Offset acquisition). Its sign-sign decisions take ten cycles each and halve the step on every reversal, from 24 codes down to 1. The model bench measures σ of the standing offset from sixteen pumps with their own mismatch in one DC run at the corner, and the model sweeps the offset over 25 points from −3σ to +3σ at N = 5 to 8.
      - Row lock_time_mismatch: 4.46, 4.68 and 4.48 µs at tt, ss and ff, with σ of 122, 100 and 151 nA (6.1 to 6.2 DAC steps). Logic bench cases acquisition_n5_low to acquisition_n8_between, lost_in_acquisition, recalibration_keeps_code, servo_set_during_acquisition, servo_set_after_lock and beyond_range.
+   * - 27
+     - The model bench could not run at ss, 1.71 V, −40 °C. Its ring fit sized the vddr ramps by process name, gave too few edges near 0.94 to 0.99 V and stopped.
+     - serious
+     - Two probe runs measure the fastest and slowest bands at the window's low edge and at the grid's top, and every ramp step lasts 0.45 of the ring's period there. A band that gives no edges below the window is recorded as stopped (Model fit). The rows of the model are held at −40 °C and 1.71 V at every process corner.
+     - Model bench at −40 °C and 1.71 V at tt, ss and ff: the fit runs, COLD_FIGURES.
    * - 28
      - The crossover spread from 2.66 MHz at ff to 3.95 MHz at ss, and the margin was 57.9° at ss.
      - serious
@@ -350,6 +355,16 @@ The third review read the controller, the loop model and its fit, the offset ser
      - minor
      - None now. The spur meets −35 dBc by about 5 dB.
      - Loop bench, spur_dbc.
+   * - 32
+     - The fit's reductions (awk in benches/fit/ and fit.sh) had no tests, and a copy with the ISF halved passed every test and row.
+     - serious
+     - Every reduction moved into comring_fit in measure/, beside the loop's measurement code, with 71 known-answer cases (Model fit). At tt the new fit file equals the old one byte for byte.
+     - ``make test``: 119 measurement cases pass. A copy with the ISF halved fails isf_cosine.
+   * - 33
+     - At ss, 1.71 V, −40 °C the model missed lock_time (8.47 to 8.84 µs), with the trim at code 0 for N = 5 and 6.
+     - serious
+     - The calibration is shorter: START 20 cycles instead of 40, 16 cycles of preset settling instead of 20, and no preset settling where the preset already stands (the first trim count after a search at vmid, CLOSE after a search at vhi), 0.36 to 0.44 µs in all. The design run pump_preset settles an empty C1 within 2 mV in 163 ns at ss, −40 °C. The offset acquisition's DAC current also shortens the pull-in. Two adaptive-step variants of the acquisition were tried and dropped (Design failures).
+     - Row lock_time_cold: COLD_LOCK.
    * - 34
      - The idle drift counted during TRIM moves one count for 11 to 22 DAC codes, so it cannot find the code.
      - serious

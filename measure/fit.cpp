@@ -1036,23 +1036,23 @@ int ring_noise(const Options& options)
         std::size_t at_input = plot.index("inoise_spectrum");
         std::size_t at_output = plot.index("onoise_spectrum");
         if (n == 0) {
-            for (const auto& point : plot.points)
-                frequency.push_back(point[at_frequency]);
+            for (std::size_t p = 0; p < points; ++p)
+                frequency.push_back(plot.at(p, at_frequency));
             white.assign(points, 0);
         } else if (points != frequency.size()) {
             throw MeasureError(files[n] + ": " + std::to_string(points) + " frequencies, " +
                                std::to_string(frequency.size()) + " in the first noise file");
         }
         for (std::size_t p = 0; p < points; ++p) {
-            if (plot.points[p][at_frequency] != frequency[p])
+            if (plot.at(p, at_frequency) != frequency[p])
                 throw MeasureError(files[n] + ": the frequencies differ from the first noise file");
-            double z = plot.points[p][at_output] / plot.points[p][at_input];
+            double z = plot.at(p, at_output) / plot.at(p, at_input);
             for (std::size_t slot = 0; slot < plot.names.size(); ++slot) {
                 if (!device_total(plot.names[slot]))
                     continue;
-                double total = square(plot.points[p][slot]);
+                double total = square(plot.at(p, slot));
                 std::string flicker_name = plot.names[slot] + ".1overf";
-                double flicker = plot.has(flicker_name) ? square(plot.points[p][plot.index(flicker_name)]) : 0;
+                double flicker = plot.has(flicker_name) ? square(plot.at(p, plot.index(flicker_name))) : 0;
                 white[p] += square(weight) * (total - flicker) / square(z);
                 auto& sum = coherent[plot.names[slot]];
                 sum.resize(points, 0);
@@ -1119,17 +1119,17 @@ std::vector<std::pair<double, double>> pump_spectrum(const std::string& path)
     std::size_t at_input = plot.index("inoise_spectrum");
     std::size_t at_output = plot.index("onoise_spectrum");
     std::vector<std::pair<double, double>> spectrum;
-    for (const auto& point : plot.points) {
-        double z = point[at_output] / point[at_input];
+    for (std::size_t p = 0; p < plot.points.size(); ++p) {
+        double z = plot.at(p, at_output) / plot.at(p, at_input);
         double sum = 0;
         for (std::size_t slot = 0; slot < plot.names.size(); ++slot) {
             const auto& name = plot.names[slot];
             if (!device_total(name) || name.find(".xfilter.") != std::string::npos ||
                 name.find(".xreg.") != std::string::npos)
                 continue;
-            sum += square(point[slot]);
+            sum += square(plot.at(p, slot));
         }
-        spectrum.emplace_back(point[at_frequency], sum / square(z));
+        spectrum.emplace_back(plot.at(p, at_frequency), sum / square(z));
     }
     return spectrum;
 }
@@ -1172,9 +1172,9 @@ int spectrum(const Options& options)
     std::size_t at_frequency = plot.index("frequency");
     std::size_t at_value = plot.index(vector);
     std::vector<double> frequencies, values;
-    for (const auto& point : plot.points) {
-        frequencies.push_back(point[at_frequency]);
-        values.push_back(point[at_value]);
+    for (std::size_t p = 0; p < plot.points.size(); ++p) {
+        frequencies.push_back(plot.at(p, at_frequency));
+        values.push_back(plot.at(p, at_value));
     }
     print_line(named_list(options.text("frequency-name"), frequencies));
     print_line(named_list(options.text("value-name"), values));

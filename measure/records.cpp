@@ -7,6 +7,7 @@
 #include <cstdarg>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <sstream>
 
 namespace comring {
@@ -115,6 +116,20 @@ std::size_t RawPlot::index(const std::string& name) const
     throw MeasureError(path + ": no vector '" + name + "'");
 }
 
+double RawPlot::at(std::size_t point, std::size_t slot) const
+{
+    double value = points.at(point).at(slot);
+    if (!std::isfinite(value))
+        throw MeasureError(path + ": " + names.at(slot) + " is not a number at point " + std::to_string(point));
+    return value;
+}
+
+// ngspice writes nan for a noise part that the kit's model cannot give
+bool not_a_number(const std::string& word)
+{
+    return word == "nan" || word == "-nan" || word == "NaN" || word == "-NaN";
+}
+
 RawPlot read_raw(const std::string& path)
 {
     auto file = open(path);
@@ -155,7 +170,9 @@ RawPlot read_raw(const std::string& path)
     bool indexed = false;
     while (file >> word) {
         double value;
-        if (!parse_number(word, value))
+        if (indexed && not_a_number(word))
+            value = std::numeric_limits<double>::quiet_NaN();
+        else if (!parse_number(word, value))
             throw MeasureError(path + ": '" + word + "' in the values is not a number");
         if (!indexed) {
             if (value != static_cast<double>(plot.points.size()))

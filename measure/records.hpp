@@ -27,6 +27,8 @@ struct RawPlot {
 
     bool has(const std::string& name) const;
     std::size_t index(const std::string& name) const;
+    // a value that a reduction uses, which must be a number
+    double at(std::size_t point, std::size_t slot) const;
 };
 
 RawPlot read_raw(const std::string& path);

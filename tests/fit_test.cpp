@@ -1070,6 +1070,25 @@ std::string pump_noise_larger()
            reported(path_of("pump_noise_forward_report.txt"), "pump_noise_idle_dac_off_1mhz_a2hz", 1e-22 / 16, 1e-30);
 }
 
+// ngspice's nan in a left-out part is passed over, and one in a part that counts fails
+std::string pump_noise_nan()
+{
+    std::vector<std::string> names = pump_names;
+    names.push_back("onoise.m.xfilter.m4.id");
+    auto with_nan = [&](const std::string& name, double pump_part, double filter_part) {
+        return write_raw(name, names, {{1e6, 0.5, 2.0, pump_part, 1e-12, 5e-9, 5e-9, filter_part},
+                                       {1e7, 0.5, 2.0, pump_part, 0, 5e-9, 5e-9, filter_part}});
+    };
+    auto left_out = with_nan("pump_noise_nan_filter.raw", 4e-11, NAN);
+    auto counted = with_nan("pump_noise_nan_pump.raw", NAN, 1e-12);
+    auto run_with = [&](const std::string& raw, const std::string& name) {
+        return run("pump-noise --on " + quote(raw) + " --idle " + quote(raw) + " --source " + quote(raw) + " --sink " +
+                   quote(raw) + " --report " + quote(fresh_report(name)));
+    };
+    return relative(run_with(left_out, "pump_noise_nan_filter_report.txt"), "pump_noise", 0, 16e-22 / 16, 1e-9) +
+           fails(run_with(counted, "pump_noise_nan_pump_report.txt"), "onoise.m.xpump.m1 is not a number");
+}
+
 std::string pump_noise_frequencies()
 {
     auto on = write_pump_noise("pump_noise_grid_on.raw", 1e-11, 1e-11);
@@ -1510,6 +1529,7 @@ Cases cases(const std::filesystem::path& fit_program, const std::filesystem::pat
         {"pump_garbled", pump_garbled},
         {"pump_no_regulator", pump_no_regulator},
         {"pump_noise_larger", pump_noise_larger},
+        {"pump_noise_nan", pump_noise_nan},
         {"pump_noise_frequencies", pump_noise_frequencies},
         {"spectrum_lists", spectrum_lists},
         {"spectrum_missing_vector", spectrum_missing_vector},

@@ -256,3 +256,9 @@ A rule that ended the acquisition after two outward decisions at ±63 stopped it
 
 ## Servo bit toggled during the acquisition
 The review of the acquisition found that clearing the servo bit during an acquisition ended it with no code known, and setting the bit again started nothing, so a die at +1.5σ kept the code of the release transient and a static error near 1 ns for hundreds of microseconds. An acquisition now starts whenever the servo bit is set while the loop runs and no code is known.
+
+## Adaptive acquisition steps
+To shorten the walk back after the release transient, two variants doubled the acquisition's step after agreeing decisions. Doubling after two agreeing decisions left every corner unsettled at 12 µs in the model, because the loop answers a code change more slowly than two decisions and the step grew into an oscillation. Doubling after four gave lock times of 4.75 to 5.67 µs against 4.58 to 5.27 µs without it (`comring_model rows` on fits of tt, ss, ff and ss at −40 °C and 1.71 V). The step only halves.
+
+## Pump noise reduction stopped on ngspice's nan
+The first C++ form of the pump noise reduction read every value of the noise raw file as a number, and the model bench stopped at ff (`signoff sim signoff/comring.toml model --corner ff`) with "'-nan' in the values is not a number". ngspice had written nan for the drain noise of one preset switch of the filter (xfastenable), a part the reduction leaves out because the model adds the filter's noise itself. The raw reader now keeps nan as a value, and a reduction fails only when a value it uses is not a number (test pump_noise_nan, both ways).

@@ -54,8 +54,8 @@ regulator() {
   models=$PDK_ROOT/sky130A/libs.tech/combined
   result=0
   for deck in benches/design/reg_*.spice; do
-    name=$(basename "$deck" .spice)
-    dir=$out/$crossing/regulator/$name
+    deck_name=$(basename "$deck" .spice)
+    dir=$out/$crossing/regulator/$deck_name
     rm -rf "$dir"
     mkdir -p "$dir"
     {
@@ -77,10 +77,10 @@ regulator() {
     cp "$deck" "$dir/deck.spice"
     echo "set num_threads=1" > "$dir/.spiceinit"
     if (cd "$dir" && ROOT=$root ngspice -b deck.spice > run.log 2>&1); then
-      echo "$name:"
+      echo "$deck_name:"
       grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' "$dir/run.log" || true
     else
-      echo "$name: ngspice failed, see $dir/run.log"
+      echo "$deck_name: ngspice failed, see $dir/run.log"
       result=1
     fi
   done > "$out/$crossing/regulator.log"

@@ -17,7 +17,7 @@ comring_ctrl runs on the reference clock. It drives en, preset, presethi, sync, 
 
 ## Status
 
-The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. An offset acquisition from the loop's release finds the DAC code of a die with mismatch inside the lock time (doc/offset_acquisition.md). The model's fit runs at −40 °C and 1.71 V as well, and its reductions are tested C++ (doc/model_fit.md). The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -190,13 +190,13 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | circuits/ | one hand-written SPICE subcircuit for each analog block |
 | layout/ | the gdstk layout of comring_pump, its blocks in layout/parts/, and the merge of the extracted fingers |
 | rtl/ | the controller comring_ctrl in SystemVerilog, with its lint and synthesis check |
-| benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, and the model bench's block fits), design runs in benches/design/ and the crossings script |
+| benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, the model bench's block fits and its standing-offset mismatch run), design runs in benches/design/ and the crossings script |
 | model/ | the event-driven loop model around the Verilated controller |
 | tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
-| measure/ | C++ measurement code of the transistor loop |
-| tests/ | tests of the measurement code and the model, the logic bench with its parameter sets, and the reset test |
+| measure/ | C++ measurement code of the transistor loop (comring_measure) and of the model bench's fit (comring_fit) |
+| tests/ | tests of the measurement code, the fit's reductions and the model, the logic bench with its parameter sets, and the reset test |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, pump layout, crossings, attempt records and plots, with the generators of the plots and of the pump table |
+| doc/ | design review, design failures, offset acquisition, model fit, pump layout, crossings, attempt records and plots, with the generators of the plots and of the pump and crossings tables |
 
 ## Use
 
@@ -209,7 +209,7 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make test` | the measurement and model tests, and the controller's lint and synthesis check |
 | `make model` | builds the loop model and the logic bench |
 | `make cases` | runs the model bench at the typical corner and writes the typical fit that the logic bench's parameter sets start from |
-| `make crossings` | runs each block's shortest bench once at the four crossings, outside `make check` |
+| `make crossings` | runs each block's shortest bench and the model bench once at the four crossings, outside `make check` (`CROSSINGS="slow_cold fast_hot" sh benches/crossings.sh model` runs a part) |
 | `make layout` | draws build/layout/comring_pump.gds, extracts it through `signoff extract` and writes the merged netlist that the benches simulate |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `make tables` | regenerates the kit tables |

@@ -154,13 +154,7 @@ Schedule read_schedule(const std::string& path)
         if (words.empty())
             continue;
         std::string where = path + ":" + std::to_string(number) + ": ";
-        std::vector<double> values;
-        for (std::size_t k = 1; k < words.size(); ++k) {
-            double value;
-            if (!parse_number(words[k], value))
-                throw MeasureError(where + "'" + words[k] + "' is not a number");
-            values.push_back(value);
-        }
+        std::vector<double> values = numbers_from(words, 1, where);
         if (words[0] == "ramp" && values.size() == 4)
             schedule.ramps.push_back({whole_number(values[0], where + "code"), values[1], values[2], values[3]});
         else if ((words[0] == "level" || words[0] == "probe") && values.size() == 4)
@@ -1749,13 +1743,7 @@ int pulse_summary(const Options& options)
         if (words.empty())
             continue;
         std::string where = charge_path + ":" + std::to_string(number) + ": ";
-        std::vector<double> values;
-        for (std::size_t k = 1; k < words.size(); ++k) {
-            double value;
-            if (!parse_number(words[k], value))
-                throw MeasureError(where + "'" + words[k] + "' is not a number");
-            values.push_back(value);
-        }
+        std::vector<double> values = numbers_from(words, 1, where);
         const std::string& kind = words[0];
         static const std::map<std::string, std::size_t> widths = {
             {"charge", 4}, {"pole", 3}, {"edges", 4}, {"idle", 2}, {"tail", 2}};

@@ -12,22 +12,16 @@
 
 namespace comring {
 
-std::vector<std::string> split_words(const std::string& line)
+std::vector<double> numbers_from(const std::vector<std::string>& words, std::size_t first, const std::string& where)
 {
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& text, double& value)
-{
-    errno = 0;
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return end != text.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(value);
+    std::vector<double> values;
+    for (std::size_t k = first; k < words.size(); ++k) {
+        double value;
+        if (!parse_number(words[k], value))
+            throw MeasureError(where + "'" + words[k] + "' is not a number");
+        values.push_back(value);
+    }
+    return values;
 }
 
 std::string format(const char* pattern, ...)
@@ -67,11 +61,7 @@ Rows read_rows(const std::string& path, std::size_t columns)
         if (words.size() < columns)
             throw MeasureError(where + std::to_string(words.size()) + " columns, " + std::to_string(columns) +
                                " needed");
-        std::vector<double> row(words.size());
-        for (std::size_t k = 0; k < words.size(); ++k)
-            if (!parse_number(words[k], row[k]))
-                throw MeasureError(where + "'" + words[k] + "' is not a number");
-        rows.push_back(row);
+        rows.push_back(numbers_from(words, 0, where));
     }
     if (rows.empty())
         throw MeasureError(path + ": no rows");

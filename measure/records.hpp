@@ -6,8 +6,8 @@
 
 namespace comring {
 
-std::vector<std::string> split_words(const std::string& line);
-bool parse_number(const std::string& text, double& value);
+// the words from `first` on as numbers, or an error that begins with `where`
+std::vector<double> numbers_from(const std::vector<std::string>& words, std::size_t first, const std::string& where);
 
 // printf into a string
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));

@@ -9,11 +9,7 @@
 
 namespace comring {
 
-namespace {
-
-constexpr double pi = 3.14159265358979323846;
-
-std::vector<std::string> split(const std::string& line)
+std::vector<std::string> split_words(const std::string& line)
 {
     std::istringstream stream(line);
     std::vector<std::string> words;
@@ -30,6 +26,10 @@ bool parse_number(const std::string& text, double& value)
     value = std::strtod(text.c_str(), &end);
     return end != text.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(value);
 }
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
 
 double interpolate(const std::vector<double>& time, const std::vector<double>& values, double at)
 {
@@ -70,14 +70,14 @@ Waveforms read_wrdata(const std::string& path)
 
     Waveforms waveforms;
     std::string line;
-    if (!std::getline(file, line) || (waveforms.names = split(line)).empty())
+    if (!std::getline(file, line) || (waveforms.names = split_words(line)).empty())
         throw MeasureError(path + ": no column names on the first line");
     waveforms.columns.resize(waveforms.names.size());
 
     std::size_t number = 1;
     while (std::getline(file, line)) {
         ++number;
-        auto fields = split(line);
+        auto fields = split_words(line);
         if (fields.empty())
             continue;
         std::string where = path + ":" + std::to_string(number) + ": ";
@@ -231,7 +231,7 @@ std::vector<double> read_transistor_trajectory(const std::string& path)
     std::string line;
     double previous = -1.0;
     for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto fields = split(line);
+        auto fields = split_words(line);
         double time, error;
         std::string where = path + ":" + std::to_string(number) + ": ";
         if (fields.size() != 3 || fields[0] != "edge" || !parse_number(fields[1], time) ||
@@ -256,7 +256,7 @@ std::vector<double> read_model_trajectory(const std::string& path)
     std::vector<double> errors;
     std::string line;
     for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto fields = split(line);
+        auto fields = split_words(line);
         if (number == 1 && fields == std::vector<std::string>{"cycle", "error_s"})
             continue;
         double cycle, error;

@@ -12,6 +12,10 @@ struct MeasureError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+std::vector<std::string> split_words(const std::string& line);
+// a finite number and nothing after it
+bool parse_number(const std::string& text, double& value);
+
 // columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
 struct Waveforms {
     std::vector<std::string> names;

@@ -182,17 +182,30 @@ vddrlock=$(calc "$vddrlock-($held-$target)/$kvddr")
 echo "held at $(calc "$held/1e6") MHz, preset moved to vctrl $vlock V and vddr $vddrlock V"
 
 # the preset's remaining error is read from the ring just before release
-simulate first
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$hold" "tstop=$(calc "$hold+5e-9")"
-spice closed.spice
-first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
-released=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$(calc "$hold-20e-9")" \
-  --until "$hold" | awk '/frequency_hz/ { print $3 }')
-[ -n "$first" ] && [ -n "$released" ] || { echo "first pass gave no divider edge or ring frequency" >&2; exit 1; }
+first_pass() {
+  simulate first
+  params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=1" "tsync=$release" "tstop=$(calc "$release+5e-9")"
+  spice closed.spice
+  first=$("$measure" first-edge closed.txt --node "v(div)" --threshold "$(calc "$vdd/2")" | awk '/first_edge_s/ { print $3 }')
+  released=$("$measure" frequency closed.txt --node "v(ph0)" --threshold "$(calc "$vdd/2")" --skip "$(calc "$hold-20e-9")" \
+    --until "$hold" | awk '/frequency_hz/ { print $3 }')
+  [ -n "$first" ] && [ -n "$released" ] || { echo "first pass gave no divider edge or ring frequency" >&2; exit 1; }
+}
+release=$hold
+first_pass
+
+# The PFD leaves the reset that sync holds only after its stretched reset pulse, so a reference edge less than
+# 0.8 ns after release is lost and the first divider edge drives dn for a whole period. A release half a ring
+# period later moves the first divider edge to the next ring edge.
+if [ "$(calc "$first-$lead-$release < 0.8e-9")" = 1 ]; then
+  release=$(calc "$hold+0.5/$released")
+  first_pass
+  echo "first divider edge too close to release, released $(calc "($release-$hold)*1e12") ps later"
+fi
 preset_error=$(calc "($released-$target)/$kv*1e3")
 
 simulate closed
-params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$hold" \
+params "$band" "$trim" "vlock=$vlock" "vddrlock=$vddrlock" "tref=$(calc "$first-$lead")" "tsync=$release" \
   "tstop=$(calc "$first+($cycles+0.2)/$fref")"
 spice closed.spice
 "$measure" trajectory closed.txt --ref "v(ref)" --div "v(div)" --vdd "$vdd" > trajectory.txt
@@ -213,7 +226,7 @@ if [ -n "$fit" ]; then
     END { printf "%d", (divider[2] - divider[1]) * frequency + 0.5 }' closed/trajectory.txt)
   [ "$interval" -eq "$n" ] || [ "$interval" -eq $((n + 1)) ] ||
     { echo "the divider's first interval holds $interval ring cycles" >&2; exit 1; }
-  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --hold "$hold" --lead "$initial" \
+  "$model" step "$fit" --n "$n" --band "$band" --trim "$trim" --vctrl "$vlock" --hold "$release" --lead "$initial" \
     --cycles "$steps" --held "$released" --first-interval "$interval" > closed/model.txt
   "$measure" agreement closed/trajectory.txt --model closed/model.txt
   echo "model_first_interval_cycles = $interval"

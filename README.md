@@ -40,21 +40,29 @@ Every figure below comes from the loop model, from the schematics of the other b
 | Static phase error with mismatch | at most 100 ps | tt | 7.4 to 23.0 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ss | 9.7 to 39.8 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ff | 14.9 to 28.2 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
-| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.24 ps | model bench | model | met |
-| | | ss | 5.44 ps | model bench | model | met |
-| | | ff | 3.59 ps | model bench | model | met |
-| Random jitter, estimated | at most 10 ps rms | tt | 5.81 ps, an estimate | model bench | model | met |
-| | | ss | 5.89 ps, an estimate | model bench | model | met |
-| | | ff | 5.05 ps, an estimate | model bench | model | met |
-| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.92 to 3.60 MHz | model bench | model | met |
-| | | ss | 3.36 to 3.95 MHz | model bench | model | met |
-| | | ff | 2.66 to 3.16 MHz | model bench | model | met |
-| Phase margin, every N | at least 55° | tt | 62.5° | model bench | model | met |
-| | | ss | 57.9° | model bench | model | met |
-| | | ff | 63.7° | model bench | model | met |
-| Lock time, worst N | at most 5 µs | tt | 4.37 µs | model bench | model | met |
-| | | ss | 4.67 µs | model bench | model | met |
-| | | ff | 3.92 µs | model bench | model | met |
+| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.57 ps | model bench | model | met |
+| | | ss | 5.96 ps | model bench | model | met |
+| | | ff | 4.44 ps | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 7.95, 7.58 and 7.54 ps | model bench | model | met |
+| Random jitter, estimated | at most 10 ps rms | tt | 5.95 ps, an estimate | model bench | model | met |
+| | | ss | 6.10 ps, an estimate | model bench | model | met |
+| | | ff | 5.19 ps, an estimate | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 9.57, 8.83 and 7.60 ps, estimates | model bench | model | met |
+| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.74 to 3.21 MHz | model bench | model | met |
+| | | ss | 2.98 to 3.58 MHz | model bench | model | met |
+| | | ff | 2.35 to 2.99 MHz | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 2.53 to 3.02, 2.36 to 2.79 and 2.27 to 2.58 MHz | model bench | model | met |
+| Phase margin, every N | at least 55° | tt | 63.7° | model bench | model | met |
+| | | ss | 59.9° | model bench | model | met |
+| | | ff | 63.5° | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 64.4, 64.9 and 63.0° | model bench | model | met |
+| Lock time, worst N | at most 5 µs | tt | 4.23 µs | model bench | model | met |
+| | | ss | 4.33 µs | model bench | model | met |
+| | | ff | 4.24 µs | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 4.44, 4.64 and 4.18 µs | model bench | model | met |
+| Lock time with the pump's standing offset from −3σ to +3σ, worst N, under 100 ps | at most 5 µs | tt | 4.16 µs | model bench | model | met |
+| | | ss | 4.34 µs | model bench | model | met |
+| | | ff | 4.14 µs | model bench | model | met |
 | Power at 800 MHz | at most 9 mW | tt | 5.37 mW | loop bench, transistor run | schematic, extracted pump | met |
 | Lock at the typical corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | Lock at every corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
@@ -78,7 +86,7 @@ The project adds rows of its own. The pump is the extracted one wherever a bench
 | Slowest band at vmid | at most 475 MHz | 309.5 MHz | 227.2 MHz | 451.9 MHz | oscillator bench |
 | k at vmid over the bands | 1.0 to 3.0 per volt | 2.01 to 2.39 | 1.90 to 2.42 | 1.98 to 2.27 | oscillator bench |
 | Fastest band at vhi, −40 °C, 1.71 V | at least 840 MHz | 1147.0 MHz | 892.3 MHz | 1488.9 MHz | coldtap bench |
-| k at vhi between the taps, −40 °C, 1.71 V | at most 5.0 per volt | 2.77 | 3.33 | 2.24 | coldtap bench |
+| k at vhi between the taps, −40 °C, 1.71 V | at most 4.0 per volt | 2.77 | 3.33 | 2.24 | coldtap bench |
 | Start from 11, 00, 11, 00 and from a discharged start, both end bands | both start | both start | both start | both start | startup bench |
 | Wrong division ratios (N = 5 to 8) and gated counts, clocked 5% above the ring's fastest band | 0 | 0 at 1763.5 MHz | 0 at 1352.2 MHz | 0 at 2329 MHz | divider bench |
 | Idle current into vctrl, pump and filter, at −40 and 125 °C | at most 10 nA | 3.94, 5.16 nA | 3.27, 4.44 nA | 6.83, 8.81 nA | idle bench |
@@ -105,7 +113,7 @@ A closed run of the whole loop on transistors would take more than 30 CPU minute
 
 The settling run takes the lock band, vddr at lock, k and the regulator's gain and offset from a loop fit at the same corner. The loop fit runs the model bench's block simulations without the impulse kicks, the noise runs and the phase sampler's search, because the model comparison reads none of them. When the fit fails, a 150 ns open-loop run on transistors gives them instead, and the model comparison is left unmeasured. A settling run whose error drifts by 2 ps or more between the halves of its last 32 cycles is run again for 3 µs, and the bench fails if it still drifts.
 
-The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 40 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
+The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 40 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. When the reference edge, 0.5 ns before that divider edge, would come less than 0.8 ns after release, the release moves half a ring period later, because the PFD loses a reference edge that arrives before its stretched reset ends. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
 
 The figures below come from the loop bench in the `signoff run` of `make check` at edfbbed, with the extracted pump.
 

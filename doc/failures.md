@@ -262,3 +262,6 @@ To shorten the walk back after the release transient, two variants doubled the a
 
 ## Pump noise reduction stopped on ngspice's nan
 The first C++ form of the pump noise reduction read every value of the noise raw file as a number, and the model bench stopped at ff (`signoff sim signoff/comring.toml model --corner ff`) with "'-nan' in the values is not a number". ngspice had written nan for the drain noise of one preset switch of the filter (xfastenable), a part the reduction leaves out because the model adds the filter's noise itself. The raw reader now keeps nan as a value, and a reduction fails only when a value it uses is not a number (test pump_noise_nan, both ways).
+
+## Reference edge lost at the transistor run's release
+In the signoff run of `make check` at 5444acb the loop bench's transistor run at tt slipped a cycle (count_error 1), its correction came out at −0.51 and the model agreement at 544%. With the probed ring table the corrected preset put the first divider edge 0.89 ns after sync fell, so the reference edge, placed 0.5 ns before it, came 0.39 ns after sync. The PFD leaves the reset that sync holds only after its stretched reset pulse (about 0.3 ns at tt), so that edge was lost and the first divider edge drove dn for a whole reference period, which pulled the ring down to about 720 MHz. vctrl fell at the same rate in the first-edge pass, where the reference does not run. The bench now releases half a ring period later when the reference edge would come less than 0.8 ns after release, which moves the first divider edge to the next ring edge.

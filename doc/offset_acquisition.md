@@ -14,18 +14,21 @@ A die beyond the DAC's range ends the acquisition after sixteen outward decision
 |---|---|---|
 | blanking after a decision | 6 cycles | two synchroniser flops and four cycles of loop response |
 | window | 4 cycles | shortest window that the loop model showed to converge at tt, ss and ff |
-| first step | 24 codes | reaches three sigma of a die with the sigma measured at every corner (6.1 to 6.2 steps) in one step, and up to 48 codes in two |
+| first step | 24 codes | three sigma of the measured mismatch is 21 to 29 codes, which one or two steps reach, and two steps reach 48 codes |
 | end | second reversal at step 1 | one redundant decision at the finest step |
 
 ## Figures
 
-The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in one DC run at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from `comring_model rows` on the fits of model bench runs at each corner, on the schematic with the extracted pump.
+The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in four DC runs at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from the model bench in the `signoff run` of `make check` (`.ci/run` on a clean clone of 5444acb), on the schematic with the extracted pump.
 
 | Corner | σ | lock_time_mismatch | lock_time, matched pump |
 |---|---|---|---|
-| tt | 122 nA, 6.2 steps | 4.46 µs | 4.56 µs |
-| ss | 100 nA, 6.2 steps | 4.68 µs | 4.39 µs |
-| ff | 151 nA, 6.1 steps | 4.48 µs | 4.27 µs |
+| tt | 141 nA, 7.1 steps | 4.16 µs | 4.23 µs |
+| ss | 118 nA, 7.4 steps | 4.34 µs | 4.33 µs |
+| ff | 168 nA, 6.8 steps | 4.14 µs | 4.24 µs |
+| tt, −40 °C, 1.71 V | 164 nA, 8.6 steps | 4.35 µs | 4.44 µs |
+| ss, −40 °C, 1.71 V | 164 nA, 9.6 steps | 4.74 µs | 4.64 µs |
+| ff, −40 °C, 1.71 V | 164 nA, 7.5 steps | 4.24 µs | 4.18 µs |
 
 ## Limits
 

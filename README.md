@@ -21,7 +21,7 @@ The whole loop is built from transistors and locks at the typical, slow and fast
 
 ## Results
 
-Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of edfbbed), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. The whole `make check` used 219.9 CPU minutes in that run and 215.6 in the run at 140db86, over the 200 that a two-core machine allows, which stands in signoff/pending.
+Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of a38fd1c, with an empty HOME), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. Rows marked −40 °C, 1.71 V are the locked rows held there at each process corner. The whole `make check` took 41.6 minutes on eight cores and used 222.7 CPU minutes, over the 200 that a two-core machine allows, which stands in signoff/pending.
 
 | Row | Limit | Corner | Result | Run | Origin | Status |
 |---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure below comes from the loop model, from the schematics of the other b
 | Band overlap | at least 10% | tt | 89.3% | oscillator bench | schematic | met |
 | | | ss | 86.3% | oscillator bench | schematic | met |
 | | | ff | 89.9% | oscillator bench | schematic | met |
-| Reference spur | at most −32 dBc (−35 stretch) | tt | −41.2 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| Reference spur | at most −32 dBc (−35 stretch) | tt | −41.1 dBc | loop bench, transistor run | schematic, extracted pump | met |
 | | | ss | −45.2 dBc | loop bench, transistor run | schematic, extracted pump | met |
-| | | ff | −40.1 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| | | ff | −39.7 dBc | loop bench, transistor run | schematic, extracted pump | met |
 | Static phase error with mismatch | at most 100 ps | tt | 7.4 to 23.0 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ss | 9.7 to 39.8 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ff | 14.9 to 28.2 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
@@ -67,11 +67,11 @@ Every figure below comes from the loop model, from the schematics of the other b
 | Lock at the typical corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | Lock at every corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | | | ss | 2.3 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
-| | | ff | 22.3 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| | | ff | 21.7 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic, extracted pump | met |
 | | | ss | 0 | loop bench, transistor run | schematic, extracted pump | met |
 | | | ff | 0 | loop bench, transistor run | schematic, extracted pump | met |
-| Model agreement | at most 20% | tt, ss, ff | 8.2, 7.9 and 3.9% | loop bench, model against the transistor run | model and schematic, extracted pump | met |
+| Model agreement | at most 20% | tt, ss, ff | 5.5, 7.9 and 4.2% | loop bench, model against the transistor run | model and schematic, extracted pump | met |
 | Quadrature spacing (stretch) | at most 3° | tt | 3.91 to 10.18° over eight samples | quadrature bench | schematic | missed |
 | | | ss, ff | not yet run | quadrature bench | schematic | not yet run |
 | Logic bench | no failure | none | 0 failures | logic bench | model | met |
@@ -94,7 +94,7 @@ The project adds rows of its own. The pump is the extracted one wherever a bench
 | Offset DAC nonlinearity over the codes −63 to 63 (offset_dnl) | at most 0.5 LSB | 0.025 LSB | 0.025 LSB | 0.021 LSB | pump bench |
 | Mean offset DAC step (offset_step) | 15 to 26 nA | 19.85 nA | 16.01 nA | 24.63 nA | pump bench |
 | Pump current against (8 + trim)·vdd/(368·r), lowest and highest over trims 0, 1, 2, 4, 8, 16 and 31 | 0.9 to 1.1 | 0.992 to 1.031 | 0.998 to 1.050 | 0.986 to 1.018 | unit bench |
-| Share of the initial phase error removed | at least 0.5 | 0.998 | 0.974 | 1.024 | loop bench, transistor run |
+| Share of the initial phase error removed | at least 0.5 | 1.013 | 0.975 | 1.040 | loop bench, transistor run |
 
 Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.23 to 0.28 ps, and is not fitted.
 
@@ -115,17 +115,18 @@ The settling run takes the lock band, vddr at lock, k and the regulator's gain a
 
 The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 40 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. When the reference edge, 0.5 ns before that divider edge, would come less than 0.8 ns after release, the release moves half a ring period later, because the PFD loses a reference edge that arrives before its stretched reset ends. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
 
-The figures below come from the loop bench in the `signoff run` of `make check` at edfbbed, with the extracted pump.
+The figures below come from the loop bench in the `signoff run` of `make check` at a38fd1c, with the extracted pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band and trim code | 3, 8 | 1, 12 | 6, 7 |
+| band and trim code | 3, 8 | 1, 12 | 6, 8 |
 | initial phase error, settling run | 368 ps | 321 ps | 391 ps |
 | drift over the last 32 cycles, settling run | 0.34 ps | 0.64 ps | 0.05 ps |
-| initial phase error, transistor run | 341 ps | 296 ps | 362 ps |
+| initial phase error, transistor run | 342 ps | 296 ps | 362 ps |
 | preset error at release, transistor run | 0.002 mV | −0.004 mV | −0.001 mV |
-| CPU minutes, fit, settling run and transistor run | 4.9, 9.5, 8.7 | 4.6, 9.0, 8.6 | 5.2, 11.1, 9.9 |
-| CPU minutes, whole bench | 23.0 | 22.2 | 26.3 |
+| release moved half a ring period later | yes | yes | no |
+| CPU minutes, fit, settling run and transistor run | 5.2, 8.0, 9.2 | 4.9, 7.7, 8.9 | 5.6, 8.6, 9.1 |
+| CPU minutes, whole bench | 22.4 | 21.5 | 23.2 |
 
 ## Blocks
 

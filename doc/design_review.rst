@@ -329,17 +329,17 @@ The third review read the controller, the loop model and its fit, the offset ser
      - The lock time held only for a matched pump. With a one-sigma standing offset the first lock took 50 to 62 µs, because the servo's seek moves one code per 384 cycles.
      - serious
      - An offset acquisition in comring_ctrl runs from the loop's release (Offset acquisition). Its sign-sign decisions take ten cycles each and halve the step on every reversal, from 24 codes down to 1. The model bench measures σ of the standing offset from sixteen pumps with their own mismatch in one DC run at the corner, and the model sweeps the offset over 25 points from −3σ to +3σ at N = 5 to 8.
-     - Row lock_time_mismatch: 4.16, 4.34 and 4.14 µs at tt, ss and ff, with σ of 141, 118 and 168 nA (6.8 to 7.4 DAC steps), in the signoff run of ``make check`` at 5444acb. Logic bench cases acquisition_n5_low to acquisition_n8_between, lost_in_acquisition, recalibration_keeps_code, servo_set_during_acquisition, servo_set_after_lock and beyond_range.
+     - Row lock_time_mismatch: 4.16, 4.34 and 4.14 µs at tt, ss and ff, with σ of 141, 118 and 168 nA (6.8 to 7.4 DAC steps), in the signoff run of ``make check`` at a38fd1c. Logic bench cases acquisition_n5_low to acquisition_n8_between, lost_in_acquisition, recalibration_keeps_code, servo_set_during_acquisition, servo_set_after_lock and beyond_range.
    * - 27
      - The model bench could not run at ss, 1.71 V, −40 °C. Its ring fit sized the vddr ramps by process name, gave too few edges near 0.94 to 0.99 V and stopped.
      - serious
      - Two probe runs measure the fastest and slowest bands at the window's low edge and at the grid's top, and every ramp step lasts 0.45 of the ring's period there. A band that gives no edges below the window is recorded as stopped (Model fit). The rows of the model are held at −40 °C and 1.71 V at every process corner.
-     - Model bench at −40 °C and 1.71 V at tt, ss and ff in the signoff run at 5444acb: supply-induced jitter 7.95, 7.58 and 7.54 ps, random jitter 9.57, 8.83 and 7.60 ps (an estimate), crossover 2.53 to 3.02, 2.36 to 2.79 and 2.27 to 2.58 MHz, margin at least 64.4, 64.9 and 63.0°.
+     - Model bench at −40 °C and 1.71 V at tt, ss and ff in the signoff run at a38fd1c: supply-induced jitter 7.95, 7.58 and 7.54 ps, random jitter 9.57, 8.83 and 7.60 ps (an estimate), crossover 2.53 to 3.02, 2.36 to 2.79 and 2.27 to 2.58 MHz, margin at least 64.4, 64.9 and 63.0°.
    * - 28
      - The crossover spread from 2.66 MHz at ff to 3.95 MHz at ss, and the margin was 57.9° at ss.
      - serious
      - The trim holds Icp·R·k within ±1.5% over the corners, but the loop gain follows the pump's charge slope near zero offset, which is 1.04, 1.16 and 0.94 times its DC current at tt, ss and ff. The counts cannot see it, so the trim constant moves from 4.16 to 3.75, which centres the crossover over the three corners. The rows keep the specification's 2 to 4 MHz, and 2.4 to 3.6 MHz with 58° is the design target.
-     - Model rows in the signoff run at 5444acb: crossover 2.74 to 3.21, 2.98 to 3.58 and 2.35 to 2.99 MHz, lowest margin 63.7, 59.9 and 63.5° at tt, ss and ff, and 2.27 to 3.02 MHz with at least 63.0° at −40 °C and 1.71 V. The spread over corners and crossings (2.27 to 3.74 MHz) is wider than the 2.4 to 3.6 MHz target, which stays in signoff/pending (bandwidth_target). Logic bench cases trim_counts_vmid_high and trim_counts_vmid_low with the new constant.
+     - Model rows in the signoff run at a38fd1c: crossover 2.74 to 3.21, 2.98 to 3.58 and 2.35 to 2.99 MHz, lowest margin 63.7, 59.9 and 63.5° at tt, ss and ff, and 2.27 to 3.02 MHz with at least 63.0° at −40 °C and 1.71 V. The spread over corners and crossings (2.27 to 3.74 MHz) is wider than the 2.4 to 3.6 MHz target, which stays in signoff/pending (bandwidth_target). Logic bench cases trim_counts_vmid_high and trim_counts_vmid_low with the new constant.
    * - 29
      - The pump's standing currents set 57% of the random jitter's variance.
      - risk
@@ -364,7 +364,7 @@ The third review read the controller, the loop model and its fit, the offset ser
      - At ss, 1.71 V, −40 °C the model missed lock_time (8.47 to 8.84 µs), with the trim at code 0 for N = 5 and 6.
      - serious
      - The calibration is shorter: START 20 cycles instead of 40, 16 cycles of preset settling instead of 20, and no preset settling where the preset already stands (the first trim count after a search at vmid, CLOSE after a search at vhi), 0.36 to 0.44 µs in all. The design run pump_preset settles an empty C1 within 2 mV in 163 ns at ss, −40 °C. The offset acquisition's DAC current also shortens the pull-in. Two adaptive-step variants of the acquisition were tried and dropped (Design failures).
-     - Row lock_time_cold: 4.44, 4.64 and 4.18 µs at tt, ss and ff at −40 °C and 1.71 V, in the signoff run at 5444acb.
+     - Row lock_time_cold: 4.44, 4.64 and 4.18 µs at tt, ss and ff at −40 °C and 1.71 V, in the signoff run at a38fd1c.
    * - 34
      - The idle drift counted during TRIM moves one count for 11 to 22 DAC codes, so it cannot find the code.
      - serious

@@ -19,7 +19,7 @@ A die beyond the DAC's range ends the acquisition after sixteen outward decision
 
 ## Figures
 
-The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in four DC runs at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from the model bench in the `signoff run` of `make check` (`.ci/run` on a clean clone of 5444acb), on the schematic with the extracted pump.
+The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in four DC runs at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from the model bench in the `signoff run` of `make check` (`.ci/run` on a clean clone of a38fd1c), on the schematic with the extracted pump.
 
 | Corner | σ | lock_time_mismatch | lock_time, matched pump |
 |---|---|---|---|

@@ -144,16 +144,8 @@ struct Schedule {
 
 Schedule read_schedule(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot open " + path);
     Schedule schedule;
-    std::string line;
-    for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto words = split_words(line);
-        if (words.empty())
-            continue;
-        std::string where = path + ":" + std::to_string(number) + ": ";
+    for (const auto& [words, where] : read_lines(path)) {
         std::vector<double> values = numbers_from(words, 1, where);
         if (words[0] == "ramp" && values.size() == 4)
             schedule.ramps.push_back({whole_number(values[0], where + "code"), values[1], values[2], values[3]});
@@ -633,23 +625,11 @@ int ring_table(const Options& options)
 // table lines of the ring fit, by name
 std::map<std::string, std::vector<double>> read_named(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot open " + path);
     std::map<std::string, std::vector<double>> table;
-    std::string line;
-    for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto words = split_words(line);
-        if (words.empty() || words[0][0] == '#')
+    for (const auto& [words, where] : read_lines(path)) {
+        if (words[0][0] == '#')
             continue;
-        std::vector<double> values;
-        for (std::size_t k = 1; k < words.size(); ++k) {
-            double value;
-            if (!parse_number(words[k], value))
-                throw MeasureError(path + ":" + std::to_string(number) + ": '" + words[k] + "' is not a number");
-            values.push_back(value);
-        }
-        if (!table.emplace(words[0], values).second)
+        if (!table.emplace(words[0], numbers_from(words, 1, where)).second)
             throw MeasureError(path + ": " + words[0] + " given twice");
     }
     return table;
@@ -1621,22 +1601,13 @@ int charge(const Options& options)
 
     std::map<int, std::string> role;
     std::map<int, double> nominal;
-    {
-        std::ifstream file(schedule_path);
-        if (!file)
-            throw MeasureError("cannot open " + schedule_path);
-        std::string line;
-        for (std::size_t number = 1; std::getline(file, line); ++number) {
-            auto words = split_words(line);
-            if (words.empty())
-                continue;
-            double index, value;
-            if (words.size() != 3 || !parse_number(words[0], index) || !parse_number(words[2], value))
-                throw MeasureError(schedule_path + ":" + std::to_string(number) + ": expected 'CYCLE ROLE OFFSET'");
-            int cycle = whole_number(index, "cycle");
-            role[cycle] = words[1];
-            nominal[cycle] = value;
-        }
+    for (const auto& [words, where] : read_lines(schedule_path)) {
+        double index, value;
+        if (words.size() != 3 || !parse_number(words[0], index) || !parse_number(words[2], value))
+            throw MeasureError(where + "expected 'CYCLE ROLE OFFSET'");
+        int cycle = whole_number(index, "cycle");
+        role[cycle] = words[1];
+        nominal[cycle] = value;
     }
 
     double half = vdd / 2;
@@ -1734,15 +1705,7 @@ int pulse_summary(const Options& options)
     std::map<int, std::vector<std::pair<double, double>>> measured;
     std::map<int, double> net;
     std::optional<double> slowest, reset, pfd_delay, down_delay;
-    std::ifstream file(charge_path);
-    if (!file)
-        throw MeasureError("cannot open " + charge_path);
-    std::string line;
-    for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto words = split_words(line);
-        if (words.empty())
-            continue;
-        std::string where = charge_path + ":" + std::to_string(number) + ": ";
+    for (const auto& [words, where] : read_lines(charge_path)) {
         std::vector<double> values = numbers_from(words, 1, where);
         const std::string& kind = words[0];
         static const std::map<std::string, std::size_t> widths = {

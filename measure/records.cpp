@@ -48,20 +48,27 @@ std::ifstream open(const std::string& path)
 
 }
 
-Rows read_rows(const std::string& path, std::size_t columns)
+std::vector<Line> read_lines(const std::string& path)
 {
     auto file = open(path);
+    std::vector<Line> lines;
+    std::string text;
+    for (std::size_t number = 1; std::getline(file, text); ++number) {
+        auto words = split_words(text);
+        if (!words.empty())
+            lines.push_back({words, path + ":" + std::to_string(number) + ": "});
+    }
+    return lines;
+}
+
+Rows read_rows(const std::string& path, std::size_t columns)
+{
     Rows rows;
-    std::string line;
-    for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto words = split_words(line);
-        if (words.empty())
-            continue;
-        std::string where = path + ":" + std::to_string(number) + ": ";
-        if (words.size() < columns)
-            throw MeasureError(where + std::to_string(words.size()) + " columns, " + std::to_string(columns) +
-                               " needed");
-        rows.push_back(numbers_from(words, 0, where));
+    for (const auto& line : read_lines(path)) {
+        if (line.words.size() < columns)
+            throw MeasureError(line.where + std::to_string(line.words.size()) + " columns, " +
+                               std::to_string(columns) + " needed");
+        rows.push_back(numbers_from(line.words, 0, line.where));
     }
     if (rows.empty())
         throw MeasureError(path + ": no rows");
@@ -70,22 +77,14 @@ Rows read_rows(const std::string& path, std::size_t columns)
 
 Rows read_keyed(const std::string& path, const std::string& key, std::size_t numbers)
 {
-    auto file = open(path);
     Rows rows;
-    std::string line;
-    for (std::size_t number = 1; std::getline(file, line); ++number) {
-        auto words = split_words(line);
-        if (words.empty() || words[0] != key)
+    for (const auto& line : read_lines(path)) {
+        if (line.words[0] != key)
             continue;
-        std::string where = path + ":" + std::to_string(number) + ": ";
-        if (words.size() != numbers + 1)
-            throw MeasureError(where + "'" + key + "' line with " + std::to_string(words.size() - 1) +
+        if (line.words.size() != numbers + 1)
+            throw MeasureError(line.where + "'" + key + "' line with " + std::to_string(line.words.size() - 1) +
                                " values, expected " + std::to_string(numbers));
-        std::vector<double> row(numbers);
-        for (std::size_t k = 0; k < numbers; ++k)
-            if (!parse_number(words[k + 1], row[k]))
-                throw MeasureError(where + "'" + words[k + 1] + "' is not a number");
-        rows.push_back(row);
+        rows.push_back(numbers_from(line.words, 1, line.where));
     }
     return rows;
 }

@@ -12,6 +12,13 @@ std::vector<double> numbers_from(const std::vector<std::string>& words, std::siz
 // printf into a string
 std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 
+// a file's non-empty lines as words, each with the place that a message names
+struct Line {
+    std::vector<std::string> words;
+    std::string where;
+};
+std::vector<Line> read_lines(const std::string& path);
+
 // a file of numbers, one row a line, every row at least `columns` wide
 using Rows = std::vector<std::vector<double>>;
 Rows read_rows(const std::string& path, std::size_t columns);

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -1016,6 +1017,29 @@ std::string loop_fit_controller()
     return "the controller ran on a loop fit ";
 }
 
+// a whole run on the test corner prints the mismatch figures, with the sigma of the fit's sixteen pumps
+std::string rows_mismatch_figures()
+{
+    Run result = run("rows '" + write_fit("rows_whole.txt", {}).string() + "'");
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + " ";
+    auto figure = [&](const std::string& name) {
+        auto at = result.output.find("\n" + name + " = ");
+        return at == std::string::npos ? NAN : std::atof(result.output.c_str() + at + name.size() + 4);
+    };
+    double sigma = figure("standing_sigma_na");
+    double mismatch = figure("lock_time_mismatch_us");
+    double matched = figure("lock_time_us");
+    std::string miss = near("standing_sigma_na", sigma, 100 * std::sqrt(16.0 / 15), 1e-3);
+    if (!(mismatch > 0 && mismatch < 12))
+        miss += "lock_time_mismatch_us = " + std::to_string(mismatch) + " ";
+    if (!(matched > 0 && matched < 12))
+        miss += "lock_time_us = " + std::to_string(matched) + " ";
+    if (result.output.find("# N 8: slowest") == std::string::npos)
+        miss += "no slowest case for N 8 ";
+    return miss;
+}
+
 std::string rows_missing_fit() { return refused_run("rows '" + (folder / "absent.txt").string() + "'", 1); }
 
 std::string rows_garbled_fit()
@@ -1108,6 +1132,7 @@ int main(int count, char** arguments)
         {"step_bad_hold", step_bad_hold},
         {"rows_loop_fit", rows_loop_fit},
         {"loop_fit_controller", loop_fit_controller},
+        {"rows_mismatch_figures", rows_mismatch_figures},
         {"rows_missing_fit", rows_missing_fit},
         {"rows_garbled_fit", rows_garbled_fit},
         {"step_bad_n", step_bad_n},

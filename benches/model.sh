@@ -7,4 +7,5 @@ fit=$SIGNOFF_DIR/comring.fit
 
 sh benches/fit.sh "$fit"
 sh benches/standing.sh "$SIGNOFF_DIR/standing" >> "$fit"
+sh benches/supply.sh "$fit"
 "$model" rows "$fit"

@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -36,6 +37,8 @@ const char* usage =
     "  comring_fit ring-noise --points FILE --report FILE RAW ...\n"
     "  comring_fit capacitance --log FILE --points N\n"
     "  comring_fit delay --record FILE --low S --high S --stop S --settle S --vdd V --target HZ --report FILE\n"
+    "  comring_fit supply --record FILE --vdd V --step F --down S --up S --end S --settle S --tone-start S\n"
+    "                     --tone-settle S --tone-frequency HZ --tone-amplitude V --target HZ --report FILE\n"
     "  comring_fit pump-table --idle FILE --idle-vctrl FILE --log FILE --report FILE\n"
     "  comring_fit pump-noise --on RAW --idle RAW --source RAW --sink RAW --report FILE\n"
     "  comring_fit spectrum --raw FILE --vector NAME --frequency-name NAME --value-name NAME\n"
@@ -1240,6 +1243,105 @@ int delay(const Options& options)
     return 0;
 }
 
+// supply tone
+
+// Edge times t_k fitted by c + T k + a sin(w (t_k - start)) + b cos(w (t_k - start)) over one period of the
+// tone; a + jb is the edge time's phasor against the tone's sine.
+std::complex<double> edge_phasor(const std::vector<double>& edges, double start, double frequency)
+{
+    if (edges.size() < 8)
+        throw MeasureError("fewer than eight edges in the tone's period");
+    double w = 2 * pi * frequency;
+    double last = static_cast<double>(edges.size() - 1);
+    std::vector<std::vector<double>> normal(4, std::vector<double>(4, 0));
+    std::vector<double> right(4, 0);
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        double angle = w * (edges[k] - start);
+        double basis[4] = {1, k / last, std::sin(angle), std::cos(angle)};
+        for (int i = 0; i < 4; ++i) {
+            for (int j = 0; j < 4; ++j)
+                normal[i][j] += basis[i] * basis[j];
+            right[i] += basis[i] * (edges[k] - edges.front());
+        }
+    }
+    auto solution = solve(normal, right);
+    return {solution[2], solution[3]};
+}
+
+int supply(const Options& options)
+{
+    Rows record = read_rows(options.text("record"), 5);
+    double vdd = options.positive("vdd");
+    double step = options.positive("step");
+    double down = options.positive("down");
+    double up = options.positive("up");
+    double end = options.positive("end");
+    double settle = options.positive("settle");
+    double tone_start = options.positive("tone-start");
+    double tone_settle = options.positive("tone-settle");
+    double frequency = options.positive("tone-frequency");
+    double amplitude = options.positive("tone-amplitude");
+    double target = options.positive("target");
+    Report report(options.text("report"));
+    if (!(down + settle < up && up + settle < end && end <= tone_start))
+        throw MeasureError("the supply steps must be in order, each longer than the settling, before the tone");
+    double first = tone_start + tone_settle;
+    double stop = first + 1 / frequency;
+
+    // ring at zero differential, ph0 and div at half their instantaneous supply
+    enum { ring, ph0, divider, signals };
+    std::vector<double> edges[signals];
+    for (std::size_t k = 1; k < record.size(); ++k) {
+        const auto& before = record[k - 1];
+        const auto& row = record[k];
+        if (!(row[0] > before[0]))
+            throw MeasureError("time does not increase in the supply record at row " + std::to_string(k + 1));
+        for (int s = 0; s < signals; ++s) {
+            double level = s == ring ? 0 : row[4] / 2;
+            double previous_level = s == ring ? 0 : before[4] / 2;
+            double value = row[s + 1] - level, previous = before[s + 1] - previous_level;
+            if (value > 0 && previous <= 0)
+                edges[s].push_back(before[0] - previous * (row[0] - before[0]) / (value - previous));
+        }
+    }
+    if (record.empty() || record.back()[0] < stop)
+        throw MeasureError("the supply record ends before the tone's period does");
+
+    auto frequency_in = [&](double from, double to) {
+        std::vector<double> inside;
+        for (double edge : edges[ring])
+            if (edge >= from && edge < to)
+                inside.push_back(edge);
+        if (inside.size() < 3)
+            throw MeasureError("the ring gives fewer than three edges in a step of the bits' supply");
+        return (inside.size() - 1) / (inside.back() - inside.front());
+    };
+    double low = frequency_in(down + settle, up);
+    double high = frequency_in(up + settle, end);
+    double mean_frequency = (low + high) / 2;
+    double sensitivity = (high - low) / mean_frequency / (2 * step * vdd);
+
+    auto in_tone = [&](int s) {
+        std::vector<double> inside;
+        for (double edge : edges[s])
+            if (edge >= first && edge < stop)
+                inside.push_back(edge);
+        return inside;
+    };
+    auto ph0_phasor = edge_phasor(in_tone(ph0), tone_start, frequency);
+    auto div_phasor = edge_phasor(in_tone(divider), tone_start, frequency);
+
+    std::printf("supply_tone %.6g %.6g\n", amplitude, frequency);
+    std::printf("supply_band_sensitivity %.6g\n", sensitivity);
+    std::printf("supply_ph0 %.6g %.6g\n", ph0_phasor.real(), ph0_phasor.imag());
+    std::printf("supply_div %.6g %.6g\n", div_phasor.real(), div_phasor.imag());
+    report.add(format("supply_band_sensitivity_pct_per_v = %.4g", 100 * sensitivity));
+    report.add(format("supply_ring_error_pct = %.4g", 100 * (mean_frequency / target - 1)));
+    report.add(format("supply_open_loop_ph0_ps = %.4g", 2 * std::abs(ph0_phasor) * 1e12));
+    report.add(format("supply_open_loop_divider_own_ps = %.4g", 2 * std::abs(div_phasor - ph0_phasor) * 1e12));
+    return 0;
+}
+
 // pump, filter and regulator
 
 // The legs add at the tail and one mirror copies the sum, so each code is the sum of its legs less a compression
@@ -1893,6 +1995,9 @@ int main(int count, char** arguments)
             return capacitance(options({"log", "points"}));
         if (command == "delay")
             return delay(options({"record", "low", "high", "stop", "settle", "vdd", "target", "report"}));
+        if (command == "supply")
+            return supply(options({"record", "vdd", "step", "down", "up", "end", "settle", "tone-start", "tone-settle",
+                                   "tone-frequency", "tone-amplitude", "target", "report"}));
         if (command == "pump-table")
             return pump_table(options({"idle", "idle-vctrl", "log", "report"}));
         if (command == "pump-noise")

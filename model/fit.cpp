@@ -265,6 +265,28 @@ Fit parse_fit(std::istream& input, const std::string& source)
     fit.delay_supply_sensitivity_ph0 = entries.scalar("delay_supply_sensitivity_ph0");
     fit.delay_supply_sensitivity_div = entries.scalar("delay_supply_sensitivity_div");
 
+    if (entries.has("supply_point")) {
+        SupplyRun run;
+        auto point = entries.list("supply_point", 4);
+        run.n = static_cast<int>(point[0]);
+        run.band = static_cast<int>(point[1]);
+        run.trim = static_cast<int>(point[2]);
+        run.vctrl = point[3];
+        if (run.n != point[0] || run.band != point[1] || run.trim != point[2] || run.n < 5 || run.n > 8 ||
+            run.band < 0 || run.band >= band_count || run.trim < 0 || run.trim >= trim_count || !(run.vctrl > 0))
+            throw FitError(source + ": supply_point must be N, band, trim and a positive vctrl");
+        auto tone = entries.list("supply_tone", 2);
+        require_positive(tone, "supply_tone", source);
+        run.amplitude = tone[0];
+        run.frequency = tone[1];
+        run.band_sensitivity = entries.scalar("supply_band_sensitivity");
+        auto ph0 = entries.list("supply_ph0", 2);
+        auto div = entries.list("supply_div", 2);
+        run.ph0 = {ph0[0], ph0[1]};
+        run.div = {div[0], div[1]};
+        fit.supply = run;
+    }
+
     entries.finish();
     return fit;
 }

@@ -1,6 +1,8 @@
 #pragma once
 
+#include <complex>
 #include <istream>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -16,6 +18,21 @@ constexpr int trim_count = 32;
 
 // a loop fit holds only what a run without the controller reads: no phase sampler and no noise
 enum class FitScope { whole, loop };
+
+// the supply bench's transistor run at the lock point of the lowest crossover; phasors are of the edge
+// time against the tone A sin(w t), as re sin + im cos
+struct SupplyRun {
+    int n = 0;
+    int band = 0;
+    int trim = 0;
+    double vctrl = 0;
+    double amplitude = 0;
+    double frequency = 0;
+    // relative ring frequency a volt on the supply of the band and control bits, vddr held
+    double band_sensitivity = 0;
+    std::complex<double> ph0;
+    std::complex<double> div;
+};
 
 // parameters of one corner, in SI units, as the model bench's fit writes them
 struct Fit {
@@ -81,6 +98,8 @@ struct Fit {
     double divider_delay = 0;
     double delay_supply_sensitivity_ph0 = 0;
     double delay_supply_sensitivity_div = 0;
+
+    std::optional<SupplyRun> supply;
 };
 
 Fit parse_fit(std::istream& input, const std::string& source);

@@ -107,10 +107,11 @@ void Loop::start_reference(double first_edge)
     next_cycle = 0;
 }
 
-void Loop::start_tone(double amplitude, double frequency)
+void Loop::start_tone(double amplitude, double frequency, double band_sensitivity)
 {
     tone_amplitude = amplitude;
     tone_frequency = frequency;
+    tone_band_sensitivity = band_sensitivity;
     tone_psrr = regulator.psrr(frequency);
     x[sine_state] = 0;
     x[cosine_state] = 1;
@@ -266,7 +267,7 @@ System Loop::system(int clamp_mode) const
         double kv = ring.gain(applied.band, supply);
         m(phase_state, one_state) = f0 - kv * supply;
         m(phase_state, vddr_state) = kv;
-        m(phase_state, sine_state) = kv * tone_amplitude * tone_psrr.real();
+        m(phase_state, sine_state) = (kv * tone_psrr.real() + f0 * tone_band_sensitivity) * tone_amplitude;
         m(phase_state, cosine_state) = kv * tone_amplitude * tone_psrr.imag();
     }
 

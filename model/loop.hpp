@@ -50,7 +50,8 @@ public:
     void hold_codes(const Codes& codes);
     void preset_state(double vctrl);
     void start_reference(double first_edge);
-    void start_tone(double amplitude, double frequency);
+    // band_sensitivity: relative ring frequency a volt of the tone, past the regulator
+    void start_tone(double amplitude, double frequency, double band_sensitivity = 0);
     // idle current changing at rate A/s from the given time
     void set_idle_drift(double rate, double from);
 
@@ -130,6 +131,7 @@ private:
     double tone_amplitude = 0;
     double tone_frequency = 0;
     Complex tone_psrr;
+    double tone_band_sensitivity = 0;
 
     std::function<void(double, const State&)> probe;
     double probe_spacing = 0;

@@ -21,6 +21,7 @@ namespace {
 const char* usage =
     "usage:\n"
     "  comring_model rows FIT\n"
+    "  comring_model lowest FIT\n"
     "  comring_model noise FIT\n"
     "  comring_model step FIT --n N --band B --trim T --vctrl V --hold S --lead S --cycles C [--held HZ]\n"
     "                     [--first-interval K]\n";
@@ -96,7 +97,7 @@ void print(const char* name, double value) { std::printf("%s = %.6g\n", name, va
 int signed_code(int offset) { return (offset & 64) ? (offset & 63) : -(offset & 63); }
 
 // 10 mV peak-to-peak at 1 MHz on vdd, three periods to settle and three measured
-double supply_jitter(Loop& loop)
+double supply_jitter(Loop& loop, double band_sensitivity)
 {
     // the servo's code is frozen, because one of its steps inside the record would read as jitter
     unsigned in_use = field(loop.read(offset_register), 8, 7);
@@ -104,18 +105,62 @@ double supply_jitter(Loop& loop)
     loop.write(ctrl, ctrl_en | ctrl_nsel(loop.modulus()) | ctrl_auto);
     loop.run_until(loop.now() + 2e-6);
 
-    loop.start_tone(tone_amplitude, tone_frequency);
+    loop.start_tone(tone_amplitude, tone_frequency, band_sensitivity);
     loop.run_until(loop.now() + 3 / tone_frequency);
     return ph0_peak_to_peak(loop, 3 / tone_frequency);
+}
+
+// every N with the counts as read and one count off either way
+std::vector<Calibration> calibrations(const Fit& fit)
+{
+    std::vector<Calibration> runs;
+    for (int n = 5; n <= 8; ++n)
+        for (const auto& variant : variants)
+            runs.push_back(calibrate(fit, n, variant));
+    return runs;
+}
+
+Summary summary_of(const std::vector<Calibration>& runs)
+{
+    std::vector<RunFigures> figures;
+    for (const auto& run : runs)
+        figures.push_back({run.crossover, run.closed_bandwidth, run.margin, run.lock_time,
+                           run.variant.vmid == 0 && run.variant.vhi == 0});
+    return summarize(figures);
+}
+
+// the lock point at which the supply bench runs the transistors
+int lowest(const Fit& fit)
+{
+    auto runs = calibrations(fit);
+    const Calibration& run = runs[summary_of(runs).slowest];
+    std::printf("%d %d %d %.9g\n", run.n, run.point.band, run.point.trim, run.point.vctrl);
+    return 0;
+}
+
+// the tone run on the transistors, closed through the loop at 1 MHz: ph0 / (1 + G) less the divider's own
+// delay modulation G / (1 + G)
+double supply_jitter_transistor(const Fit& fit, const Calibration& run)
+{
+    const SupplyRun& supply = *fit.supply;
+    if (supply.frequency != tone_frequency)
+        throw std::runtime_error("the supply run's tone is not at the model's frequency");
+    double scale = tone_amplitude / supply.amplitude;
+    Complex ph0 = supply.ph0 * scale;
+    Complex own = (supply.div - supply.ph0) * scale;
+    Complex gain = OpenLoop(fit, run.point).gain(tone_frequency);
+    std::printf("# supply tone on the transistors: ph0 %.2f ps and the divider's own delay %.2f ps peak to peak "
+                "open loop, |G| %.3f at 1 MHz\n",
+                2 * std::abs(ph0) * 1e12, 2 * std::abs(own) * 1e12, std::abs(gain));
+    return 2 * std::abs((ph0 - gain * own) / (1.0 + gain));
 }
 
 int rows(const Fit& fit)
 {
     std::clock_t started = std::clock();
-    std::vector<Calibration> runs;
-    for (int n = 5; n <= 8; ++n)
-        for (const auto& variant : variants)
-            runs.push_back(calibrate(fit, n, variant));
+    if (!fit.supply)
+        throw std::runtime_error("the fit holds no supply run, which the rows need");
+    auto runs = calibrations(fit);
 
     std::printf("# comring loop model at corner %s, calibrated from reset through comring_ctrl\n", fit.corner.c_str());
     std::printf("# bandwidth is the open-loop unity-gain crossover, closed-loop bandwidth the -3 dB frequency\n");
@@ -126,12 +171,12 @@ int rows(const Fit& fit)
                     run.crossover / 1e6, run.closed_bandwidth / 1e6, run.margin, run.lock_time * 1e6, run.status,
                     (run.status & 1) ? "" : " (not locked)");
 
-    std::vector<RunFigures> figures;
-    for (const auto& run : runs)
-        figures.push_back({run.crossover, run.closed_bandwidth, run.margin, run.lock_time,
-                           run.variant.vmid == 0 && run.variant.vhi == 0});
-    Summary summary = summarize(figures);
+    Summary summary = summary_of(runs);
     const Calibration* slowest = &runs[summary.slowest];
+    const SupplyRun& supply = *fit.supply;
+    if (supply.n != slowest->n || supply.band != slowest->point.band || supply.trim != slowest->point.trim ||
+        std::abs(supply.vctrl - slowest->point.vctrl) > 1e-6)
+        throw std::runtime_error("the supply run is not at the lowest crossover's lock point");
     double lock_time = summary.lock_time_max;
     if (!summary.all_settled) {
         std::printf("# a loop did not settle under 50 ps within %.0f us of reset, so the run length is given\n",
@@ -152,9 +197,11 @@ int rows(const Fit& fit)
     std::printf("# static phase error: mean over the last 32 cycles of each run, nominal pump, servo running\n");
     print("static_error_max_ps", static_error * 1e12);
 
-    std::printf("# supply tone 10 mV peak-to-peak at 1 MHz on vdd, at N %d, band %d, trim %d (lowest crossover)\n",
-                slowest->n, slowest->point.band, slowest->point.trim);
-    print("supply_jitter_ps", supply_jitter(*slowest->loop) * 1e12);
+    std::printf("# supply tone 10 mV peak-to-peak at 1 MHz on vdd, at N %d, band %d, trim %d (lowest crossover); "
+                "ring %.3g a volt on the band bits' supply\n",
+                slowest->n, slowest->point.band, slowest->point.trim, supply.band_sensitivity);
+    print("supply_jitter_transistor_ps", supply_jitter_transistor(fit, *slowest) * 1e12);
+    print("supply_jitter_ps", supply_jitter(*slowest->loop, supply.band_sensitivity) * 1e12);
 
     const Calibration& top = runs[3 * 3];
     OpenLoop open(fit, top.point);
@@ -378,10 +425,12 @@ int main(int argc, char** argv)
             throw UsageError("a command and a fit file are needed");
         std::string command = argv[1];
         Fit fit = read_fit(argv[2]);
-        if ((command == "rows" || command == "noise") && fit.scope != FitScope::whole)
+        if ((command == "rows" || command == "noise" || command == "lowest") && fit.scope != FitScope::whole)
             throw std::runtime_error(std::string(argv[2]) + " is a loop fit, which holds no sampler or noise");
         if (command == "rows" && argc == 3)
             return rows(fit);
+        if (command == "lowest" && argc == 3)
+            return lowest(fit);
         if (command == "noise" && argc == 3)
             return noise(fit);
         if (command == "step")

@@ -962,6 +962,78 @@ std::string delay_short_row()
                  "6 columns, 7 needed");
 }
 
+// supply tone
+
+// The ring runs at 800 MHz and moves by -5% a volt of the bits' supply in its steps; a 10 MHz tone, to keep the
+// record short, moves the ph0 edges by 20 ps at 0.5 rad and the div edges, every eighth, by 25 ps at -0.3 rad.
+std::string write_supply(const std::string& name, double stop)
+{
+    double period = 1.25e-9, vdd = 1.8, step = 0.01, down = 25e-9, up = 45e-9, end = 65e-9, start = 70e-9;
+    double w = 2 * pi * 10e6, sensitivity = -0.05;
+    auto offset = [&](double t) { return t < down ? 0.0 : t < up ? -step * vdd : t < end ? step * vdd : 0.0; };
+    auto supply_at = [&](double t) { return t < start ? vdd : vdd + 5e-3 * std::sin(w * (t - start)); };
+    auto moved = [&](double t, double size, double angle) {
+        return t < start ? t : t + size * std::sin(w * (t - start) + angle);
+    };
+    std::vector<double> ph0, div;
+    for (int k = 0; k * period < stop + period; ++k) {
+        ph0.push_back(moved(0.3e-9 + k * period, 20e-12, 0.5));
+        if (k % 8 == 3)
+            div.push_back(moved(0.5e-9 + k * period, 25e-12, -0.3));
+    }
+    auto level = [&](double t, const std::vector<double>& edges, double width) {
+        auto after = std::upper_bound(edges.begin(), edges.end(), t + 15e-12);
+        if (after == edges.begin())
+            return 0.0;
+        double since = t - *(after - 1);
+        return std::clamp(std::min((since + 15e-12) / 30e-12, (width + 15e-12 - since) / 30e-12), 0.0, 1.0);
+    };
+    Lines record;
+    double phase = 0, previous = 0;
+    for (double t : jittered_times(0, stop, 5e-12, 17)) {
+        phase += (1 + sensitivity * offset(t)) * (t - previous) / period;
+        previous = t;
+        double volts = supply_at(t);
+        record.push_back(format("%.12e", t) + " " + format("%.8e", std::sin(2 * pi * phase)) + " " +
+                         format("%.8e", volts * level(t, ph0, period / 2)) + " " +
+                         format("%.8e", volts * level(t, div, 4 * period)) + " " + format("%.8e", volts));
+    }
+    return write(name + ".txt", record);
+}
+
+Result supply_run(const std::string& name, double stop)
+{
+    return run("supply --record " + quote(write_supply(name, stop)) +
+               " --vdd 1.8 --step 0.01 --down 25e-9 --up 45e-9 --end 65e-9 --settle 2e-9 --tone-start 70e-9"
+               " --tone-settle 5e-9 --tone-frequency 10e6 --tone-amplitude 5e-3 --target 800e6 --report " +
+               quote(fresh_report(name + "_report.txt")));
+}
+
+std::string supply_known()
+{
+    Result result = supply_run("supply_known", 180e-9);
+    return near(result, "supply_tone", 0, 5e-3, 1e-9) + near(result, "supply_tone", 1, 10e6, 1) +
+           near(result, "supply_band_sensitivity", 0, -0.05, 0.002) +
+           near(result, "supply_ph0", 0, 20e-12 * std::cos(0.5), 0.3e-12) +
+           near(result, "supply_ph0", 1, 20e-12 * std::sin(0.5), 0.3e-12) +
+           near(result, "supply_div", 0, 25e-12 * std::cos(-0.3), 0.3e-12) +
+           near(result, "supply_div", 1, 25e-12 * std::sin(-0.3), 0.3e-12);
+}
+
+std::string supply_cut_short()
+{
+    return fails(supply_run("supply_short", 120e-9), "the supply record ends before the tone's period does");
+}
+
+std::string supply_steps_out_of_order()
+{
+    return fails(run("supply --record " + quote(write("supply_order.txt", {"0 0 0 0 1.8", "1e-9 0 0 0 1.8"})) +
+                     " --vdd 1.8 --step 0.01 --down 45e-9 --up 25e-9 --end 65e-9 --settle 2e-9 --tone-start 70e-9"
+                     " --tone-settle 5e-9 --tone-frequency 10e6 --tone-amplitude 5e-3 --target 800e6 --report " +
+                     quote(fresh_report("supply_order_report.txt"))),
+                 "the supply steps must be in order");
+}
+
 // pump, filter and regulator
 
 // the legs of 1, 2, 4, 8 and 16 uA less a compression of 200 per ampere, with the idle current removed
@@ -1524,6 +1596,9 @@ Cases cases(const std::filesystem::path& fit_program, const std::filesystem::pat
         {"delay_known", delay_known},
         {"delay_edge_missing", delay_edge_missing},
         {"delay_short_row", delay_short_row},
+        {"supply_known", supply_known},
+        {"supply_cut_short", supply_cut_short},
+        {"supply_steps_out_of_order", supply_steps_out_of_order},
         {"pump_compression", pump_compression},
         {"pump_leg_missing", pump_leg_missing},
         {"pump_garbled", pump_garbled},

@@ -731,7 +731,8 @@ std::string static_error_sourcing() { return static_error(20e-9); }
 
 // with the delay modulation off, ph0 moves by 2 pi Kv Psrr Vtone / s / (1 + G(s)), so its time error has the
 // peak-to-peak value 2 |that| / (2 pi N fref)
-std::string supply_tone(double frequency, double sensitivity, double tolerance, double divider_sensitivity = NAN)
+std::string supply_tone(double frequency, double sensitivity, double tolerance, double divider_sensitivity = NAN,
+                        double band_sensitivity = 0)
 {
     TestFit test;
     test.supply_sensitivity = sensitivity;
@@ -758,7 +759,7 @@ std::string supply_tone(double frequency, double sensitivity, double tolerance, 
 
     double amplitude = 5e-3;
     double started = loop.now();
-    loop.start_tone(amplitude, frequency);
+    loop.start_tone(amplitude, frequency, band_sensitivity);
     loop.run_until(loop.now() + 4e-6);
     int periods = static_cast<int>(std::ceil(2e-6 * frequency));
     auto samples = ph0_time_errors(loop, periods / frequency);
@@ -785,7 +786,9 @@ std::string supply_tone(double frequency, double sensitivity, double tolerance, 
     Complex s(0, w);
     Complex loop_gain = 1.0 + open.gain(frequency);
     Complex gain = open.gain(frequency);
-    Complex transfer = (-ring_gain * psrr / s / (8 * fit.fref) + sensitivity + gain * (sensitivity - divider)) / loop_gain;
+    Complex transfer =
+        (-ring_gain * psrr / s / (8 * fit.fref) - band_sensitivity / s + sensitivity + gain * (sensitivity - divider)) /
+        loop_gain;
     double expected = 2 * amplitude * std::abs(transfer);
     Complex measured(in_phase / amplitude, quadrature / amplitude);
     return near("supply jitter, ps", peak_to_peak(values) * 1e12, expected * 1e12, tolerance * expected * 1e12) +
@@ -804,6 +807,9 @@ std::string supply_delay_1mhz() { return supply_tone(1e6, 1e-9, 0.03); }
 
 // with the divider's path more sensitive than ph0's, the loop moves ph0 by the difference as well
 std::string supply_delay_split_1mhz() { return supply_tone(1e6, 1e-9, 0.03, 2e-9); }
+
+// the band bits' supply moves the ring's frequency past the regulator, -5% a volt
+std::string supply_band_1mhz() { return supply_tone(1e6, 0, 0.03, NAN, -0.05); }
 
 // worst picks
 
@@ -997,6 +1003,61 @@ std::string step_bad_hold()
                        2);
 }
 
+// a whole fit with the supply run appended at the point that `lowest` gives, or at another band
+struct SupplyLines {
+    Complex ph0{10e-12, 5e-12};
+    Complex div{10e-12, 5e-12};
+    int band_shift = 0;
+};
+
+std::filesystem::path write_supplied_fit(const std::string& name, const SupplyLines& lines, LockPoint* point = nullptr)
+{
+    auto path = write_fit(name, {});
+    std::istringstream words(run("lowest '" + path.string() + "'").output);
+    LockPoint lowest;
+    if (!(words >> lowest.n >> lowest.band >> lowest.trim >> lowest.vctrl))
+        return path;
+    if (point)
+        *point = lowest;
+    char vctrl[32];
+    std::snprintf(vctrl, sizeof vctrl, "%.9g", lowest.vctrl);
+    std::ofstream(path, std::ios::app) << "supply_point " << lowest.n << " " << lowest.band + lines.band_shift << " "
+                                       << lowest.trim << " " << vctrl << "\n"
+                                       << "supply_tone 5e-3 1e6\nsupply_band_sensitivity 0\n"
+                                       << "supply_ph0 " << lines.ph0.real() << " " << lines.ph0.imag() << "\n"
+                                       << "supply_div " << lines.div.real() << " " << lines.div.imag() << "\n";
+    return path;
+}
+
+double printed(const Run& result, const std::string& name)
+{
+    auto at = result.output.find("\n" + name + " = ");
+    return at == std::string::npos ? NAN : std::atof(result.output.c_str() + at + name.size() + 4);
+}
+
+// ph0 / (1 + G) less the divider's own delay G / (1 + G), peak to peak
+std::string rows_supply_transistor()
+{
+    SupplyLines lines;
+    lines.div = lines.ph0 + Complex(-3e-12, 2e-12);
+    LockPoint point;
+    Run result = run("rows '" + write_supplied_fit("rows_supply.txt", lines, &point).string() + "'");
+    if (result.status != 0)
+        return "exit status " + std::to_string(result.status) + " ";
+    Complex gain = OpenLoop(make_fit({}), point).gain(1e6);
+    double expected = 2 * std::abs((lines.ph0 - gain * (lines.div - lines.ph0)) / (1.0 + gain));
+    return near("supply_jitter_transistor_ps", printed(result, "supply_jitter_transistor_ps"), expected * 1e12, 1e-3);
+}
+
+std::string rows_supply_elsewhere()
+{
+    SupplyLines lines;
+    lines.band_shift = 1;
+    return refused_run("rows '" + write_supplied_fit("rows_elsewhere.txt", lines).string() + "'", 1);
+}
+
+std::string rows_without_supply() { return refused_run("rows '" + write_fit("rows_bare.txt", {}).string() + "'", 1); }
+
 std::string rows_loop_fit()
 {
     TestFit test;
@@ -1020,13 +1081,10 @@ std::string loop_fit_controller()
 // a whole run on the test corner prints the mismatch figures, with the sigma of the fit's sixteen pumps
 std::string rows_mismatch_figures()
 {
-    Run result = run("rows '" + write_fit("rows_whole.txt", {}).string() + "'");
+    Run result = run("rows '" + write_supplied_fit("rows_whole.txt", {}).string() + "'");
     if (result.status != 0)
         return "exit status " + std::to_string(result.status) + " ";
-    auto figure = [&](const std::string& name) {
-        auto at = result.output.find("\n" + name + " = ");
-        return at == std::string::npos ? NAN : std::atof(result.output.c_str() + at + name.size() + 4);
-    };
+    auto figure = [&](const std::string& name) { return printed(result, name); };
     double sigma = figure("standing_sigma_na");
     double mismatch = figure("lock_time_mismatch_us");
     double matched = figure("lock_time_us");
@@ -1115,6 +1173,7 @@ int main(int count, char** arguments)
         {"supply_tone_5mhz", supply_tone_5mhz},
         {"supply_delay_1mhz", supply_delay_1mhz},
         {"supply_delay_split_1mhz", supply_delay_split_1mhz},
+        {"supply_band_1mhz", supply_band_1mhz},
         {"worst_first", worst_first},
         {"worst_last", worst_last},
         {"unsettled_first", unsettled_first},
@@ -1133,6 +1192,9 @@ int main(int count, char** arguments)
         {"rows_loop_fit", rows_loop_fit},
         {"loop_fit_controller", loop_fit_controller},
         {"rows_mismatch_figures", rows_mismatch_figures},
+        {"rows_supply_transistor", rows_supply_transistor},
+        {"rows_supply_elsewhere", rows_supply_elsewhere},
+        {"rows_without_supply", rows_without_supply},
         {"rows_missing_fit", rows_missing_fit},
         {"rows_garbled_fit", rows_garbled_fit},
         {"step_bad_n", step_bad_n},

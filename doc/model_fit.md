@@ -18,6 +18,7 @@ The model bench fits the loop model to transistor runs of the blocks at the corn
 | ring-noise | ring_noise.awk | bias points, noise_N.raw | ring_noise_frequency, ring_noise |
 | capacitance | ring capacitance in fit.sh | run.log | mean ring capacitance at vddr |
 | delay | delay.awk | delay.txt | divider_delay, delay_supply_sensitivity_ph0 and _div |
+| supply | (new) | supply.txt of benches/supply.sh | supply_tone, supply_band_sensitivity, supply_ph0, supply_div |
 | pump-table | pump table and compression fit in fit.sh | pump_idle.txt, pump_idle_vctrl.txt, run.log | pump_up, pump_down, pump_idle_vctrl, pump_idle, pump_offset_step, regulator_offset |
 | pump-noise | pump_noise.awk and the noise summary in fit.sh | noise_on, _idle, _source and _sink raw files | pump_noise_frequency, pump_noise, pump_noise_idle |
 | spectrum | spectrum.awk | regulator_noise.raw | regulator_noise_frequency, regulator_noise |
@@ -60,6 +61,8 @@ The cases run in `make test-measure`, within `make test`, after the cases of com
 | capacitance_mean, capacitance_count, capacitance_garbled | mean of three points, a missing point, a garbled value |
 | delay_known | divider delay and both supply sensitivities, with their signs, and the ring check |
 | delay_edge_missing, delay_short_row | no divider edge at high vdd, and a row of 6 columns, fail |
+| supply_known | static sensitivity of −5% a volt, and the phasors of ph0 and div edges that a 10 MHz tone moves by 20 ps at 0.5 rad and 25 ps at −0.3 rad, within 0.3 ps |
+| supply_cut_short, supply_steps_out_of_order | a record that ends inside the tone's period, and steps out of order, fail |
 | pump_compression | up and down tables of a leg model with compression, offset step, idle lists |
 | pump_leg_missing, pump_garbled, pump_no_regulator | a missing leg, a garbled current and a missing regulator offset fail |
 | pump_noise_larger | the larger of sourcing and sinking, the source larger at one frequency and the sink at the other, then reversed |
@@ -76,6 +79,10 @@ The cases run in `make test-measure`, within `make test`, after the cases of com
 | pulse_stray_too_large, pulse_no_sampler, pulse_sampler_missing, pulse_points_missing, pulse_unknown_line | a stray over 5 ps, a loop fit, missing thresholds, missing points and a short line |
 | cpu_seconds, cpu_garbled, cpu_total, cpu_total_empty | CPU seconds from times, and the total |
 | unknown_command, unknown_option | usage errors |
+
+## Supply run
+
+benches/supply.sh runs after the fit and the standing offsets, at the lock point that `comring_model lowest` gives: the calibration with the lowest crossover. Its deck holds the regulator, the ring, the four restorers, the divider, the core's wiring capacitors and one sky130_fd_sc_hd__clkbuf_16 on ph0, with vctrl from a clean source through 1 kΩ and nbias from 10 µA in a copy of the pump's reference diode. The band, divide and control bits are logic levels on their own supply, which follows vdd. That supply steps 1% down from 25 ns and 1% up from 45 ns while vdd is clean, and the ring's frequency in the two steps gives supply_band_sensitivity. From 70 ns vdd carries 5 mV at 1 MHz, and the ph0 and div edges of one period from 90 ns are fitted by an offset, a period and the tone's sine and cosine. It took 210 to 370 s of CPU (supply_cpu_s) in the model bench runs at tt, ss and ff and at −40 °C and 1.71 V, eight benches sharing eight cores.
 
 ## Ring ramps
 

@@ -4,6 +4,8 @@ The loop model runs comring_ctrl, Verilated, inside an event-driven model of the
 
 Each cycle of the PFD delivers the net charge that the pump's transistors deliver for that cycle's offset between ref and div. The DC current flows while one output alone is high, and the reset pulse carries the remainder of the fitted charge. The loop gain of the bandwidth and phase-margin rows uses the slope of that charge curve across the measured offsets next to zero, which is the pump's small-signal gain.
 
+A supply tone reaches the ring's frequency through the regulator's fitted rejection and through the band switches, whose gates the band bits drive (supply_band_sensitivity), and the ph0 and div edges through the restorer and divider delays. `rows` gives this model's figure as supply_jitter_ps, and closes the supply bench's transistor run through the loop gain G at 1 MHz as supply_jitter_transistor_ps: twice the magnitude of ph0 / (1 + G) less (div − ph0) G / (1 + G).
+
 Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity and the device noise at the bias points of its cycle, because ngspice has no periodic noise analysis. The pump's noise comes from noise runs with both switches on and between pulses, weighted by the PFD's duty, and the servo DAC is set to 16 steps for the latter because it conducts all the time. The divider and the PFD are given an assumed white floor of −150 dBc/Hz at the PFD, and the reference is taken as noiseless.
 
 ## Commands
@@ -11,6 +13,7 @@ Random jitter is an estimate. The ring's phase noise comes from its impulse sens
 | Command | Output |
 |---|---|
 | `comring_model rows FIT` | the model's rows, their parts, the static error, the pump's small-signal gain, and the lock from reset with the pump's standing offset swept over 25 points from −3σ to +3σ (lock_time_mismatch_us, under 100 ps) |
+| `comring_model lowest FIT` | N, band, trim and vctrl of the calibration with the lowest crossover, where the supply bench runs the transistors |
 | `comring_model noise FIT` | phase noise of each source at N = 8 after calibration, in dBc/Hz |
 | `comring_model step FIT --n N --band B --trim T --vctrl V --hold S --lead S --cycles C [--held HZ] [--first-interval K]` | the phase error of each reference cycle from a preset, the controller overridden |
 
@@ -18,7 +21,7 @@ In `step`, the divider is held for `--hold` seconds from the preset, the lead is
 
 ## Fit file
 
-The fit file holds one parameter a line, a name followed by one or more numbers in SI units, and `#` starts a comment. Every name below must be present exactly once. A missing or unknown name, a word that is not a number or a list of the wrong length is an error.
+The fit file holds one parameter a line, a name followed by one or more numbers in SI units, and `#` starts a comment. Every name below must be present exactly once, except the supply run's four (supply_point to supply_div), which `lowest` does without and `rows` needs. A missing or unknown name, a word that is not a number or a list of the wrong length is an error.
 
 A fit with the line `scope loop` is a loop fit, which the loop bench takes for its model comparison. It leaves out the phase sampler (sampler_offset, sampler_window), the mismatch run (pump_standing) and the noise (pump_noise_frequency, pump_noise, pump_noise_idle, regulator_noise_frequency, regulator_noise, ring_noise_frequency, ring_noise), and must not hold them. Only `step` accepts it, and the loop refuses to run the controller on it. `scope whole`, or no scope line, marks a fit that holds every name.
 
@@ -57,5 +60,9 @@ A fit with the line `scope loop` is a loop fit, which the loop bench takes for i
 | divider_delay | s | ring edge at the divider input to div at the PFD |
 | delay_supply_sensitivity_ph0 | s/V | change of the ph0 edge time with vdd (restorer and buffers) |
 | delay_supply_sensitivity_div | s/V | change of the div edge time with vdd (restorer and divider) |
+| supply_point | | N, band, trim and vctrl (V) of the supply run, which must be the lowest crossover's lock point |
+| supply_tone | V, Hz | amplitude and frequency of the tone on vdd in the supply run |
+| supply_band_sensitivity | 1/V | relative ring frequency a volt on the supply of the band and control bits, vddr held by the regulator on a clean vdd |
+| supply_ph0, supply_div | s | open-loop phasors (sine part, cosine part) of the ph0 and div edge times against the tone's sine |
 
 Between the measured trim codes the charge curve is interpolated against log(8 + trim) as the time beyond the offset for which the code's DC current would give the measured charge. Beyond the measured offsets the pump runs at its DC current. The model adds the thermal noise of the loop filter's resistor from filter_r and temp.

@@ -385,6 +385,11 @@ The third review read the controller, the loop model and its fit, the offset ser
      - serious
      - The Makefile makes its own virtual environment under build/venv with the pinned gdstk, and .ci/run installs only the system packages before ``make check``.
      - ``.ci/run`` on a clean clone with an empty HOME.
+   * - 38
+     - Band switches gated by the 1.8 V band bits let supply ripple past the regulator: 48.2 ps at ss.
+     - critical
+     - Bits buffered on vddr; lvt switches, 1.5 times wider.
+     - Rows supply_jitter and supply_jitter_transistor.
 
 Review of the offset acquisition
 --------------------------------

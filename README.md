@@ -142,7 +142,7 @@ The figures below come from the loop bench in the `signoff run` of `make check` 
 | comring_core | the analog top that connects the cells above | ref ibias trim4..trim0 band3..band0 nsel1 nsel0 en preset presethi sync gate offset6..offset0 ph0 ph90 ph180 ph270 div count8..count0 refleads divleads vctrl vddr vdd vss |
 | comring_ctrl | synchronous controller in the reference domain: sequencer, band search, trim, lock detector, offset servo and register port | refclk rst_n div count[8:0] refleads divleads en preset presethi sync gate band[3:0] trim[4:0] nsel[1:0] offset[6:0], and psel penable pwrite paddr[2:0] pwdata[15:0] prdata[15:0] pready pslverr |
 
-The IP sinks ibias = 10 µA from the chip's reference. The ring and its band switches run from vddr. Every other block runs from vdd and vss. Stage 0 gives ph0 and ph180, stage 2 gives ph90 and ph270, stage 1 clocks the divider, and stage 3 carries a dummy restorer, so the eight ring nodes are loaded equally.
+The IP sinks ibias = 10 µA from the chip's reference. The ring, its band switches and the inverters that carry the band bits onto their gates run from vddr, so the switches' on-resistance follows the regulated supply and not the ripple on vdd. Every other block runs from vdd and vss. Stage 0 gives ph0 and ph180, stage 2 gives ph90 and ph270, stage 1 clocks the divider, and stage 3 carries a dummy restorer, so the eight ring nodes are loaded equally.
 
 ## Controller
 

@@ -265,3 +265,6 @@ The first C++ form of the pump noise reduction read every value of the noise raw
 
 ## Reference edge lost at the transistor run's release
 In the signoff run of `make check` at 5444acb the loop bench's transistor run at tt slipped a cycle (count_error 1), its correction came out at −0.51 and the model agreement at 544%. With the probed ring table the corrected preset put the first divider edge 0.89 ns after sync fell, so the reference edge, placed 0.5 ns before it, came 0.39 ns after sync. The PFD leaves the reset that sync holds only after its stretched reset pulse (about 0.3 ns at tt), so that edge was lost and the first divider edge drove dn for a whole reference period, which pulled the ring down to about 720 MHz. vctrl fell at the same rate in the first-edge pass, where the reference does not run. The bench now releases half a ring period later when the reference edge would come less than 0.8 ns after release, which moves the first divider edge to the next ring edge.
+
+## Band switches took the supply ripple past the regulator
+The band capacitors' switches had the band bits at the 1.8 V supply on their gates, so a tone on vdd moved their on-resistance, the load that the ring sees and the ring's frequency, past the regulator. The model's supply path held only the regulator's rejection and the restorer and divider delays, because every fit deck drove the band bits from clean sources, and supply_jitter read 4.57 to 7.95 ps. With the bits on the tone's supply (the model bench's supply part, at the lowest crossover's lock point) the ring moved by −4.8, −8.0 and −10.8% a volt at tt, ss and ss at −40 °C and 1.71 V, and supply-induced jitter was 30.1, 48.2 and 77.1 ps in the model and 27.7, 49.3 and 86.7 ps from the transistor run closed through the loop (`signoff sim signoff/comring.toml model --corner CORNER` at 946c51d). The band bits are now buffered on vddr inside comring_ring, so the switches' gates follow the regulated supply. Gates on vddr with the nfet_01v8 switches unchanged made bands 2 to 7 up to 11.9% faster at vmid and the largest band step 18.0% against 16.1% (oscillator bench at tt), because vddr gives less gate drive than 1.8 V. nfet_01v8_lvt switches at 1.5 times the width keep every band within 1.8% of its old frequency at vmid, with a largest step of 15.6%.

@@ -7,7 +7,7 @@ comring divider bench
 .param ring={pass == 1 ? 1 : 0}
 .param clocked={pass == 2 ? 1 : 0}
 .param tsync=3n
-.param tseg=24n
+.param tseg=32n
 .param tgate={1n+8.33*period}
 
 * supplies
@@ -102,7 +102,7 @@ set num_threads=1
 let vsupply = @vdd[dc]
 let half = vsupply/2
 let tsync = 3e-9
-let tseg = 24e-9
+let tseg = 32e-9
 let errors = 0
 let counterrors = 0
 let period = 0
@@ -143,7 +143,8 @@ if period > 0
   let timestep = period/25
   tran $&timestep $&tstop
 
-  * division: three intervals late in each segment
+  * division: three intervals late in each segment, which must end inside it, so
+  * a segment holds 6 ns and four divided periods of N = 7 at a 0.93 ns clock
   let n = 5
   while n <= 8
     let start = tsync + (n - 5)*tseg + 6e-9

@@ -1288,24 +1288,24 @@ int supply(const Options& options)
     double first = tone_start + tone_settle;
     double stop = first + 1 / frequency;
 
-    // ring at zero differential, ph0 and div at half their instantaneous supply
-    enum { ring, ph0, divider, signals };
-    std::vector<double> edges[signals];
-    for (std::size_t k = 1; k < record.size(); ++k) {
-        const auto& before = record[k - 1];
-        const auto& row = record[k];
-        if (!(row[0] > before[0]))
+    // the ring at zero differential, ph0 and div at half their instantaneous supply
+    for (std::size_t k = 1; k < record.size(); ++k)
+        if (!(record[k][0] > record[k - 1][0]))
             throw MeasureError("time does not increase in the supply record at row " + std::to_string(k + 1));
-        for (int s = 0; s < signals; ++s) {
-            double level = s == ring ? 0 : row[4] / 2;
-            double previous_level = s == ring ? 0 : before[4] / 2;
-            double value = row[s + 1] - level, previous = before[s + 1] - previous_level;
-            if (value > 0 && previous <= 0)
-                edges[s].push_back(before[0] - previous * (row[0] - before[0]) / (value - previous));
-        }
-    }
     if (record.empty() || record.back()[0] < stop)
         throw MeasureError("the supply record ends before the tone's period does");
+    auto rising = [&](std::size_t column, bool at_half_supply) {
+        std::vector<double> found;
+        for (std::size_t k = 1; k < record.size(); ++k) {
+            double value = record[k][column] - (at_half_supply ? record[k][4] / 2 : 0);
+            double previous = record[k - 1][column] - (at_half_supply ? record[k - 1][4] / 2 : 0);
+            if (value > 0 && previous <= 0)
+                found.push_back(record[k - 1][0] - previous * (record[k][0] - record[k - 1][0]) / (value - previous));
+        }
+        return found;
+    };
+    enum { ring, ph0, divider, signals };
+    std::vector<double> edges[signals] = {rising(1, false), rising(2, true), rising(3, true)};
 
     auto frequency_in = [&](double from, double to) {
         std::vector<double> inside;

@@ -268,3 +268,6 @@ In the signoff run of `make check` at 5444acb the loop bench's transistor run at
 
 ## Band switches took the supply ripple past the regulator
 The band capacitors' switches had the band bits at the 1.8 V supply on their gates, so a tone on vdd moved their on-resistance, the load that the ring sees and the ring's frequency, past the regulator. The model's supply path held only the regulator's rejection and the restorer and divider delays, because every fit deck drove the band bits from clean sources, and supply_jitter read 4.57 to 7.95 ps. With the bits on the tone's supply (the model bench's supply part, at the lowest crossover's lock point) the ring moved by −4.8, −8.0 and −10.8% a volt at tt, ss and ss at −40 °C and 1.71 V, and supply-induced jitter was 30.1, 48.2 and 77.1 ps in the model and 27.7, 49.3 and 86.7 ps from the transistor run closed through the loop (`signoff sim signoff/comring.toml model --corner CORNER` at 946c51d). The band bits are now buffered on vddr inside comring_ring, so the switches' gates follow the regulated supply. Gates on vddr with the nfet_01v8 switches unchanged made bands 2 to 7 up to 11.9% faster at vmid and the largest band step 18.0% against 16.1% (oscillator bench at tt), because vddr gives less gate drive than 1.8 V. nfet_01v8_lvt switches at 1.5 times the width keep every band within 1.8% of its old frequency at vmid, with a largest step of 15.6%.
+
+## Divider bench counted past its segment
+At the slow_cold crossing, with the fastest band at 1114.7 MHz once the band switches' gates moved to vddr, the divider bench clocked the divider at 1170.4 MHz and counted one wrong division (`CROSSINGS=slow_cold sh benches/crossings.sh`). Every interval of div was right. The bench measured three intervals from the first div edge 6 ns into each 24 ns segment of N, which takes up to four divided periods, and for N = 7 the third interval began 0.83 ns before nsel changed to N = 8 and ended after it. The segments are now 32 ns, which hold 6 ns and four periods of N = 7 for a clock period up to 0.93 ns.

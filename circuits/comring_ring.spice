@@ -11,7 +11,7 @@
 * follows the regulated supply and not the ripple on vdd. Drawn areas run
 * 1 : 2.4 : 5.0 : 10.6, super-binary so that the steps at the carries (codes 3
 * to 4 and 7 to 8) stay near the others, and the largest step at vmid is about
-* 17% over a range of 3.6 to 4.2.
+* 16% over a range of 3.4 to 4.0.
 * The three larger capacitors are square and the wide pfets are folded around
 * a shared drain, which keeps the fixed load of the fastest band small.
 
@@ -25,7 +25,7 @@
 * band bits on vddr
 xbandup3 inverted3 band3 vddr vddr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the bits are static
 xbanddown3 inverted3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgateup3 gate3 inverted3 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sixteen gates settle within a reference cycle
+xgateup3 gate3 inverted3 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives sixteen gates
 xgatedown3 gate3 inverted3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbandup2 inverted2 band2 vddr vddr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbanddown2 inverted2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -17,62 +17,62 @@ comring_ctrl runs on the reference clock. It drives en, preset, presethi, sync, 
 
 ## Status
 
-The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. An offset acquisition from the loop's release finds the DAC code of a die with mismatch inside the lock time (doc/offset_acquisition.md). The model's fit runs at −40 °C and 1.71 V as well, and its reductions are tested C++ (doc/model_fit.md). The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. An offset acquisition from the loop's release finds the DAC code of a die with mismatch inside the lock time (doc/offset_acquisition.md). The model's fit runs at −40 °C and 1.71 V as well, and its reductions are tested C++ (doc/model_fit.md). A transistor run of the regulator, ring, restorers and divider with the tone on the supply that also carries the band bits gives the model's band path and a supply-jitter row of its own, at the lock point of the lowest crossover. The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of a38fd1c, with an empty HOME), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. Rows marked −40 °C, 1.71 V are the locked rows held there at each process corner. The whole `make check` took 41.6 minutes on eight cores and used 222.7 CPU minutes, over the 200 that a two-core machine allows, which stands in signoff/pending.
+Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of 4c20a0d, with an empty HOME), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. Rows marked −40 °C, 1.71 V are the locked rows held there at each process corner. The whole `make check` took 47.9 minutes on eight cores, which it shared with a run of the crossings, and used 156.9 CPU minutes, under the 200 that a two-core machine allows in two hours. Of these the model bench's supply part took about 50 (nine runs of 4 to 7 minutes). The clean-clone run at ce7c92e, before the supply part, used 232.1 CPU minutes, and in the run at a38fd1c the loop bench took 22.4 CPU minutes at tt against 10.8 here with no change to it, so the figure depends on the machine that runs it.
 
 | Row | Limit | Corner | Result | Run | Origin | Status |
 |---|---|---|---|---|---|---|
-| Output range, lowest | at most 500 MHz | tt | 166.8 MHz | oscillator bench | schematic | met |
-| | | ss | 134.2 MHz | oscillator bench | schematic | met |
-| | | ff | 229.8 MHz | oscillator bench | schematic | met |
-| Output range, highest | at least 800 MHz | tt | 1610.5 MHz | oscillator bench | schematic | met |
-| | | ss | 1232.5 MHz | oscillator bench | schematic | met |
-| | | ff | 2137.6 MHz | oscillator bench | schematic | met |
-| Band overlap | at least 10% | tt | 89.3% | oscillator bench | schematic | met |
-| | | ss | 86.3% | oscillator bench | schematic | met |
-| | | ff | 89.9% | oscillator bench | schematic | met |
-| Reference spur | at most −32 dBc (−35 stretch) | tt | −41.1 dBc | loop bench, transistor run | schematic, extracted pump | met |
-| | | ss | −45.2 dBc | loop bench, transistor run | schematic, extracted pump | met |
-| | | ff | −39.7 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| Output range, lowest | at most 500 MHz | tt | 167.1 MHz | oscillator bench | schematic | met |
+| | | ss | 134.9 MHz | oscillator bench | schematic | met |
+| | | ff | 230.4 MHz | oscillator bench | schematic | met |
+| Output range, highest | at least 800 MHz | tt | 1594.2 MHz | oscillator bench | schematic | met |
+| | | ss | 1220.1 MHz | oscillator bench | schematic | met |
+| | | ff | 2113.9 MHz | oscillator bench | schematic | met |
+| Band overlap | at least 10% | tt | 89.4% | oscillator bench | schematic | met |
+| | | ss | 86.4% | oscillator bench | schematic | met |
+| | | ff | 89.7% | oscillator bench | schematic | met |
+| Reference spur | at most −32 dBc (−35 stretch) | tt | −41.0 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| | | ss | −45.0 dBc | loop bench, transistor run | schematic, extracted pump | met |
+| | | ff | −40.0 dBc | loop bench, transistor run | schematic, extracted pump | met |
 | Static phase error with mismatch | at most 100 ps | tt | 7.4 to 23.0 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ss | 9.7 to 39.8 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
 | | | ff | 14.9 to 28.2 ps over eight samples | pfd_pump bench with the offset servo | schematic, extracted pump | met |
-| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.57 ps | model bench | model | met |
-| | | ss | 5.96 ps | model bench | model | met |
-| | | ff | 4.44 ps | model bench | model | met |
-| | | tt, ss, ff at −40 °C, 1.71 V | 7.95, 7.58 and 7.54 ps | model bench | model | met |
-| Random jitter, estimated | at most 10 ps rms | tt | 5.95 ps, an estimate | model bench | model | met |
-| | | ss | 6.10 ps, an estimate | model bench | model | met |
-| | | ff | 5.19 ps, an estimate | model bench | model | met |
-| | | tt, ss, ff at −40 °C, 1.71 V | 9.57, 8.83 and 7.60 ps, estimates | model bench | model | met |
-| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.74 to 3.21 MHz | model bench | model | met |
-| | | ss | 2.98 to 3.58 MHz | model bench | model | met |
-| | | ff | 2.35 to 2.99 MHz | model bench | model | met |
-| | | tt, ss, ff at −40 °C, 1.71 V | 2.53 to 3.02, 2.36 to 2.79 and 2.27 to 2.58 MHz | model bench | model | met |
-| Phase margin, every N | at least 55° | tt | 63.7° | model bench | model | met |
-| | | ss | 59.9° | model bench | model | met |
-| | | ff | 63.5° | model bench | model | met |
-| | | tt, ss, ff at −40 °C, 1.71 V | 64.4, 64.9 and 63.0° | model bench | model | met |
-| Lock time, worst N | at most 5 µs | tt | 4.23 µs | model bench | model | met |
-| | | ss | 4.33 µs | model bench | model | met |
+| Supply-induced jitter | at most 25 ps peak to peak | tt | 4.22 ps | model bench | model | met |
+| | | ss | 6.51 ps | model bench | model | met |
+| | | ff | 4.21 ps | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 7.79, 8.71 and 7.47 ps | model bench | model | met |
+| Random jitter, estimated | at most 10 ps rms | tt | 5.60 ps, an estimate | model bench | model | met |
+| | | ss | 5.97 ps, an estimate | model bench | model | met |
+| | | ff | 4.94 ps, an estimate | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 9.52, 8.73 and 7.16 ps, estimates | model bench | model | met |
+| Bandwidth (open-loop crossover), every N | 2 to 4 MHz | tt | 2.81 to 3.45 MHz | model bench | model | met |
+| | | ss | 3.17 to 3.72 MHz | model bench | model | met |
+| | | ff | 2.40 to 2.91 MHz | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 2.46 to 2.98, 2.30 to 2.78 and 2.34 to 2.67 MHz | model bench | model | met |
+| Phase margin, every N | at least 55° | tt | 63.1° | model bench | model | met |
+| | | ss | 59.2° | model bench | model | met |
+| | | ff | 63.6° | model bench | model | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 64.5, 64.9 and 63.1° | model bench | model | met |
+| Lock time, worst N | at most 5 µs | tt | 4.25 µs | model bench | model | met |
+| | | ss | 4.13 µs | model bench | model | met |
 | | | ff | 4.24 µs | model bench | model | met |
-| | | tt, ss, ff at −40 °C, 1.71 V | 4.44, 4.64 and 4.18 µs | model bench | model | met |
-| Lock time with the pump's standing offset from −3σ to +3σ, worst N, under 100 ps | at most 5 µs | tt | 4.16 µs | model bench | model | met |
-| | | ss | 4.34 µs | model bench | model | met |
-| | | ff | 4.14 µs | model bench | model | met |
-| Power at 800 MHz | at most 9 mW | tt | 5.37 mW | loop bench, transistor run | schematic, extracted pump | met |
-| Lock at the typical corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
-| Lock at every corner | at most 50 ps | tt | 16.4 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| | | tt, ss, ff at −40 °C, 1.71 V | 4.09, 4.64 and 4.18 µs | model bench | model | met |
+| Lock time with the pump's standing offset from −3σ to +3σ, worst N, under 100 ps | at most 5 µs | tt | 4.12 µs | model bench | model | met |
+| | | ss | 4.24 µs | model bench | model | met |
+| | | ff | 4.13 µs | model bench | model | met |
+| Power at 800 MHz | at most 9 mW | tt | 5.39 mW | loop bench, transistor run | schematic, extracted pump | met |
+| Lock at the typical corner | at most 50 ps | tt | 16.5 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| Lock at every corner | at most 50 ps | tt | 16.5 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | | | ss | 2.3 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
-| | | ff | 21.7 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
+| | | ff | 21.6 ps | loop bench, settling run | schematic, extracted pump, regulator, ring and divider behavioural | met |
 | Ring cycles against 10·N | 0 | tt | 0 | loop bench, transistor run | schematic, extracted pump | met |
 | | | ss | 0 | loop bench, transistor run | schematic, extracted pump | met |
 | | | ff | 0 | loop bench, transistor run | schematic, extracted pump | met |
-| Model agreement | at most 20% | tt, ss, ff | 5.5, 7.9 and 4.2% | loop bench, model against the transistor run | model and schematic, extracted pump | met |
-| Quadrature spacing (stretch) | at most 3° | tt | 3.91 to 10.18° over eight samples | quadrature bench | schematic | missed |
+| Model agreement | at most 20% | tt, ss, ff | 5.5, 7.9 and 3.8% | loop bench, model against the transistor run | model and schematic, extracted pump | met |
+| Quadrature spacing (stretch) | at most 3° | tt | 4.22 to 10.78° over eight samples | quadrature bench | schematic | missed |
 | | | ss, ff | not yet run | quadrature bench | schematic | not yet run |
 | Logic bench | no failure | none | 0 failures | logic bench | model | met |
 | Reset test | no unknown output | none | 0 unknown outputs | logic bench (Icarus) | RTL | met |
@@ -82,25 +82,29 @@ The project adds rows of its own. The pump is the extracted one wherever a bench
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Fastest band at vmid | at least 840 MHz | 1177.2 MHz | 919.9 MHz | 1567.2 MHz | oscillator bench |
-| Slowest band at vmid | at most 475 MHz | 309.5 MHz | 227.2 MHz | 451.9 MHz | oscillator bench |
-| k at vmid over the bands | 1.0 to 3.0 per volt | 2.01 to 2.39 | 1.90 to 2.42 | 1.98 to 2.27 | oscillator bench |
-| Fastest band at vhi, −40 °C, 1.71 V | at least 840 MHz | 1147.0 MHz | 892.3 MHz | 1488.9 MHz | coldtap bench |
+| Fastest band at vmid | at least 840 MHz | 1165.3 MHz | 912.4 MHz | 1550.8 MHz | oscillator bench |
+| Slowest band at vmid | at most 475 MHz | 308.7 MHz | 227.1 MHz | 450.7 MHz | oscillator bench |
+| k at vmid over the bands | 1.0 to 3.0 per volt | 2.01 to 2.25 | 1.90 to 2.19 | 1.97 to 2.20 | oscillator bench |
+| Fastest band at vhi, −40 °C, 1.71 V | at least 840 MHz | 1133.3 MHz | 880.9 MHz | 1472.5 MHz | coldtap bench |
 | k at vhi between the taps, −40 °C, 1.71 V | at most 4.0 per volt | 2.77 | 3.33 | 2.24 | coldtap bench |
 | Start from 11, 00, 11, 00 and from a discharged start, both end bands | both start | both start | both start | both start | startup bench |
-| Wrong division ratios (N = 5 to 8) and gated counts, clocked 5% above the ring's fastest band | 0 | 0 at 1763.5 MHz | 0 at 1352.2 MHz | 0 at 2329 MHz | divider bench |
+| Wrong division ratios (N = 5 to 8) and gated counts, clocked 5% above the ring's fastest band | 0 | 0 at 1664.1 MHz | 0 at 1271.0 MHz | 0 at 2202.8 MHz | divider bench |
 | Idle current into vctrl, pump and filter, at −40 and 125 °C | at most 10 nA | 3.94, 5.16 nA | 3.27, 4.44 nA | 6.83, 8.81 nA | idle bench |
 | Up against down current over the window, every trim code | at most 3% | 1.70% | 1.59% | 2.66% | pump bench (the drawn pump's configuration, extracted pump) |
 | Offset DAC nonlinearity over the codes −63 to 63 (offset_dnl) | at most 0.5 LSB | 0.025 LSB | 0.025 LSB | 0.021 LSB | pump bench |
 | Mean offset DAC step (offset_step) | 15 to 26 nA | 19.85 nA | 16.01 nA | 24.63 nA | pump bench |
 | Pump current against (8 + trim)·vdd/(368·r), lowest and highest over trims 0, 1, 2, 4, 8, 16 and 31 | 0.9 to 1.1 | 0.992 to 1.031 | 0.998 to 1.050 | 0.986 to 1.018 | unit bench |
-| Share of the initial phase error removed | at least 0.5 | 1.013 | 0.975 | 1.040 | loop bench, transistor run |
+| Share of the initial phase error removed | at least 0.5 | 1.008 | 0.975 | 1.029 | loop bench, transistor run |
+| Supply-induced jitter from the transistor run of regulator, ring, restorers and divider at the lowest crossover's lock point, closed through the loop | at most 25 ps peak to peak | 5.80 ps | 1.89 ps | 3.73 ps | model bench, supply part |
+| The same at −40 °C, 1.71 V | at most 25 ps peak to peak | 8.35 ps | 18.43 ps | 6.49 ps | model bench, supply part |
 
-Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.23 to 0.28 ps, and is not fitted.
+Random jitter is an estimate from the ISF, .noise and the pump's noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The divider and PFD noise in it is an assumed floor of −150 dBc/Hz, which gives 0.16 to 0.19 ps, and is not fitted.
+
+The supply rows are taken at the lock point of the calibration with the lowest crossover at each corner (N, band and trim 7, 4, 7 at tt, 8, 1, 10 at ss and 7, 8, 7 at ff). There the ring moves by +0.03, −0.34 and +0.01% a volt of the band bits' supply. At ss, −40 °C, 1.71 V the transistor run gives 18.43 ps against the model's 8.71 ps. The model takes the regulator's rejection fitted at vmid (0.69·vdd), and that lock point lies at 0.76·vdd, toward the window's top, where the regulator rejects less when cold (ring_gain_vmid_cold in signoff/pending).
 
 ![ring tuning at tt](doc/plots/tuning_tt.png) ![lock at tt](doc/plots/lock_tt.png) ![pump layout](doc/plots/layout.png)
 
-The plots are generated files. doc/plots/plot.py draws the tuning and lock plots from the oscillator and loop benches at tt of a `signoff run` in `make check` before the pump was drawn, and doc/plots/layout.py draws the pump layout from build/layout/comring_pump.gds (`make layout-plot`). The drawn pump covers 49910 µm² (comring_pump.area_um2) and adds 3601 fF of wiring (comring_pump.wiring_fF).
+The plots are generated files. doc/plots/plot.py draws the tuning and lock plots from the oscillator and loop benches at tt of the `signoff run` of `make check` at 4c20a0d (schematic, extracted pump), doc/plots/phase_noise.py draws the model's phase noise by source at tt (phase_noise_tt.png, an estimate) from `comring_model noise` on that run's fit, and doc/plots/layout.py draws the pump layout from build/layout/comring_pump.gds (`make layout-plot`). The drawn pump covers 49910 µm² (comring_pump.area_um2) and adds 3601 fF of wiring (comring_pump.wiring_fF).
 
 ## Transistor loop
 
@@ -115,18 +119,18 @@ The settling run takes the lock band, vddr at lock, k and the regulator's gain a
 
 The transistor run starts in lock, because its purpose is the right count and a correction of the right sign. A 40 ns held pass measures the ring and moves the preset by its remaining frequency error. A second held pass from the corrected preset finds the first divider edge, because the divider's first count after release can hold N + 1 ring cycles when sync falls near a clock edge. When the reference edge, 0.5 ns before that divider edge, would come less than 0.8 ns after release, the release moves half a ring period later, because the PFD loses a reference edge that arrives before its stretched reset ends. At release vctrl is within about 0.01 mV of the lock point (preset_error_mv). After a calibration, comring_ctrl leaves vctrl up to about 40 mV from the lock point at release, so acquisition and lock time are shown by the loop model and the logic bench, not by this run. When the fit succeeds, the model's step response from the transistor run's start is compared with it for the model agreement row.
 
-The figures below come from the loop bench in the `signoff run` of `make check` at a38fd1c, with the extracted pump.
+The figures below come from the loop bench in the `signoff run` of `make check` at 4c20a0d, with the extracted pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band and trim code | 3, 8 | 1, 12 | 6, 8 |
+| band and trim code | 3, 9 | 1, 13 | 6, 8 |
 | initial phase error, settling run | 368 ps | 321 ps | 391 ps |
-| drift over the last 32 cycles, settling run | 0.34 ps | 0.64 ps | 0.05 ps |
-| initial phase error, transistor run | 342 ps | 296 ps | 362 ps |
-| preset error at release, transistor run | 0.002 mV | −0.004 mV | −0.001 mV |
+| drift over the last 32 cycles, settling run | 0.37 ps | 0.64 ps | 0.06 ps |
+| initial phase error, transistor run | 341 ps | 296 ps | 364 ps |
+| preset error at release, transistor run | 0.001 mV | −0.003 mV | 0.013 mV |
 | release moved half a ring period later | yes | yes | no |
-| CPU minutes, fit, settling run and transistor run | 5.2, 8.0, 9.2 | 4.9, 7.7, 8.9 | 5.6, 8.6, 9.1 |
-| CPU minutes, whole bench | 22.4 | 21.5 | 23.2 |
+| CPU minutes, fit, settling run and transistor run | 2.4, 3.5, 4.8 | 2.2, 3.7, 4.4 | 2.7, 3.9, 4.4 |
+| CPU minutes, whole bench | 10.8 | 10.3 | 11.0 |
 
 ## Blocks
 

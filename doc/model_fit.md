@@ -82,7 +82,7 @@ The cases run in `make test-measure`, within `make test`, after the cases of com
 
 ## Supply run
 
-benches/supply.sh runs after the fit and the standing offsets, at the lock point that `comring_model lowest` gives: the calibration with the lowest crossover. Its deck holds the regulator, the ring, the four restorers, the divider, the core's wiring capacitors and one sky130_fd_sc_hd__clkbuf_16 on ph0, with vctrl from a clean source through 1 kΩ and nbias from 10 µA in a copy of the pump's reference diode. The band, divide and control bits are logic levels on their own supply, which follows vdd. That supply steps 1% down from 25 ns and 1% up from 45 ns while vdd is clean, and the ring's frequency in the two steps gives supply_band_sensitivity. From 70 ns vdd carries 5 mV at 1 MHz, and the ph0 and div edges of one period from 90 ns are fitted by an offset, a period and the tone's sine and cosine. It took 210 to 370 s of CPU (supply_cpu_s) in the model bench runs at tt, ss and ff and at −40 °C and 1.71 V, eight benches sharing eight cores.
+benches/supply.sh runs after the fit and the standing offsets, at the lock point that `comring_model lowest` gives: the calibration with the lowest crossover. Its deck holds the regulator, the ring, the four restorers, the divider, the core's wiring capacitors and one sky130_fd_sc_hd__clkbuf_16 on ph0, with vctrl from a clean source through 1 kΩ and nbias from 10 µA in a copy of the pump's reference diode. The band, divide and control bits are logic levels on their own supply, which follows vdd. That supply steps 1% down from 25 ns and 1% up from 45 ns while vdd is clean, and the ring's frequency in the two steps gives supply_band_sensitivity. From 70 ns vdd carries 5 mV at 1 MHz, and the ph0 and div edges of one period from 90 ns are fitted by an offset, a period and the tone's sine and cosine. It took 240 to 430 s of CPU (supply_cpu_s) in the model bench's nine runs of the `signoff run` of `make check` at 4c20a0d.
 
 ## Ring ramps
 

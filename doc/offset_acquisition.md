@@ -19,16 +19,16 @@ A die beyond the DAC's range ends the acquisition after sixteen outward decision
 
 ## Figures
 
-The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in four DC runs at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from the model bench in the `signoff run` of `make check` (`.ci/run` on a clean clone of a38fd1c), on the schematic with the extracted pump.
+The loop model runs the calibration from reset at N = 5 to 8, with the pump's standing offset at 25 points from −3σ to +3σ, where σ is the sample deviation of sixteen pumps with their own mismatch in four DC runs at the corner (`benches/standing.sh` inside the model bench). The row lock_time_mismatch is the slowest time from reset to a phase error that stays under 100 ps. The figures below come from the model bench in the `signoff run` of `make check` (`.ci/run` on a clean clone of 4c20a0d), on the schematic with the extracted pump.
 
 | Corner | σ | lock_time_mismatch | lock_time, matched pump |
 |---|---|---|---|
-| tt | 141 nA, 7.1 steps | 4.16 µs | 4.23 µs |
-| ss | 118 nA, 7.4 steps | 4.34 µs | 4.33 µs |
-| ff | 168 nA, 6.8 steps | 4.14 µs | 4.24 µs |
-| tt, −40 °C, 1.71 V | 164 nA, 8.6 steps | 4.35 µs | 4.44 µs |
-| ss, −40 °C, 1.71 V | 164 nA, 9.6 steps | 4.74 µs | 4.64 µs |
-| ff, −40 °C, 1.71 V | 164 nA, 7.5 steps | 4.24 µs | 4.18 µs |
+| tt | 141 nA, 7.1 steps | 4.12 µs | 4.25 µs |
+| ss | 118 nA, 7.4 steps | 4.24 µs | 4.13 µs |
+| ff | 168 nA, 6.8 steps | 4.13 µs | 4.24 µs |
+| tt, −40 °C, 1.71 V | 164 nA, 8.6 steps | 4.33 µs | 4.09 µs |
+| ss, −40 °C, 1.71 V | 164 nA, 9.6 steps | 4.76 µs | 4.64 µs |
+| ff, −40 °C, 1.71 V | 164 nA, 7.5 steps | 4.26 µs | 4.18 µs |
 
 ## Limits
 

@@ -203,7 +203,7 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | circuits/ | one hand-written SPICE subcircuit for each analog block |
 | layout/ | the gdstk layout of comring_pump, its blocks in layout/parts/, and the merge of the extracted fingers |
 | rtl/ | the controller comring_ctrl in SystemVerilog, with its lint and synthesis check |
-| benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, the model bench's block fits and its standing-offset mismatch run), design runs in benches/design/ and the crossings script |
+| benches/ | signoff benches (oscillator, startup, quadrature, coldtap, divider, pfd_pump, idle, pump, loop, the model bench's block fits, its standing-offset mismatch run and its supply run), design runs in benches/design/ and the crossings script |
 | model/ | the event-driven loop model around the Verilated controller |
 | tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
 | measure/ | C++ measurement code of the transistor loop (comring_measure) and of the model bench's fit (comring_fit) |

@@ -29,15 +29,15 @@ set -- $point
 [ $# -eq 4 ] || fail "the model gave '$point' for the lock point"
 n=$1 band=$2 trim=$3 vctrl=$4
 
+# the corner, the cells and the clock buffers of the fit's run folder
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
+for file in corner.spice circuit.spice standard_cells.spice; do
+  [ -f "$SIGNOFF_DIR/fit/$file" ] || fail "$SIGNOFF_DIR/fit/$file is missing; benches/fit.sh runs first"
+  ln -s "$SIGNOFF_DIR/fit/$file" .
+done
 echo "set num_threads=1" > .spiceinit
-cat "$SIGNOFF_HEADER" > corner.spice
-cat "$SIGNOFF_NETLIST" > circuit.spice
-awk '/^\.subckt sky130_fd_sc_hd__clkbuf_16 /, /^\.ends/' \
-  "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > standard_cells.spice
-[ "$(grep -c '^\.subckt' standard_cells.spice)" -eq 1 ] || fail "clock buffer cell not found in the kit"
 cp "$root/benches/fit/supply.spice" .
 {
   printf '.param band3=%d band2=%d band1=%d band0=%d' $(( (band >> 3) & 1 )) $(( (band >> 2) & 1 )) \

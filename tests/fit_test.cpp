@@ -965,7 +965,8 @@ std::string delay_short_row()
 // supply tone
 
 // The ring runs at 800 MHz and moves by -5% a volt of the bits' supply in its steps; a 10 MHz tone, to keep the
-// record short, moves the ph0 edges by 20 ps at 0.5 rad and the div edges, every eighth, by 25 ps at -0.3 rad.
+// record short, moves the rising ph0 edges by 20 ps at 0.5 rad and the rising div edges, every eighth, by 25 ps at
+// -0.3 rad. The falling edges stay on the grid, so a reduction on them finds no tone.
 std::string write_supply(const std::string& name, double stop)
 {
     double period = 1.25e-9, vdd = 1.8, step = 0.01, down = 25e-9, up = 45e-9, end = 65e-9, start = 70e-9;
@@ -975,18 +976,21 @@ std::string write_supply(const std::string& name, double stop)
     auto moved = [&](double t, double size, double angle) {
         return t < start ? t : t + size * std::sin(w * (t - start) + angle);
     };
-    std::vector<double> ph0, div;
+    // pulses as rising and falling edge times
+    using Pulses = std::vector<std::pair<double, double>>;
+    Pulses ph0, div;
     for (int k = 0; k * period < stop + period; ++k) {
-        ph0.push_back(moved(0.3e-9 + k * period, 20e-12, 0.5));
+        double rise = 0.3e-9 + k * period;
+        ph0.emplace_back(moved(rise, 20e-12, 0.5), rise + period / 2);
         if (k % 8 == 3)
-            div.push_back(moved(0.5e-9 + k * period, 25e-12, -0.3));
+            div.emplace_back(moved(rise + 0.2e-9, 25e-12, -0.3), rise + 0.2e-9 + 4 * period);
     }
-    auto level = [&](double t, const std::vector<double>& edges, double width) {
-        auto after = std::upper_bound(edges.begin(), edges.end(), t + 15e-12);
-        if (after == edges.begin())
+    auto level = [&](double t, const Pulses& pulses) {
+        auto after = std::upper_bound(pulses.begin(), pulses.end(), std::make_pair(t + 15e-12, 0.0));
+        if (after == pulses.begin())
             return 0.0;
-        double since = t - *(after - 1);
-        return std::clamp(std::min((since + 15e-12) / 30e-12, (width + 15e-12 - since) / 30e-12), 0.0, 1.0);
+        auto [rise, fall] = *(after - 1);
+        return std::clamp(std::min((t - rise + 15e-12) / 30e-12, (fall + 15e-12 - t) / 30e-12), 0.0, 1.0);
     };
     Lines record;
     double phase = 0, previous = 0;
@@ -995,8 +999,8 @@ std::string write_supply(const std::string& name, double stop)
         previous = t;
         double volts = supply_at(t);
         record.push_back(format("%.12e", t) + " " + format("%.8e", std::sin(2 * pi * phase)) + " " +
-                         format("%.8e", volts * level(t, ph0, period / 2)) + " " +
-                         format("%.8e", volts * level(t, div, 4 * period)) + " " + format("%.8e", volts));
+                         format("%.8e", volts * level(t, ph0)) + " " + format("%.8e", volts * level(t, div)) +
+                         " " + format("%.8e", volts));
     }
     return write(name + ".txt", record);
 }
@@ -1023,6 +1027,15 @@ std::string supply_known()
 std::string supply_cut_short()
 {
     return fails(supply_run("supply_short", 120e-9), "the supply record ends before the tone's period does");
+}
+
+std::string supply_garbled()
+{
+    return fails(run("supply --record " + quote(write("supply_garbled.txt", {"0 0 0 0 1.8", "1e-9 0 nan2 0 1.8"})) +
+                     " --vdd 1.8 --step 0.01 --down 25e-9 --up 45e-9 --end 65e-9 --settle 2e-9 --tone-start 70e-9"
+                     " --tone-settle 5e-9 --tone-frequency 10e6 --tone-amplitude 5e-3 --target 800e6 --report " +
+                     quote(fresh_report("supply_garbled_report.txt"))),
+                 "nan2");
 }
 
 std::string supply_steps_out_of_order()
@@ -1598,6 +1611,7 @@ Cases cases(const std::filesystem::path& fit_program, const std::filesystem::pat
         {"delay_short_row", delay_short_row},
         {"supply_known", supply_known},
         {"supply_cut_short", supply_cut_short},
+        {"supply_garbled", supply_garbled},
         {"supply_steps_out_of_order", supply_steps_out_of_order},
         {"pump_compression", pump_compression},
         {"pump_leg_missing", pump_leg_missing},

@@ -1056,6 +1056,22 @@ std::string rows_supply_elsewhere()
     return refused_run("rows '" + write_supplied_fit("rows_elsewhere.txt", lines).string() + "'", 1);
 }
 
+std::string fit_supply_band_garbled()
+{
+    TestFit test;
+    test.added = {"supply_point 6 2.5 4 1.25", "supply_tone 5e-3 1e6", "supply_band_sensitivity 0",
+                  "supply_ph0 1e-12 0", "supply_div 1e-12 0"};
+    return refused(test, "supply_point must be N, band, trim and a positive vctrl");
+}
+
+std::string fit_supply_div_missing()
+{
+    TestFit test;
+    test.added = {"supply_point 6 2 4 1.25", "supply_tone 5e-3 1e6", "supply_band_sensitivity 0",
+                  "supply_ph0 1e-12 0"};
+    return refused(test, "supply_div is missing");
+}
+
 std::string rows_without_supply() { return refused_run("rows '" + write_fit("rows_bare.txt", {}).string() + "'", 1); }
 
 std::string rows_loop_fit()
@@ -1195,6 +1211,8 @@ int main(int count, char** arguments)
         {"rows_supply_transistor", rows_supply_transistor},
         {"rows_supply_elsewhere", rows_supply_elsewhere},
         {"rows_without_supply", rows_without_supply},
+        {"fit_supply_band_garbled", fit_supply_band_garbled},
+        {"fit_supply_div_missing", fit_supply_div_missing},
         {"rows_missing_fit", rows_missing_fit},
         {"rows_garbled_fit", rows_garbled_fit},
         {"step_bad_n", step_bad_n},

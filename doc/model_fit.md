@@ -61,8 +61,8 @@ The cases run in `make test-measure`, within `make test`, after the cases of com
 | capacitance_mean, capacitance_count, capacitance_garbled | mean of three points, a missing point, a garbled value |
 | delay_known | divider delay and both supply sensitivities, with their signs, and the ring check |
 | delay_edge_missing, delay_short_row | no divider edge at high vdd, and a row of 6 columns, fail |
-| supply_known | static sensitivity of −5% a volt, and the phasors of ph0 and div edges that a 10 MHz tone moves by 20 ps at 0.5 rad and 25 ps at −0.3 rad, within 0.3 ps |
-| supply_cut_short, supply_steps_out_of_order | a record that ends inside the tone's period, and steps out of order, fail |
+| supply_known | static sensitivity of −5% a volt, and the phasors of the rising ph0 and div edges that a 10 MHz tone moves by 20 ps at 0.5 rad and 25 ps at −0.3 rad, within 0.3 ps, with the falling edges left on the grid |
+| supply_cut_short, supply_garbled, supply_steps_out_of_order | a record that ends inside the tone's period, a word that is not a number, and steps out of order, fail |
 | pump_compression | up and down tables of a leg model with compression, offset step, idle lists |
 | pump_leg_missing, pump_garbled, pump_no_regulator | a missing leg, a garbled current and a missing regulator offset fail |
 | pump_noise_larger | the larger of sourcing and sinking, the source larger at one frequency and the sink at the other, then reversed |
@@ -82,7 +82,7 @@ The cases run in `make test-measure`, within `make test`, after the cases of com
 
 ## Supply run
 
-benches/supply.sh runs after the fit and the standing offsets, at the lock point that `comring_model lowest` gives: the calibration with the lowest crossover. Its deck holds the regulator, the ring, the four restorers, the divider, the core's wiring capacitors and one sky130_fd_sc_hd__clkbuf_16 on ph0, with vctrl from a clean source through 1 kΩ and nbias from 10 µA in a copy of the pump's reference diode. The band, divide and control bits are logic levels on their own supply, which follows vdd. That supply steps 1% down from 25 ns and 1% up from 45 ns while vdd is clean, and the ring's frequency in the two steps gives supply_band_sensitivity. From 70 ns vdd carries 5 mV at 1 MHz, and the ph0 and div edges of one period from 90 ns are fitted by an offset, a period and the tone's sine and cosine. It took 240 to 430 s of CPU (supply_cpu_s) in the model bench's nine runs of the `signoff run` of `make check` at 4c20a0d.
+benches/supply.sh runs after the fit and the standing offsets, at the lock point that `comring_model lowest` gives: the calibration with the lowest crossover. Its deck holds the regulator, the ring, the four restorers, the divider, the core's wiring capacitors and one sky130_fd_sc_hd__clkbuf_16 on ph0, with vctrl from a clean source through 1 kΩ and nbias from 10 µA in a copy of the pump's reference diode. The band, divide and control bits are logic levels on their own supply, which follows vdd. The run takes the corner, the cells and the clock buffer from the fit's run folder. That supply steps 1% down from 25 ns and 1% up from 45 ns while vdd is clean, and the ring's frequency in the two steps gives supply_band_sensitivity. From 70 ns vdd carries 5 mV at 1 MHz, and the ph0 and div edges of one period from 90 ns are fitted by an offset, a period and the tone's sine and cosine. It took 240 to 430 s of CPU (supply_cpu_s) in the model bench's nine runs of the `signoff run` of `make check` at 4c20a0d.
 
 ## Ring ramps
 

@@ -5,7 +5,7 @@ venv := build/venv
 PYTHON := $(venv)/bin/python
 GDSTK_VERSION := 1.0.2
 
-.PHONY: all loop layout layout-plot check check-steps test tables design clean
+.PHONY: all loop layout layout-plot check check-steps test test-layout-rules tables design clean
 
 all: loop
 
@@ -19,7 +19,7 @@ include benches/pfd_pump.mk
 loop: measure layout
 	signoff sim $(CONFIG) loop --corner tt
 
-test: test-measure rtl-lint test-model
+test: test-measure rtl-lint test-model test-layout-rules
 
 layout: build/layout/comring_pump.gds build/layout/comring_pump.spice
 
@@ -35,6 +35,10 @@ build/layout/comring_pump.gds: layout/comring_pump.py $(wildcard layout/parts/*.
 build/layout/comring_pump.spice: build/layout/comring_pump.gds layout/merge_fingers.py
 	signoff extract $(PUMP_CONFIG) comring_pump -D merged=
 	python3 layout/merge_fingers.py build/extracted/comring_pump.spice $@
+
+# licon.15 of the kit's second KLayout deck, which the sign-off deck does not hold
+test-layout-rules: build/layout/comring_pump.gds
+	python3 tests/layout_rules/run.py $<
 
 layout-plot: build/layout/comring_pump.gds
 	$(PYTHON_EXE) doc/plots/layout.py $< doc/plots/layout.png

@@ -495,8 +495,8 @@ def res_high_po(name, width, length, count=1, series=False):
         rect(cell, "poly", x, 0, x + width, top)
         rect(cell, "polyres", x, 2.08, x + width, 2.08 + length)
         rect(cell, "npc", x - 0.095, -0.095, x + width + 0.095, top + 0.095)
-        for base in (0.0, snap(2.08 + length)):
-            rect(cell, "licon", x + slot, base + 0.08, x + slot + 0.19, base + 2.08)
+        for base in (0.08, snap(2.08 + length)):
+            rect(cell, "licon", x + slot, base, x + slot + 0.19, base + 2.0)
         for end, (y0, y1) in zip("ab", ((0.0, 2.16), (snap(2.0 + length), top))):
             rect(cell, "li", x, y0, x + width, y1)
             for xa, xb in mcon_columns:

@@ -17,7 +17,7 @@ comring_ctrl runs on the reference clock. It drives en, preset, presethi, sync, 
 
 ## Status
 
-The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), DRC and LVS clean, and every bench simulates its extracted netlist. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. An offset acquisition from the loop's release finds the DAC code of a die with mismatch inside the lock time (doc/offset_acquisition.md). The model's fit runs at −40 °C and 1.71 V as well, and its reductions are tested C++ (doc/model_fit.md). A transistor run of the regulator, ring, restorers and divider with the tone on the supply that also carries the band bits gives the model's band path and a supply-jitter row of its own, at the lock point of the lowest crossover. The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
+The whole loop is built from transistors and locks at the typical, slow and fast corners from preset codes and a phase error of 0.3 to 0.4 ns. The pump comring_pump is drawn (doc/pump_layout.md), clean in the sign-off DRC decks and in LVS, and every bench simulates its extracted netlist; the kit's second KLayout deck still finds items that the pump layout note lists. The other analog blocks are schematics. The controller comring_ctrl and the event-driven loop model around it are built, and so is the offset servo, with its phase sampler in comring_pfd, its 7-bit current DAC in comring_pump and its states in comring_ctrl. An offset acquisition from the loop's release finds the DAC code of a die with mismatch inside the lock time (doc/offset_acquisition.md). The model's fit runs at −40 °C and 1.71 V as well, and its reductions are tested C++ (doc/model_fit.md). A transistor run of the regulator, ring, restorers and divider with the tone on the supply that also carries the band bits gives the model's band path and a supply-jitter row of its own, at the lock point of the lowest crossover. The flow for comring_ctrl, the driver and the datasheet are not built yet. Every open item is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -207,7 +207,7 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | model/ | the event-driven loop model around the Verilated controller |
 | tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
 | measure/ | C++ measurement code of the transistor loop (comring_measure) and of the model bench's fit (comring_fit) |
-| tests/ | tests of the measurement code, the fit's reductions and the model, the logic bench with its parameter sets, and the reset test |
+| tests/ | tests of the measurement code, the fit's reductions and the model, the logic bench with its parameter sets, the reset test and the layout rules test |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, offset acquisition, model fit, pump layout, crossings, attempt records and plots, with the generators of the plots and of the pump and crossings tables |
 
@@ -219,7 +219,7 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 |---|---|
 | `make` | makes the virtual environment with gdstk, builds the measurement code and the layout, and runs the loop bench at the typical corner (about 23 CPU minutes) |
 | `make check` | builds everything, runs the unit tests, runs `signoff run` whole on signoff/comring_pump.toml and signoff/comring.toml, prints `signoff/pending` and the CPU minutes used |
-| `make test` | the measurement and model tests, and the controller's lint and synthesis check |
+| `make test` | the measurement and model tests, the controller's lint and synthesis check, and the layout rules test, which runs the kit's second KLayout deck on the pump for licon.15 |
 | `make model` | builds the loop model and the logic bench |
 | `make cases` | runs the model bench at the typical corner and writes the typical fit that the logic bench's parameter sets start from |
 | `make crossings` | runs each block's shortest bench and the model bench once at the four crossings, outside `make check` (`CROSSINGS="slow_cold fast_hot" sh benches/crossings.sh model` runs a part) |
@@ -228,4 +228,4 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make tables` | regenerates the kit tables |
 | `make design` | runs every design deck in benches/design/ at the typical corner |
 
-The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang, python3 with venv, the sky130A kit under `$PDK_ROOT`, and gdstk 1.0.2 from the Python package registry, which the Makefile installs in its own virtual environment under build/venv. The layout plot uses KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.
+The project needs the `signoff` command, ngspice 45, g++, Eigen, Verilator, Icarus Verilog, yosys with read_slang, python3 with venv, the sky130A kit under `$PDK_ROOT`, and gdstk 1.0.2 from the Python package registry, which the Makefile installs in its own virtual environment under build/venv. The layout rules test runs KLayout in batch mode, and the layout plot uses KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off. The last line of its output gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs the system packages it uses and then runs `make check`.

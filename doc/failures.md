@@ -271,3 +271,6 @@ The band capacitors' switches had the band bits at the 1.8 V supply on their gat
 
 ## Divider bench counted past its segment
 At the slow_cold crossing, with the fastest band at 1114.7 MHz once the band switches' gates moved to vddr, the divider bench clocked the divider at 1170.4 MHz and counted one wrong division (`CROSSINGS=slow_cold sh benches/crossings.sh`). Every interval of div was right. The bench measured three intervals from the first div edge 6 ns into each 24 ns segment of N, which takes up to four divided periods, and for N = 7 the third interval began 0.83 ns before nsel changed to N = 8 and ended after it. The segments are now 32 ns, which hold 6 ns and four periods of N = 7 for a clock period up to 0.93 ns.
+
+## Resistor contacts at the end of their poly
+The upper contact of every high-value poly resistor body reached the end of its poly, while the lower one stopped 0.08 µm short of it. npc enclosed the upper contacts by 0.095 µm, under the 0.1 µm of licon.15, and poly by nothing: the kit's second KLayout deck (sky130A.lydrc with its front-end rules on, run outside the project's checks on the GDS at 7ec4be4) found 60 licon.15 items, one on each body of the divider, replica and drop arrays with their dummies. Neither sign-off deck reported them; the KLayout one asks 0.045 µm of npc only inside areaid:core. The upper contact now mirrors the lower one, 0.08 µm inside the poly's end, and the layout rules test in `make test` runs that deck and fails on a licon.15 item. The extracted netlist did not change.

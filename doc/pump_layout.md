@@ -1,6 +1,6 @@
 # Pump layout
 
-comring_pump is drawn in gdstk by layout/comring_pump.py, which places six block cells from layout/parts/ and wires them in its own top cell. `make layout` writes build/layout/comring_pump.gds and the netlist that every bench simulates. The layout is checked by `signoff run signoff/comring_pump.toml` (the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen with sizes within 1%, and extraction), and signoff/comring.toml simulates the same extracted pump in its benches.
+comring_pump is drawn in gdstk by layout/comring_pump.py, which places six block cells from layout/parts/ and wires them in its own top cell. `make layout` writes build/layout/comring_pump.gds and the netlist that every bench simulates. The layout is checked by `signoff run signoff/comring_pump.toml` (the kit's KLayout deck sky130A_mr.drc and Magic's full rules, LVS by Magic and netgen with sizes within 1%, and extraction), and signoff/comring.toml simulates the same extracted pump in its benches. The layout rules test in `make test` (tests/layout_rules/run.py) runs the kit's second KLayout deck, sky130A.lydrc, with its front-end rules on, and fails on any licon.15 item: that rule asks npc to enclose a poly contact by 0.1 µm everywhere, while the sign-off deck asks 0.045 µm only inside areaid:core.
 
 ![pump layout](plots/layout.png)
 
@@ -10,7 +10,7 @@ The blocks sit in two rows that face a routing channel. The lower row holds the 
 
 | Block | Contents | Arrangement |
 |---|---|---|
-| passives | reference divider (16 × res_high_po_0p35, l = 50), unit-current replica of the filter resistor (23 × res_high_po_0p69), cascode drop (15 × res_high_po_0p69), three MIM capacitors | each resistor array in its own p-tap ring with a dummy strip at both ends, the divider tap in the middle of its row |
+| passives | reference divider (16 × res_high_po_0p35, l = 50), unit-current replica of the filter resistor (23 × res_high_po_0p69), cascode drop (15 × res_high_po_0p69), three MIM capacitors | each resistor array in its own p-tap ring with a dummy strip at both ends, the divider tap in the middle of its row; each body's two contacts 0.08 µm inside its poly's ends |
 | unit_array | the 50 PMOS units (w = 2, l = 2) gated by `unit`: the unit diode, the trim legs, the cascode feed and the dac feed, with the six trim switches | common centroid over a 5 × 10 field, a ring of dummies, an n-tap strip under every row |
 | dac | the 76 NMOS units (w = 0.5, l = 20) of the offset dac, its switches and the sink mirror's input | two rows turned about the array centre, dummies at the row ends |
 | output | steering pairs, dump loads, the 2 : 1 output mirrors with their cascodes, the first mirrors, the standing-current cascodes and the dac's output devices | each mirror interdigitated with dummies, each cascode in series beside its mirror finger, the up and down halves mirror images |
@@ -51,8 +51,8 @@ The extracted pump's pulse-response pole is lower, because the wiring adds 24 to
 
 ## Fault
 
-tests/faults/layout_trim_gate.patch exchanges the gates of the trim switches of legs 3 and 4 in the unit array, as a wiring slip would. The faults check of signoff/comring_pump.toml builds the GDS from the patched copy, and LVS must report that leg 3 and leg 4 differ from the schematic.
+tests/faults/layout_trim_gate.patch exchanges the gates of the trim switches of legs 3 and 4 in the unit array, as a wiring slip would. The faults check of signoff/comring_pump.toml builds the GDS from the patched copy, and LVS must report that leg 3 and leg 4 differ from the schematic. tests/faults/resistor_contact.patch moves the upper contact of every resistor body to the end of its poly, and the layout rules test must fail on licon.15 in the patched copy.
 
 ## Not checked
 
-Density and antenna rules are not run, and the block has no LEF. The filter resistor is not drawn, so the replica's match to it rests on the same body width and orientation, not on a common layout.
+Density and antenna rules are not run, and the block has no LEF. The layout rules test gates licon.15 alone. On the GDS drawn from the sources that hold the test (`make test-layout-rules`), the kit's second deck also finds items of licon.7 (120), rpm.3 (6), m2.3ab (4), m4.5ab (3) and licon.12 (1), which the sign-off decks do not report. The test prints them; they are not gated and were not examined. The filter resistor is not drawn, so the replica's match to it rests on the same body width and orientation, not on a common layout.

@@ -38,6 +38,7 @@ build/layout/comring_pump.spice: build/layout/comring_pump.gds layout/merge_fing
 
 # licon.15 of the kit's second KLayout deck, which the sign-off deck does not hold
 test-layout-rules: build/layout/comring_pump.gds
+	sh tests/layout_rules/cases.sh
 	python3 tests/layout_rules/run.py $<
 
 layout-plot: build/layout/comring_pump.gds

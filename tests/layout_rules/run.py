@@ -1,8 +1,9 @@
-"""usage: python3 tests/layout_rules/run.py [GDS]
+"""usage: python3 tests/layout_rules/run.py GDS | --report REPORT
 
 Runs the kit's second KLayout deck, sky130A.lydrc, with its front-end rules on, and fails on an item of a
 gated rule. The sign-off deck asks npc to enclose a poly contact by 0.045 um inside areaid:core only, while
-licon.15 asks 0.1 um everywhere. The deck's other findings are printed and not gated.
+licon.15 asks 0.1 um everywhere. The deck's other findings are printed and not gated. --report judges a
+report that the deck wrote before.
 """
 import html
 import os
@@ -36,9 +37,8 @@ def deck_script(path):
     return script
 
 
-def main():
+def run_deck(gds):
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-    gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build", "layout", "comring_pump.gds")
     work = os.path.join(root, "build", "layout_rules")
     deck = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "drc", "sky130A.lydrc")
     if not os.path.isfile(gds):
@@ -66,16 +66,22 @@ def main():
         fail(f"klayout ended with {run.returncode}, see {log}")
     if not os.path.isfile(report):
         fail(f"klayout wrote no report, see {log}")
+    return report
 
+
+def judge(report):
+    """Prints each gated rule's items and the other rules' counts; True when a gated rule has an item."""
     try:
         database = ElementTree.parse(report).getroot()
         categories = {node.find("name").text: node.find("description").text or "" for node in database.find("categories")}
         counts, first = {}, {}
         for item in database.find("items"):
             name = item.find("category").text.strip("'")
+            if name not in categories:
+                fail(f"an item of {report} names no category of it: {name}")
             counts[name] = counts.get(name, 0) + 1
             first.setdefault(name, (item.find("cell").text, item.find("values")[0].text))
-    except (ElementTree.ParseError, AttributeError, TypeError, IndexError) as error:
+    except (OSError, ElementTree.ParseError, AttributeError, TypeError, IndexError) as error:
         fail(f"unreadable report {report}: {error}")
 
     missed = False
@@ -91,7 +97,17 @@ def main():
     others = sorted((name, count) for name, count in counts.items() if name not in GATED)
     if others:
         print("layout rules: not gated: " + ", ".join(f"{name} {count}" for name, count in others))
-    sys.exit(1 if missed else 0)
+    return missed
+
+
+def main():
+    if len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
+        report = run_deck(sys.argv[1])
+    elif len(sys.argv) == 3 and sys.argv[1] == "--report":
+        report = sys.argv[2]
+    else:
+        fail("usage: run.py GDS | run.py --report REPORT")
+    sys.exit(1 if judge(report) else 0)
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ The whole loop is built from transistors and locks at the typical, slow and fast
 
 ## Results
 
-Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of 4c20a0d, with an empty HOME), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. Rows marked −40 °C, 1.71 V are the locked rows held there at each process corner. The whole `make check` took 47.9 minutes on eight cores, which it shared with a run of the crossings, and used 156.9 CPU minutes, under the 200 that a two-core machine allows in two hours. Of these the model bench's supply part took about 50 (nine runs of 4 to 7 minutes). The clean-clone run at ce7c92e, before the supply part, used 232.1 CPU minutes, and in the run at a38fd1c the loop bench took 22.4 CPU minutes at tt against 10.8 here with no change to it, so the figure depends on the machine that runs it. A second `.ci/run` on a clean clone of 233f19e gave the same figures in 38.0 minutes and 147.1 CPU minutes.
+Every figure below comes from the loop model, from the schematics of the other blocks with the extracted pump (schematic, extracted pump), or from the schematics alone, as its Origin column says, with the kit's models at the specification's corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high resistance and capacitance) and ff (1.89 V, −40 °C, low resistance and capacitance). The Run column names the bench, and for the loop bench the run of its two-run form (see Transistor loop). Every figure was taken in the `signoff run` of `make check` (`.ci/run` on a clean clone of 4c20a0d, with an empty HOME), which ended SIGNOFF PASS on comring_pump and SIGNOFF OPEN on comring, with the four planted faults caught. Rows marked −40 °C, 1.71 V are the locked rows held there at each process corner. The whole `make check` took 47.9 minutes on eight cores, which it shared with a run of the crossings, and used 156.9 CPU minutes, under the 200 that a two-core machine allows in two hours. Of these the model bench's supply part took about 50 (nine runs of 4 to 7 minutes). The clean-clone run at ce7c92e, before the supply part, used 232.1 CPU minutes, and in the run at a38fd1c the loop bench took 22.4 CPU minutes at tt against 10.8 here with no change to it, so the figure depends on the machine that runs it. A second `.ci/run` on a clean clone of 233f19e gave the same figures in 38.0 minutes and 147.1 CPU minutes. A `.ci/run` on a clean clone of 15709f4, which moved the resistor contacts of the pump and added the layout rules test, ended SIGNOFF PASS on the pump and open only on the flow rows in 40.1 minutes and 156.6 CPU minutes.
 
 | Row | Limit | Corner | Result | Run | Origin | Status |
 |---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ A calibration also starts when en is written from 0 to 1. A write to STATUS, COU
 | model/ | the event-driven loop model around the Verilated controller |
 | tables/ | gm/ID, threshold, gate capacitance and inverter delay tables from kit sweeps, with their generator |
 | measure/ | C++ measurement code of the transistor loop (comring_measure) and of the model bench's fit (comring_fit) |
-| tests/ | tests of the measurement code, the fit's reductions and the model, the logic bench with its parameter sets, the reset test and the layout rules test |
+| tests/ | tests of the measurement code, the fit's reductions and the model, the logic bench with its parameter sets, the reset test, and the layout rules test with known-answer cases of its report reading |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
 | doc/ | design review, design failures, offset acquisition, model fit, pump layout, crossings, attempt records and plots, with the generators of the plots and of the pump and crossings tables |
 

@@ -1,6 +1,6 @@
 # Pump layout
 
-comring_pump is drawn in gdstk by layout/comring_pump.py, which places six block cells from layout/parts/ and wires them in its own top cell. `make layout` writes build/layout/comring_pump.gds and the netlist that every bench simulates. The layout is checked by `signoff run signoff/comring_pump.toml` (the kit's KLayout deck sky130A_mr.drc and Magic's full rules, LVS by Magic and netgen with sizes within 1%, and extraction), and signoff/comring.toml simulates the same extracted pump in its benches. The layout rules test in `make test` (tests/layout_rules/run.py) runs the kit's second KLayout deck, sky130A.lydrc, with its front-end rules on, and fails on any licon.15 item: that rule asks npc to enclose a poly contact by 0.1 µm everywhere, while the sign-off deck asks 0.045 µm only inside areaid:core.
+comring_pump is drawn in gdstk by layout/comring_pump.py, which places six block cells from layout/parts/ and wires them in its own top cell. `make layout` writes build/layout/comring_pump.gds and the netlist that every bench simulates. The layout is checked by `signoff run signoff/comring_pump.toml` (the kit's KLayout deck sky130A_mr.drc and Magic's full rules, LVS by Magic and netgen with sizes within 1%, and extraction), and signoff/comring.toml simulates the same extracted pump in its benches. The layout rules test in `make test` (tests/layout_rules/run.py) runs the kit's second KLayout deck, sky130A.lydrc, with its front-end rules on, and fails on any licon.15 item: that rule asks npc to enclose a poly contact by 0.1 µm everywhere, while the sign-off deck asks 0.045 µm only inside areaid:core. Its reading of the deck's report has known-answer cases in tests/cases/layout_rules: a count, a missing rule, an unknown rule and garbled reports.
 
 ![pump layout](plots/layout.png)
 
